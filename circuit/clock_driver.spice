@@ -1,0 +1,42 @@
+* Tapered inverter-chain clock driver, CLK to PHI and PHIB
+
+.subckt clock_driver VDD VSS CLK PHI PHIB
+
+* Fingers of 5 um or less, even counts where possible so each drain takes the inner diffusions.
+* Wp = 2.4 Wn gives equal pull-up and pull-down current at L = 0.13 um, which keeps the 50 %
+* duty cycle through the chain.
+
+* INPUT STAGE
+* 10 um keeps CLK at about 55 fF (3 ps behind 50 ohm) and CLKB at a fanout of about 2
+xninput CLKB CLK VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xpinput CLKB CLK VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+
+* PHI BRANCH
+* fanout about 2 a stage, because a fanout of 3 leaves 60 to 80 ps edges at slow and cold
+xnphione PHIONE CLKB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xpphione PHIONE CLKB VDD VDD sg13_lv_pmos w=28u l=0.13u ng=6 ad=5.32p as=6.72p pd=30.28u ps=40.21u
+xnphitwo PHITWO PHIONE VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+xpphitwo PHITWO PHIONE VDD VDD sg13_lv_pmos w=56u l=0.13u ng=12 ad=10.64p as=12.04p pd=60.56u ps=70.49u
+* 60 um pull-down for a 23 ps PHI fall at slow_1p08V_m40C into about 150 fF plus its own drains.
+* The pull-up is only 1.6 x Wn to spare the predriver, and its slower rise still leaves PHI above
+* 0.9 V for about 105 ps of each track phase.
+xnphi PHI PHITWO VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xpphi PHI PHITWO VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20 ad=18.24p as=19.68p pd=103.6u ps=113.8u
+
+* PHIB BRANCH
+* The always-on pass gate stands in for the third inverter of the PHI branch, so both branches
+* have the same depth. Its width places PHIB's rising edge 3.5 to 5.5 ps after PHI's fall.
+xnpass PHIBPASS VDD CLKB VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xppass PHIBPASS VSS CLKB VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* small, so the pass gate sees little load; fanout about 3
+xnphibone PHIBONE PHIBPASS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xpphibone PHIBONE PHIBPASS VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+* about 80 fF of charge-dummy gates and wire at a fanout near 1
+xnphib PHIB PHIBONE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xpphib PHIB PHIBONE VDD VDD sg13_lv_pmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
+
+* ESTIMATED WIRE LOADS
+* about 30 um from the driver to the sampler's edge on each output
+xwirephi PHI VSS cparasitic c=6f
+xwirephib PHIB VSS cparasitic c=6f
+.ends clock_driver

@@ -1,0 +1,39 @@
+* PMOS differential input buffer with capacitively bypassed degeneration
+
+.subckt input_buffer VDD VSS INP INN VBPI BUFP BUFN
+
+* TERMINATION
+* 50 ohm a side, w=6u keeps the contact heads to a quarter of it
+xtermp INP CENTRE VSS rppd w=6u l=0.88u
+xtermn CENTRE INN VSS rppd w=6u l=0.88u
+* AC ground only, the driver sets the 0.15 V common mode
+xcentre CENTRE VSS cap_cmim w=20u l=20u
+
+* HALF TAILS
+* 380 fingers of VBPI's 2 um by 0.2 um, 8.7 mA each at 0.31 V source-drain (11 uA/um, gm/ID 7)
+xtailp SOURCEP VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
+xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
+
+* DEGENERATION
+* 42 ohm sets the gain to 0.7, where HD3 reaches -52 dBc
+xdegeneration SOURCEP SOURCEN VSS rppd w=10u l=1.33u
+* 0.39 pF with the tails' drain junctions lifts the response past 8 GHz; more peaks it and costs HD3 at 1 GHz
+xbypass SOURCEP SOURCEN cap_cmim w=16u l=16u
+
+* INPUT PAIR
+* 27 uA/um, gm/ID 5.8 at L = 0.13 um: wider adds input and Miller capacitance faster than it
+* buys linearity, narrower takes the tails' headroom at slow_1p08V_m40C
+* INP drives BUFN, so the buffer does not invert
+xpairp BUFN INP SOURCEP SOURCEP sg13_lv_pmos w=320u l=0.13u ng=64 ad=60.8p as=62.3p pd=344.3u ps=354.9u
+xpairn BUFP INN SOURCEN SOURCEN sg13_lv_pmos w=320u l=0.13u ng=64 ad=60.8p as=62.3p pd=344.3u ps=354.9u
+
+* LOADS
+* 28.2 ohm, 0.245 V hold common mode at 8.7 mA
+xloadp BUFP VSS VSS rppd w=20u l=1.9u
+xloadn BUFN VSS VSS rppd w=20u l=1.9u
+
+* ESTIMATED WIRE LOADS
+* buffer outputs, 40 um of Metal2 to the sampler
+xwirebufp BUFP VSS cparasitic c=10f
+xwirebufn BUFN VSS cparasitic c=10f
+.ends input_buffer

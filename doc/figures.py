@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Plots for the README from the benches' run folders: the held-sample spectrum and the track response."""
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+import numpy
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import post, sampling, waveform  # noqa: E402
+
+CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_85C")
+
+
+def spectrum_plot(runs, out):
+    folder = runs / "tha.sim.sfdr" / "spec" / "sfdr" / "typ_1p20V_27C"
+    time, (clock, output, _) = waveform.read(folder / "sfdr.dat", 3)
+    _, samples = sampling.held_samples(time, clock, output, 0.6, post.SAMPLE_DELAY, post.RECORD,
+                                       post.SETTLE, 1 / post.SAMPLE_RATE)
+    power = numpy.abs(numpy.fft.rfft(samples)) ** 2
+    dbc = 10 * numpy.log10(numpy.maximum(power, 1e-30) / power[post.TONE_BIN])
+    frequency = numpy.arange(len(power)) * post.SAMPLE_RATE / post.RECORD / 1e9
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.vlines(frequency[1:], -140, dbc[1:], linewidth=1.2)
+    axes.set_ylim(-120, 5)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("dBc")
+    axes.set_title("held samples, 0.97 GHz full scale, typ_1p20V_27C, schematic (sfdr bench)", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "sfdr_typical.png", dpi=90)
+
+
+def track_plot(runs, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        path = runs / "tha.sim.track" / "spec" / "track" / corner / "track_response.dat"
+        frequency, (response,) = waveform.read(path, 1)
+        axes.semilogx(frequency / 1e9, response - response[0], label=corner)
+    axes.axhline(-3, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlim(0.1, 50)
+    axes.set_ylim(-15, 3)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain from 100 MHz (dB)")
+    axes.set_title("track-mode response, schematic (track bench)", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "track_response.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "figures"))
+    arguments = parser.parse_args()
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    spectrum_plot(pathlib.Path(arguments.runs), out)
+    track_plot(pathlib.Path(arguments.runs), out)
+
+
+if __name__ == "__main__":
+    main()
