@@ -3,7 +3,7 @@
 .subckt sampler VSS PHI PHIB BUFP BUFN HOLDP HOLDN
 
 * SWITCHES
-* 40 um minimises (R_load + Ron) x C_hold; hold node on the shared inner diffusions
+* 40 um gives the most track bandwidth (7.06 GHz at slow_1p08V_85C, 6.92 at 30 um, 6.96 at 50 um)
 xswitchp HOLDP PHI BUFP VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xswitchn HOLDN PHI BUFN VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 

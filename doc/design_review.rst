@@ -44,7 +44,7 @@ Findings
        threshold at 100 nA x W/L), and the sfdr row at every corner
      - Met. 0.273 V at slow_1p08V_m40C (swing top 0.290 V, threshold 0.534 V), 0.421 V at
        typical, 0.607 V at fast_1p32V_85C. The sampler's own HD3 in track is near -70 dBc at
-       typical (computed from the hold and buffer HD3 phasors of block_sampler).
+       typical (computed from the hold and buffer HD3 phasors of block_input_buffer).
    * - 3. Droop at fast_1p32V_85C
      - The pedestal parks the low hold node near -0.04 V, the off devices leak 180 to 300 nA and
        droop reaches 1.0 to 1.6 mV/ns.
@@ -61,9 +61,9 @@ Findings
      - medium
      - Amplitude budgets of 52, 50 and 56 dBc. Block benches print each HD3 with its phase, and the
        model adds them as phasors with C_hold(v).
-     - block_input_buffer, block_sampler, block_output_buffer (LABEL_hd3_dbc,
+     - block_input_buffer (buf and hold tones), block_output_buffer (LABEL_hd3_dbc,
        LABEL_hd3_phase_deg), sfdr rows; the model is not built yet
-     - Input buffer -52.05 dBc at -163.5 deg (typical, on its budget), -48.8 dBc at
+     - Input buffer -52.09 dBc at -163.7 deg (typical, on its budget), -48.8 dBc at
        slow_1p08V_m40C. Output buffer -68.7 dBc at -174 deg (typical), -60.5 dBc at
        slow_1p08V_m40C. SFDR 51.2 dBc at typical and 48.3 dBc at worst (slow_1p08V_85C), set by
        the input buffer. The phasor sum in the model is pending with the model.

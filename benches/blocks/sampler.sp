@@ -1,4 +1,4 @@
-sampler block: pedestal, switch overdrive, PHI window and track-mode distortion
+sampler block: pedestal, switch overdrive and PHI window
 .include ../../circuit/track_hold.spice
 
 * SUPPLY AND BIAS
@@ -86,13 +86,5 @@ meas tran window_rise when v(xdut.phi)=$conducting rise=10
 meas tran window_fall when v(xdut.phi)=$conducting fall=11
 let phi_window_ps = (window_fall - window_rise) * 1e12
 print phi_window_ps
-
-* TRACK-MODE DISTORTION
-* clock held high, so the hold node follows the buffer through the on switch
-let high = v(vdd)[0]
-alter @vclock[pulse] = [ $&high $&high 105p 20p 20p 105p 250p ]
-tran 1p 12n 0 1p
-wrdata tone_buf.dat v(xdut.bufp) - v(xdut.bufn)
-wrdata tone_hold.dat v(xdut.holdp) - v(xdut.holdn)
 .endc
 .end
