@@ -1,14 +1,19 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := typ_1p20V_27C
 ROW_BENCHES := track hold sfdr droop
 BLOCK_BENCHES := block_bias block_input_buffer block_clock_driver block_sampler block_sampler_feedthrough block_output_buffer
+LAYOUT := build/gds/sampler.gds
 
-.PHONY: typical test unit blocks signoff tables figures clean
+# signoff's post steps call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: typical test unit blocks signoff layout tables figures clean
 
 # MAIN JOB
-typical:
+typical: layout
 	@for bench in $(ROW_BENCHES); do \
 		signoff sim signoff/tha.toml $$bench --corner $(TYPICAL) || exit 1; \
 	done
@@ -17,29 +22,42 @@ typical:
 # TESTS
 test: unit blocks signoff
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
 # block benches print the worst-instant figures at every corner; no row judges them
-blocks:
+blocks: layout
 	@for bench in $(BLOCK_BENCHES); do \
 		signoff sim signoff/tha.toml $$bench || exit 1; \
 	done
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
+# PYTHON ENVIRONMENT
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# SAMPLER CORE LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sampler.py $(VENV)/ready
+	$(PYTHON) layout/sampler.py $@
+
 # SIZING TABLES
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/inverter_delay.py
 
-# README plots, from fresh schematic runs
-figures:
+# README plots, from fresh runs
+figures: layout
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	signoff sim signoff/tha.toml track
 	signoff sim signoff/tha.toml sfdr --corner $(TYPICAL)
 	$(PYTHON) doc/figures.py
