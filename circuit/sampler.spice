@@ -7,7 +7,8 @@
 * diffusions between them, so a shared stripe counts half to each device.
 
 * SWITCHES
-* 40 um gives the most track bandwidth (7.06 GHz at slow_1p08V_85C, 6.92 at 30 um, 6.96 at 50 um)
+* 40 um gave the most track bandwidth in a sweep at slow_1p08V_85C with the first 16 um bypass
+* (6.92, 7.06 and 6.96 GHz at 30, 40 and 50 um)
 xswitchp HOLDP PHI BUFP VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=7.6p pd=41.52u ps=41.52u
 xswitchn HOLDN PHI BUFN VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=7.6p pd=41.52u ps=41.52u
 

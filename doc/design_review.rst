@@ -6,7 +6,9 @@ requirements and the plan. They worked the cases below by hand, and the plan was
 finding. The last column gives what the first transistor-level cut measures for the case, on the
 schematic with junction areas, estimated wire loads and estimated drain-source couplings. Block
 figures come from ``make blocks`` (``signoff sim`` of each block bench at every corner), row
-figures from ``signoff run signoff/tha.toml``.
+figures from ``signoff run signoff/tha.toml``. The second table holds the review of the first cut.
+Its last column gives what the design measures with the sampler core drawn, where every row
+simulates the core's extracted netlist together with the other four blocks' schematics.
 
 Findings
 --------
@@ -96,7 +98,8 @@ Findings
      - 30 dB uncancelled, residual at most 0.5 fF, each hold node's extracted coupling to BUFP and
        BUFN equal within 0.5 fF. hold_route plants at least 15 um at minimum spacing.
      - hold rows on the extracted core, fault hold_route
-     - Pending. The core is not drawn yet (signoff/pending).
+     - Pending at the first cut, because the core was not drawn. The drawn core answers it under
+       finding 12.
    * - 8. Model fault could not be caught
      - No row bounds the model's SFDR at 0.97 GHz, and an open degeneration resistor removes gain
        rather than linearity.
@@ -117,6 +120,83 @@ Findings
        0.71 mA at the positive peak, and HD3 is -60.5 dBc. The resistor costs gain, 0.69 at
        typical against the plan's 0.8 (see output_buffer-current-source.md).
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Drawn core
+   * - 10. Track bandwidth margin before extraction
+     - 7.06 GHz at slow_1p08V_85C on the schematic, 1 % over the limit, while extraction adds wire
+       and fringe capacitance to BUF and HOLD.
+     - high
+     - At least 7.7 GHz at every corner on the schematic before drawing, from the SFDR margin. The
+       bypass cmim across the degeneration went from 16 um to 21 um square (0.39 to 0.66 pF). The
+       followers stay at 100 um, because 80 um bought 0.05 GHz for 4 % of held amplitude
+       (input_buffer-bandwidth-margin.md). The input buffer's current is unchanged.
+     - track row at every corner, before drawing (schematic with estimated couplings) and after
+       (extracted core)
+     - Before drawing, on the schematic with the estimates: 8.00 GHz at slow_1p08V_85C, 8.64 at
+       slow_1p08V_m40C, 10.46 at typical, 11.62 at fast_1p32V_85C (``signoff sim`` of the track
+       bench). On the extracted core: 7.86, 8.53, 10.34 and 11.48 GHz (``signoff run
+       signoff/tha.toml``). SFDR is 47.1 dBc at worst (slow_1p08V_m40C) and 50.5 dBc at typical.
+   * - 11. crossed_dummies lost once the core is drawn
+     - With the layout key set, a patch to circuit/sampler.spice alone only changes the LVS
+       reference, so LVS fails, which is a crash and not a catch.
+     - high
+     - The fault patches layout/sampler.py and circuit/sampler.spice together (each dummy's far
+       end on its own side's buffer output) and rebuilds the GDS with ``make layout``.
+     - fault crossed_dummies (``fails = "spec:hold_isolation"``)
+     - Caught on the extracted core at 30.1 to 30.7 dB against 40 dB, at every corner.
+   * - 12. hold_route at 15 um cannot fail
+     - 15 um of Metal2 at minimum spacing adds 3.5 fF one-sided, which still gives 43.9 dB.
+     - high
+     - The fault runs HOLDP beside the BUFP line on Metal3 at 0.21 um, above and below it across
+       the core (about 40 um of parallel run). The core's own bench prints each hold node's
+       coupling to BUFP and BUFN and their difference.
+     - fault hold_route, and the core bench of ``signoff run signoff/sampler.toml``
+     - Without the fault the extracted couplings are 4.358 fF (HOLDP to BUFP) against 4.339 fF
+       (HOLDP to BUFN), and 4.336 fF (HOLDN to BUFN) against 4.353 fF (HOLDN to BUFP). The
+       residual is +0.019 fF on HOLDP and -0.018 fF on HOLDN, against the 0.5 fF budget. With the
+       fault, HOLDP to BUFP is 13.09 fF (residual 8.31 fF), the core's isolation falls to 36.5 to
+       37.1 dB, and hold_isolation to 36.5 to 37.4 dB.
+   * - 13. Hold wire to the followers dropped with the sampler's estimates
+     - The 4 fF estimate on each hold node covered the wire to the capacitor and to the followers,
+       and the drawn core holds only the first part.
+     - medium
+     - 2 fF a side moved into output_buffer.spice before the bandwidth margin was set. The
+       sampler's estimated couplings and wire loads were then removed, and its junction areas now
+       follow the drawn rows.
+     - track row on the extracted core
+     - The move left the schematic's bandwidth at 7.06 GHz. On the extracted core the track row
+       is met at every corner (finding 10), and the followers' input with the wire is 64.6 fF at
+       typical (block_output_buffer, hold_input_ff).
+   * - 14. Input tails leave saturation at 1.08 V
+     - Tail source-drain 0.151 V at slow_1p08V_m40C against a saturation voltage near 0.28 V, so
+       the buffer's current and hold common mode follow the corner.
+     - medium
+     - None in the circuit. The tails act partly as resistors at 1.08 V, every row holds there,
+       and the input buffer's block bench prints its current and hold common mode at each corner.
+     - every row at slow_1p08V_m40C, block_input_buffer (input_supply_ma, hold_common_v,
+       tail_vsd_min_v)
+     - 12.90 mA and 0.197 V at slow_1p08V_m40C (tail 0.151 V), 13.94 mA and 0.214 V at
+       slow_1p08V_85C, 17.32 mA and 0.244 V at typical, 20.83 mA and 0.268 V at fast_1p32V_85C.
+   * - 15. ``make typical`` assumed numpy in the system Python
+     - On a fresh machine the main job ran before any environment existed, and signoff's post
+       steps failed to import numpy.
+     - low
+     - Both README commands build build/venv from requirements.txt (numpy, gdstk) and the
+       sampler's GDS first, and put the environment first on PATH for signoff's post steps.
+     - both README commands in a fresh clone with an empty HOME
+     - Both passed in a fresh clone with an empty HOME (times in the README).
+
 Changes after the review
 ------------------------
 
@@ -131,17 +211,27 @@ Changes after the review
      - The followers' rppd loads (finding 9) left the VBPO leg with no load. Removing it saves
        0.2 mA and a 0.6 pF cmim. No other port moved.
      - block_bias, power row (32.2 mW at typical)
+   * - Sampler core drawn by layout/sampler.py, and every row simulates its extraction
+     - The rows that name the sampler must hold on its extracted netlist. The schematic lost its
+       estimated couplings and wire loads, and signoff/sampler.toml signs the core off alone.
+     - ``signoff run signoff/sampler.toml`` (DRC, LVS, extraction, core_hold_isolation), every row
+       of tha.toml
+   * - Bypass cmim of the input buffer from 16 to 21 um square
+     - Bandwidth margin before drawing (finding 10).
+     - track and sfdr rows
    * - Hold isolation taken from transients, not from an AC at a static hold
      - A static hold leaves the hold nodes at a level set by leakage alone (0.60 V at
        slow_1p08V_m40C), with the followers near cut-off. The bench now holds a sampled value and
        reads the 2 GHz tone of the output over 16 periods.
      - hold row, measure tests (isolation job)
 
-Budgets not met by the first cut
---------------------------------
+Budgets not met
+---------------
 
 - Output buffer gain is 0.69 at typical against 0.8. It scales the held amplitude and no row
   bounds it.
 - Each hold node is about 275 fF against at most 220 fF, because the follower adds 63 fF.
+- The input buffer's own HD3 is -51.35 dBc at typical against its -52 dBc budget, since the
+  bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
 - Input tail headroom at slow_1p08V_m40C is 0.151 V against 0.15 V, met by 1 mV and only because
   the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).

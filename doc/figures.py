@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Plots for the README from the benches' run folders: the held-sample spectrum and the track response."""
+"""Plots for the README: the held-sample spectrum and the track response from the benches' run folders, and the drawn sampler core from its GDS."""
 
 import argparse
 import pathlib
 import sys
 
+import gdstk
 import matplotlib
 import numpy
 
@@ -32,7 +33,7 @@ def spectrum_plot(runs, out):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dBc")
-    axes.set_title("held samples, 0.97 GHz full scale, typ_1p20V_27C, schematic (sfdr bench)", fontsize=8)
+    axes.set_title("held samples, 0.97 GHz full scale, typ_1p20V_27C, sampler core extracted (sfdr bench)", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "sfdr_typical.png", dpi=90)
@@ -49,22 +50,58 @@ def track_plot(runs, out):
     axes.set_ylim(-15, 3)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain from 100 MHz (dB)")
-    axes.set_title("track-mode response, schematic (track bench)", fontsize=8)
+    axes.set_title("track-mode response, sampler core extracted (track bench)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(out / "track_response.png", dpi=90)
 
 
+# layer, colour and label of what the core plot shows, bottom up
+LAYOUT_LAYERS = [
+    ((1, 0), "#2ca02c", "Activ"),
+    ((14, 0), "#bcbd22", "pSD"),
+    ((5, 0), "#d62728", "GatPoly"),
+    ((8, 0), "#1f77b4", "Metal1"),
+    ((10, 0), "#9467bd", "Metal2"),
+    ((30, 0), "#ff7f0e", "Metal3"),
+    ((67, 0), "#7f7f7f", "Metal5"),
+    ((36, 0), "#8c564b", "MIM"),
+    ((126, 0), "#e377c2", "TopMetal1"),
+]
+
+
+def layout_plot(gds, out):
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0]
+    figure, axes = plt.subplots(figsize=(5.2, 5.6))
+    for (layer, datatype), colour, name in LAYOUT_LAYERS:
+        shapes = top.get_polygons(layer=layer, datatype=datatype)
+        for polygon in shapes:
+            axes.fill(*polygon.points.T, color=colour, alpha=0.35, linewidth=0)
+        axes.fill([], [], color=colour, alpha=0.35, label=name)
+    for label in top.get_labels(depth=0):
+        axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center")
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("sampler core, layout/sampler.py (HOLDP half left, HOLDN half right)", fontsize=8)
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    figure.tight_layout()
+    figure.savefig(out / "sampler_layout.png", dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "figures"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sampler.gds"))
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     spectrum_plot(pathlib.Path(arguments.runs), out)
     track_plot(pathlib.Path(arguments.runs), out)
+    layout_plot(pathlib.Path(arguments.gds), out)
 
 
 if __name__ == "__main__":

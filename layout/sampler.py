@@ -226,7 +226,7 @@ def main(path):
     reach = ROW_X - 0.405
     box(top, METAL3, -reach - 0.15, PHIB_Y - 0.2, reach + 0.15, PHIB_Y + 0.2)
     box(top, METAL3, -0.15, EDGE_Y, 0.15, PHIB_Y)
-    top.add(gdstk.Label("PHIB", (0, EDGE_Y + 0.2), layer=LABEL[METAL3][0], texttype=LABEL[METAL3][1]))
+    top.add(gdstk.Label("PHIB", (0, RING_BOTTOM + 1.0), layer=LABEL[METAL3][0], texttype=LABEL[METAL3][1]))
 
     substrate_ring(top)
     library.add(top, row, cap)

@@ -39,11 +39,13 @@ save v(SOURCEP) v(SOURCEN) v(INP) v(INN) v(BUFP) v(BUFN) v(HOLDP) v(HOLDN)
 tran 1p 11.5n 3n 1p
 let supply = -i(vsupplyinput) * 1e3
 let common = (v(BUFP) + v(BUFN)) / 2
+let holdcommon = (v(HOLDP) + v(HOLDN)) / 2
 let tailp = v(VDDINPUT) - v(xinput.SOURCEP)
 let tailn = v(VDDINPUT) - v(xinput.SOURCEN)
 let tailworst = (tailp + tailn - abs(tailp - tailn)) / 2
 meas tran input_supply_ma avg supply
 meas tran buf_common_v avg common
+meas tran hold_common_v avg holdcommon
 meas tran tail_vsd_min_v min tailworst
 wrdata tone_buf.dat v(BUFP) - v(BUFN)
 wrdata tone_hold.dat v(HOLDP) - v(HOLDN)
