@@ -6,11 +6,12 @@ TYPICAL := typ_1p20V_27C
 ROW_BENCHES := track hold sfdr droop
 BLOCK_BENCHES := block_bias block_input_buffer block_clock_driver block_sampler block_sampler_feedthrough block_output_buffer
 LAYOUT := build/gds/sampler.gds
+CROSSED_BENCHES := $(BLOCK_BENCHES) track hold sfdr droop
 
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test unit blocks signoff layout tables figures clean
+.PHONY: typical test unit blocks signoff crossed layout tables figures clean
 
 # MAIN JOB
 typical: layout
@@ -37,6 +38,20 @@ signoff: layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# CROSSED CORNERS
+# Not part of CI. Each bench runs on after a failed corner so that the record shows the failure, and
+# the target fails once the record is written. signoff runs the corners of a bench in parallel, on
+# four cores, so the benches go one after another.
+crossed: layout
+	@mkdir -p build/crossed
+	@rm -f build/crossed/failed
+	@for bench in $(CROSSED_BENCHES); do \
+		{ signoff sim sweeps/crossed.toml $$bench -j 4 2>&1 || echo $$bench >>build/crossed/failed; } \
+			| tee build/crossed/$$bench.log; \
+	done
+	$(PYTHON) sweeps/record.py $(CROSSED_BENCHES)
+	@if [ -s build/crossed/failed ]; then echo "failed:" $$(cat build/crossed/failed); exit 1; fi
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt

@@ -55,6 +55,10 @@ The tests build the same environment and GDS, run the measurement tests and ever
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`. Both commands work with an empty HOME, because everything they install goes into build/venv.
 
+The corners that the locked set leaves out (supply against temperature, passives against MOS, and the skewed sf and fs processes) are in sweeps/crossed.toml and are run outside CI. Every block bench and the track, hold, sfdr and droop benches run there with no limits, and their figures are written to doc/records/crossed_corners.csv:
+
+    make crossed
+
 ## Tools
 
 | Tool | Use |
