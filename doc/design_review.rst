@@ -233,5 +233,7 @@ Budgets not met
 - Each hold node is about 275 fF against at most 220 fF, because the follower adds 63 fF.
 - The input buffer's own HD3 is -51.35 dBc at typical against its -52 dBc budget, since the
   bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
+- The low hold node is 0.091 V against 0.1 V at one crossed corner, ss MOS with bcs passives at
+  1.08 V and -40 C, where droop is negligible (crossed-corners.md, ``make crossed``).
 - Input tail headroom at slow_1p08V_m40C is 0.151 V against 0.15 V, met by 1 mV and only because
   the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).

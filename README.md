@@ -45,7 +45,7 @@ The plots are made by `make figures` (doc/figures.py) from runs of the sfdr benc
 
 ## Use
 
-The main job builds the Python environment and the sampler's GDS, runs the four row benches at typ_1p20V_27C, and prints their table. It takes about TYPICAL_TIME on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the sampler's GDS, runs the four row benches at typ_1p20V_27C, and prints their table. It takes about 4 minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
@@ -86,10 +86,11 @@ A sample is the differential output 100 ps after PHI falls through half of VDD.
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and track_hold.spice, which connects them |
-| benches/ | the row benches (track, hold, sfdr, droop), the core's own bench (core) and, in blocks/, the block benches |
+| benches/ | the row benches (track, hold, sfdr, droop), the core's own bench (core), benches.toml, which lists the benches for signoff, and, in blocks/, the block benches |
 | layout/ | sampler.py, the gdstk script that draws the sampler core into build/gds/sampler.gds |
 | measure/ | SFDR, sample instants, tone distortion, isolation and droop from the benches' waveforms |
 | sizing/ | gm/ID and inverter delay tables with their generators |
 | signoff/ | the configurations (tha.toml for the whole front end, sampler.toml for the drawn core), the locked limits and the pending list |
+| sweeps/ | the crossed-corner configuration and its record generator, run by `make crossed` outside CI |
 | tests/ | measurement tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes, figures and their generator |
+| doc/ | design review table, design notes, figures and their generator, and records/ of the runs too long for CI |
