@@ -162,9 +162,9 @@ Review of the first cut
        the core (about 40 um of parallel run). The core's own bench prints each hold node's
        coupling to BUFP and BUFN and their difference.
      - fault hold_route, and the core bench of ``signoff run signoff/sampler.toml``
-     - Without the fault the extracted couplings are 4.358 fF (HOLDP to BUFP) against 4.339 fF
-       (HOLDP to BUFN), and 4.336 fF (HOLDN to BUFN) against 4.353 fF (HOLDN to BUFP). The
-       residual is +0.019 fF on HOLDP and -0.018 fF on HOLDN, against the 0.5 fF budget. With the
+     - Without the fault the extracted couplings are 4.354 fF (HOLDP to BUFP) against 4.336 fF
+       (HOLDP to BUFN), and 4.333 fF (HOLDN to BUFN) against 4.350 fF (HOLDN to BUFP). The
+       residual is +0.018 fF on HOLDP and -0.017 fF on HOLDN, against the 0.5 fF budget. With the
        fault, HOLDP to BUFP is 13.09 fF (residual 8.31 fF), the core's isolation falls to 36.5 to
        37.1 dB, and hold_isolation to 36.5 to 37.4 dB.
    * - 13. Hold wire to the followers dropped with the sampler's estimates

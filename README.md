@@ -33,9 +33,9 @@ The figures below come from `signoff run signoff/tha.toml`, in which the sampler
 | SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 50.5 dBc | typ_1p20V_27C | |
 | Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | not built | | |
 
-The core is signed off alone by `signoff run signoff/sampler.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row, hold isolation at 2 GHz between 28 ohm sources and the followers, of 112.8 dB at worst (slow_1p08V_m40C) against at least 40 dB. Its bench prints each hold node's extracted coupling. HOLDP couples 4.358 fF to BUFP and 4.339 fF to BUFN, and HOLDN 4.336 fF to BUFN and 4.353 fF to BUFP, so the dummies leave +0.019 fF and -0.018 fF. One switch alone couples -36.3 dB at 2 GHz at typ_1p20V_27C (block_sampler_feedthrough). Device mismatch brings the isolation at slow_1p08V_m40C from 130.9 dB nominal to a mean of 109.0 dB and a sigma of 5.4 dB over 30 samples, and the kit's mismatch moves no extracted wire capacitor. Note that the isolation above 90 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
+The core is signed off alone by `signoff run signoff/sampler.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row, hold isolation at 2 GHz between 28 ohm sources and the followers, of 113.3 dB at worst (slow_1p08V_m40C) against at least 40 dB. Its bench prints each hold node's extracted coupling. HOLDP couples 4.354 fF to BUFP and 4.336 fF to BUFN, and HOLDN 4.333 fF to BUFN and 4.350 fF to BUFP, so the dummies leave +0.018 fF and -0.017 fF. One switch alone couples -36.3 dB at 2 GHz at typ_1p20V_27C (block_sampler_feedthrough). Device mismatch brings the isolation at slow_1p08V_m40C from 130.9 dB nominal to a mean of 109.0 dB and a sigma of 5.4 dB over 30 samples, and the kit's mismatch moves no extracted wire capacitor. Note that the isolation above 90 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
 
-The planted faults are caught on the extracted core. crossed_dummies brings hold isolation down to 30.1 dB and hold_route, a HOLDP wire laid along the BUFP line, to 36.5 dB.
+The planted faults of the same run are caught on the extracted core. crossed_dummies brings hold isolation down to 30.1 dB and hold_route, a HOLDP wire laid along the BUFP line, to 36.5 dB.
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)
@@ -49,7 +49,7 @@ The main job builds the Python environment and the sampler's GDS, runs the four 
 
     make typical
 
-The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about TEST_TIME on this machine from a fresh clone:
+The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 6 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
 
     make test
 
