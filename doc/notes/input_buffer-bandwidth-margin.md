@@ -40,3 +40,5 @@ The bypass went to 21 um square (0.66 pF), and the followers stay at 100 um. All
 The SFDR is set by HD3 at every corner, and the worst corner moved to slow_1p08V_m40C. Power at typ_1p20V_27C is unchanged at 32.2 mW, and droop at fast_1p32V_85C is unchanged at 0.005 mV/ns.
 
 Note that the input buffer's own HD3 on its block testbench moved from -52.1 to -51.4 dBc at typ_1p20V_27C, so it no longer meets the -52 dBc block budget. The held-sample SFDR is the figure that is judged, and it keeps 7.5 dB over the 43 dBc stretch bound at typical. If extraction takes more than about 0.3 GHz, the next step is 22 um, which gives 8.15 GHz and 0.39 dB of peaking.
+
+Once the sampler core was drawn, its estimated couplings and its 2 fF wire loads were replaced by its extracted netlist, and the output buffer kept its 2 fF. With the extracted core, `signoff run signoff/tha.toml` gives 7.86 GHz at slow_1p08V_85C, 8.53 at slow_1p08V_m40C, 10.34 at typical and 11.48 at fast_1p32V_85C, and SFDR of 47.1 dBc at worst (slow_1p08V_m40C).

@@ -19,3 +19,5 @@ The bypass lowers the degeneration's loop gain at the 0.97 GHz tone as well as a
 ## Fix
 
 The cmim stays at 16 um square, and the resistor went to 42 ohm for HD3 (see the HD3 note). The source-to-hold response is then flat, with no peaking, to 12.1 GHz at typ_1p20V_27C and 9.7 GHz at slow_1p08V_85C with a 15 fF stand-in for the follower, and to 8.6 GHz at slow_1p08V_85C once the bench carries the real output buffer. Each further 0.1 pF buys about 0.5 GHz and costs about 0.25 dB of HD3. This is the trade to revisit if the whole chain misses its bandwidth.
+
+The bypass later went to 21 um square for bandwidth margin before the sampler core was drawn (input_buffer-bandwidth-margin.md).
