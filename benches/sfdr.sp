@@ -6,9 +6,11 @@ vsupply vdd 0 {vdd}
 ibias ibias 0 100u
 
 * INPUT
-* 0.8 Vpp differential open circuit behind 50 ohm, 0.4 Vpp at the terminated pins
-vinp sourcep 0 dc 0.15 sin(0.15 0.2 968.75meg)
-vinn sourcen 0 dc 0.15 sin(0.15 -0.2 968.75meg)
+* 0.8 Vpp differential open circuit behind 50 ohm, 0.4 Vpp at the terminated pins, at 31/128 of
+* the clock. The model bench also runs this deck at 63/128 through the tone parameter.
+.param tone = 968.75meg
+vinp sourcep 0 dc 0.15 sin(0.15 0.2 {tone})
+vinn sourcen 0 dc 0.15 sin(0.15 -0.2 {tone})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 

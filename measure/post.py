@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from measure import MeasureError, droop, sampling, spectrum, waveform
+from measure import MeasureError, droop, report, sampling, spectrum, waveform
 
 SAMPLE_RATE = 4e9
 RECORD = 128
@@ -39,13 +39,13 @@ def tones(folder, vdd):
     return figures
 
 
-def sfdr(folder, vdd):
+def sfdr(folder, vdd, tone_bin=TONE_BIN):
     """SFDR of 128 held samples, and the power over the same 128 periods."""
     time, (clock, output, supply) = waveform.read(pathlib.Path(folder) / "sfdr.dat", 3)
     period = 1 / SAMPLE_RATE
     instants, samples = sampling.held_samples(time, clock, output, vdd / 2, SAMPLE_DELAY,
                                               RECORD, SETTLE, period)
-    figures = spectrum.sfdr(samples, TONE_BIN)
+    figures = spectrum.sfdr(samples, tone_bin)
     # the supply source's current is negative while it delivers power
     current = sampling.average(time, supply, instants[0], instants[0] + RECORD * period)
     return {
@@ -109,19 +109,16 @@ def main(arguments=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts; default $SIGNOFF_VDD")
     options = parser.parse_args(arguments)
-    try:
+
+    def compute():
         vdd = options.vdd
         if vdd is None:
             if "SIGNOFF_VDD" not in os.environ:
                 raise MeasureError("no supply given: set --vdd or SIGNOFF_VDD")
             vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = JOBS[options.job](options.folder, vdd)
-    except (MeasureError, ValueError) as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return JOBS[options.job](options.folder, vdd)
+
+    return report("measure", compute)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,188 @@
+// Real-number model of one dobber-track channel, from the pins to the outputs, stepped every picosecond.
+`timescale 1ps / 1fs
+
+module track_hold #(
+  // defaults are the model bench's fit at typ_1p20V_27C; the bench overrides every one at its corner
+
+  // INPUT NETWORK
+  parameter real INPUT_GAIN = 0.99724,       // pins over half the open-circuit source
+  parameter real INPUT_TAU = 9.41e-12,       // termination against the pair's gates
+  parameter real INPUT_ZERO = 0.0,
+
+  // DEGENERATED PAIR
+  // pair current times the load, against gate-source voltage (differential)
+  parameter real DRIVE_D1 = 1.3377,
+  parameter real DRIVE_D3 = -2.63,
+  parameter real DRIVE_D5 = -1.7,
+  parameter real DRIVE_D7 = 40.0,
+  // source nodes against that drive: pair current times the degeneration resistor
+  parameter real DEGENERATION_Q1 = 0.6793,
+  parameter real DEGENERATION_Q3 = -0.03,
+  parameter real DEGENERATION_Q5 = -0.05,
+  parameter real TAU_Z = 32.36e-12,          // resistor times the source nodes' capacitance
+  parameter real TAU_G = 4.13e-12,           // resistor times the gate-source capacitance
+
+  // LOAD
+  parameter real LOAD_TAU = 16.81e-12,
+  parameter real LOAD_ZERO = -1.21e-12,      // right-half-plane, through the gate-drain capacitance
+  parameter real COMMON_C0 = 0.24420,        // buffer output common mode against differential pins
+  parameter real COMMON_C2 = -0.00707,
+  parameter real COMMON_C4 = 0.00062,
+
+  // SAMPLER
+  // polynomials in the hold node's offset from HOLD_CENTRE
+  parameter real HOLD_CENTRE = 0.24420,
+  parameter real SWITCH_G0 = 43.30e-3,       // switch conductance in track
+  parameter real SWITCH_G1 = -108.4e-3,
+  parameter real SWITCH_G2 = -30.3e-3,
+  parameter real SWITCH_G3 = 79.3e-3,
+  parameter real TRACK_C0 = 282.2e-15,       // hold node capacitance in track, buffer side held
+  parameter real TRACK_C1 = -14.8e-15,
+  parameter real TRACK_C2 = 29.1e-15,
+  parameter real TRACK_C3 = 4.1e-15,
+  parameter real HOLD_C0 = 285.3e-15,        // and in hold
+  parameter real HOLD_C1 = -15.8e-15,
+  parameter real HOLD_C2 = 27.7e-15,
+  parameter real HOLD_C3 = 1.4e-15,
+  parameter real HOLDP_PEDESTAL0 = -6.34e-3, // held less tracked level
+  parameter real HOLDP_PEDESTAL1 = 8.77e-3,
+  parameter real HOLDP_PEDESTAL2 = 23.7e-3,
+  parameter real HOLDP_PEDESTAL3 = 0.0,
+  parameter real HOLDN_PEDESTAL0 = -6.34e-3,
+  parameter real HOLDN_PEDESTAL1 = 8.77e-3,
+  parameter real HOLDN_PEDESTAL2 = 23.7e-3,
+  parameter real HOLDN_PEDESTAL3 = 0.0,
+  parameter real NEAR_C = 4.354e-15,         // hold node to its own buffer output, in hold
+  parameter real FAR_C = 4.336e-15,          // and to the opposite one, through the dummy
+  parameter real LEAK_I0 = 0.296e-9,         // current into the hold node with all ends level
+  parameter real LEAK_I1 = -1.41e-9,
+  parameter real LEAK_G = 66.8e-12,          // off conductance of the switch, and of the dummy
+
+  // OUTPUT BUFFER
+  parameter real OUTPUT_O0 = 0.87493,        // follower output against hold node offset
+  parameter real OUTPUT_O1 = 0.68775,
+  parameter real OUTPUT_O2 = -0.10159,
+  parameter real OUTPUT_O3 = -0.10563,
+  parameter real OUTPUT_TAU = 9.64e-12,
+  parameter real OUTPUT_ZERO = 4.67e-12
+) (
+  input real vin,                            // differential input at the pins, V
+  input logic phi,                           // high to track
+  output real outp,
+  output real outn
+);
+
+  localparam real STEP = 1e-12;
+
+  real gate, gate_lag, source, drive, load, load_lag, common;
+  real bufp, bufn, bufp_last, bufn_last;
+  real holdp, holdn, outp_lag, outn_lag;
+  logic phi_last;
+
+  // PAIR
+  function automatic real pair(input real u);
+    return u * (DRIVE_D1 + u * u * (DRIVE_D3 + u * u * (DRIVE_D5 + u * u * DRIVE_D7)));
+  endfunction
+
+  function automatic real pair_slope(input real u);
+    return DRIVE_D1 + u * u * (3 * DRIVE_D3 + u * u * (5 * DRIVE_D5 + u * u * 7 * DRIVE_D7));
+  endfunction
+
+  function automatic real degeneration(input real drive);
+    return drive * (DEGENERATION_Q1 + drive * drive * (DEGENERATION_Q3 + drive * drive * DEGENERATION_Q5));
+  endfunction
+
+  function automatic real degeneration_slope(input real drive);
+    return DEGENERATION_Q1 + drive * drive * (3 * DEGENERATION_Q3 + drive * drive * 5 * DEGENERATION_Q5);
+  endfunction
+
+  // SAMPLER
+  function automatic real cubic(input real v, input real c0, input real c1, input real c2, input real c3);
+    real x;
+    x = v - HOLD_CENTRE;
+    return c0 + x * (c1 + x * (c2 + x * c3));
+  endfunction
+
+  function automatic real leak(input real hold, input real own, input real opposite);
+    return LEAK_I0 + LEAK_I1 * (hold - HOLD_CENTRE) + LEAK_G * (own - hold) + LEAK_G * (opposite - hold);
+  endfunction
+
+  function automatic real settle(input real tau);
+    return 1.0 - $exp(-STEP / tau);
+  endfunction
+
+  initial begin
+    gate = 0.0;
+    gate_lag = 0.0;
+    source = 0.0;
+    load_lag = 0.0;
+    bufp = COMMON_C0;
+    bufn = COMMON_C0;
+    holdp = COMMON_C0;
+    holdn = COMMON_C0;
+    outp_lag = 0.0;
+    outn_lag = 0.0;
+    outp = cubic(COMMON_C0, OUTPUT_O0, OUTPUT_O1, OUTPUT_O2, OUTPUT_O3);
+    outn = outp;
+    phi_last = 1'b1;
+  end
+
+  always #1 begin
+    real gate_next, u, rate, decay, hold_static;
+
+    // INPUT NETWORK
+    // pole and zero, as a direct part and a lagged part like the load below
+    gate_lag = gate_lag + ((1.0 - INPUT_ZERO / INPUT_TAU) * INPUT_GAIN * vin - gate_lag) * settle(INPUT_TAU);
+    gate_next = INPUT_ZERO / INPUT_TAU * INPUT_GAIN * vin + gate_lag;
+
+    // DEGENERATED PAIR
+    // (TAU_Z + TAU_G) ds/dt = q(d(u)) - s + TAU_G dg/dt with u = g - s, one exponential Euler step.
+    // A pair whose sources are joined has TAU_Z = TAU_G = 0 and no source node.
+    u = gate - source;
+    drive = pair(u);
+    if (TAU_Z + TAU_G > 0.0) begin
+      rate = (degeneration(drive) - source + TAU_G * (gate_next - gate) / STEP) / (TAU_Z + TAU_G);
+      decay = (1.0 + degeneration_slope(drive) * pair_slope(u)) / (TAU_Z + TAU_G);
+      source = source + rate * (1.0 - $exp(-decay * STEP)) / decay;
+    end
+    gate = gate_next;
+
+    // LOAD
+    // g (1 + s tz) / (1 + s tp) as a direct part and a lagged part
+    load_lag = load_lag + ((1.0 - LOAD_ZERO / LOAD_TAU) * drive - load_lag) * settle(LOAD_TAU);
+    load = LOAD_ZERO / LOAD_TAU * drive + load_lag;
+    common = COMMON_C0 + gate * gate * (COMMON_C2 + gate * gate * COMMON_C4);
+    bufp_last = bufp;
+    bufn_last = bufn;
+    bufp = common + load / 2;
+    bufn = common - load / 2;
+
+    // SAMPLER
+    // C(v) dv/dt = G(v) (buf - v) in track; in hold the couplings and leakage move the node
+    if (phi) begin
+      holdp = holdp + (bufp - holdp) * (1.0 - $exp(-STEP * cubic(holdp, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+                                                   / cubic(holdp, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
+      holdn = holdn + (bufn - holdn) * (1.0 - $exp(-STEP * cubic(holdn, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+                                                   / cubic(holdn, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
+    end else begin
+      if (phi_last) begin
+        holdp = holdp + cubic(holdp, HOLDP_PEDESTAL0, HOLDP_PEDESTAL1, HOLDP_PEDESTAL2, HOLDP_PEDESTAL3);
+        holdn = holdn + cubic(holdn, HOLDN_PEDESTAL0, HOLDN_PEDESTAL1, HOLDN_PEDESTAL2, HOLDN_PEDESTAL3);
+      end
+      holdp = holdp + (NEAR_C * (bufp - bufp_last) + FAR_C * (bufn - bufn_last) + leak(holdp, bufp, bufn) * STEP)
+                      / cubic(holdp, HOLD_C0, HOLD_C1, HOLD_C2, HOLD_C3);
+      holdn = holdn + (NEAR_C * (bufn - bufn_last) + FAR_C * (bufp - bufp_last) + leak(holdn, bufn, bufp) * STEP)
+                      / cubic(holdn, HOLD_C0, HOLD_C1, HOLD_C2, HOLD_C3);
+    end
+    phi_last = phi;
+
+    // OUTPUT BUFFER
+    hold_static = cubic(holdp, OUTPUT_O0, OUTPUT_O1, OUTPUT_O2, OUTPUT_O3);
+    outp_lag = outp_lag + ((1.0 - OUTPUT_ZERO / OUTPUT_TAU) * hold_static - outp_lag) * settle(OUTPUT_TAU);
+    outp = OUTPUT_ZERO / OUTPUT_TAU * hold_static + outp_lag;
+    hold_static = cubic(holdn, OUTPUT_O0, OUTPUT_O1, OUTPUT_O2, OUTPUT_O3);
+    outn_lag = outn_lag + ((1.0 - OUTPUT_ZERO / OUTPUT_TAU) * hold_static - outn_lag) * settle(OUTPUT_TAU);
+    outn = OUTPUT_ZERO / OUTPUT_TAU * hold_static + outn_lag;
+  end
+
+endmodule

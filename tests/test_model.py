@@ -1,0 +1,345 @@
+import math
+import pathlib
+import shutil
+import tempfile
+import unittest
+
+import numpy
+
+from measure import MeasureError, blocks, fit, model, spectrum
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def write_real(path, scale, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [scale, vector]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+def write_complex(path, frequency, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, numpy.real(vector), numpy.imag(vector)]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+class FitTest(unittest.TestCase):
+    def test_odd_polynomial_recovered(self):
+        x = numpy.linspace(-0.3, 0.3, 61)
+        y = 0.9 * x - 1.5 * x ** 3 + 4.0 * x ** 5
+        coefficients = fit.polynomial(x, y, [1, 3, 5], 1e-9)
+        numpy.testing.assert_allclose(coefficients, [0.9, -1.5, 4.0], rtol=1e-6)
+
+    def test_polynomial_that_cannot_follow_fails(self):
+        x = numpy.linspace(-0.3, 0.3, 61)
+        with self.assertRaises(MeasureError):
+            fit.polynomial(x, 0.9 * x - 1.5 * x ** 3, [1], 1e-4)
+
+    def test_polynomial_with_nan_or_too_few_points_fails(self):
+        x = numpy.linspace(-0.3, 0.3, 61)
+        y = 0.9 * x
+        y[10] = numpy.nan
+        with self.assertRaises(MeasureError):
+            fit.polynomial(x, y, [1], 1e-4)
+        with self.assertRaises(MeasureError):
+            fit.polynomial(x[:3], x[:3], [1, 3], 1e-4)
+
+    def test_pole_recovered_and_half_told_apart(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        gain, pole, zero = fit.pole_zero(frequency, 0.7 / (1 + s * 20e-12), (1e8, 6e9))
+        self.assertAlmostEqual(gain, 0.7, delta=1e-9)
+        self.assertAlmostEqual(pole * 1e12, 20.0, delta=1e-6)
+        self.assertAlmostEqual(zero * 1e12, 0.0, delta=1e-6)
+        self.assertAlmostEqual(fit.pole_zero(frequency, 0.7 / (1 + s * 10e-12), (1e8, 6e9))[1] * 1e12, 10.0,
+                               delta=1e-6)
+
+    def test_three_poles_fail_a_pole_zero_fit(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        response = 0.7 / ((1 + s * 20e-12) * (1 + s * 15e-12) * (1 + s * 15e-12))
+        with self.assertRaises(MeasureError):
+            fit.pole_zero(frequency, response, (1e8, 6e9))
+
+    def test_pole_and_zero_recovered_either_sign(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        for zero in (4.7e-12, -1.2e-12):
+            gain, pole, found = fit.pole_zero(frequency, 0.69 * (1 + s * zero) / (1 + s * 9.6e-12), (1e8, 6e9))
+            self.assertAlmostEqual(gain, 0.69, delta=1e-9)
+            self.assertAlmostEqual(pole * 1e12, 9.6, delta=1e-6)
+            self.assertAlmostEqual(found * 1e12, zero * 1e12, delta=1e-6)
+
+    def test_degeneration_recovered(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        ratio = (0.9 + s * 4e-12) / (1.9 + s * 36e-12)
+        t1, tau_z, tau_g = fit.degeneration(frequency, ratio, (1e8, 8e9))
+        self.assertAlmostEqual(t1, 0.9, delta=1e-9)
+        self.assertAlmostEqual(tau_z * 1e12, 32.0, delta=1e-6)
+        self.assertAlmostEqual(tau_g * 1e12, 4.0, delta=1e-6)
+
+
+class InputBufferTest(unittest.TestCase):
+    """A synthetic degenerated pair whose parameters are known, written as the deck writes them."""
+
+    drive = (1.33, -2.6, 0.0, 0.0)
+    degeneration = (0.68, -0.03, 0.0)
+    tau_z, tau_g, tau_in, tau_load, zero_load = 32e-12, 4e-12, 9e-12, 17e-12, -1.2e-12
+
+    def pair(self, u):
+        return sum(c * u ** p for c, p in zip(self.drive, (1, 3, 5, 7)))
+
+    def node(self, y):
+        return sum(c * y ** p for c, p in zip(self.degeneration, (1, 3, 5)))
+
+    def write(self, folder):
+        source = numpy.linspace(-0.7, 0.7, 141)
+        pins = 0.997 * source / 2
+        gate_source = []
+        for target in pins:
+            u = target / 2
+            for _ in range(60):
+                error = u + self.node(self.pair(u)) - target
+                u -= error / (1 + 0.68 * 1.33)
+            gate_source.append(u)
+        gate_source = numpy.array(gate_source)
+        output = self.pair(gate_source)
+        common = 0.245 - 0.007 * pins ** 2
+        write_real(folder / "input_dc.dat", source / 2 + 0.15,
+                   [source, pins, self.node(output), common + output / 2, common - output / 2])
+        frequency = numpy.logspace(8, 10.6, 105)
+        s = 2j * math.pi * frequency
+        t1 = self.drive[0] * self.degeneration[0]
+        pins_ac = 0.5 * 0.997 / (1 + s * self.tau_in)
+        node_ac = pins_ac * (t1 + s * self.tau_g) / (1 + t1 + s * (self.tau_z + self.tau_g))
+        output_ac = self.drive[0] * (pins_ac - node_ac) * (1 + s * self.zero_load) / (1 + s * self.tau_load)
+        write_complex(folder / "input_ac.dat", frequency, [pins_ac, node_ac, output_ac])
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.write(self.folder)
+
+    def test_known_pair_recovered(self):
+        found = blocks.input_buffer(self.folder)
+        self.assertAlmostEqual(found["input_gain"], 0.997, delta=1e-6)
+        self.assertAlmostEqual(found["drive_d1"], 1.33, delta=1e-4)
+        self.assertAlmostEqual(found["drive_d3"], -2.6, delta=0.02)
+        self.assertAlmostEqual(found["degeneration_q1"], 0.68, delta=1e-4)
+        self.assertAlmostEqual(found["common_c0"], 0.245, delta=1e-6)
+        self.assertAlmostEqual(found["common_c2"], -0.007, delta=1e-5)
+        self.assertAlmostEqual(found["tau_z"] * 1e12, 32.0, delta=0.01)
+        self.assertAlmostEqual(found["tau_g"] * 1e12, 4.0, delta=0.01)
+        self.assertAlmostEqual(found["input_tau"] * 1e12, 9.0, delta=0.01)
+        self.assertAlmostEqual(found["load_tau"] * 1e12, 17.0, delta=0.01)
+        self.assertAlmostEqual(found["load_zero"] * 1e12, -1.2, delta=0.01)
+
+    def test_joined_sources_leave_no_source_node(self):
+        self.degeneration = (0.0, 0.0, 0.0)
+        self.tau_g = 0.0
+        self.write(self.folder)
+        found = blocks.input_buffer(self.folder)
+        self.assertEqual(found["tau_z"], 0.0)
+        self.assertEqual(found["tau_g"], 0.0)
+        self.assertAlmostEqual(found["degeneration_q1"], 0.0, delta=1e-12)
+        self.assertAlmostEqual(found["drive_d3"], -2.6, delta=0.02)
+
+    def test_missing_and_garbled_output_fail(self):
+        (self.folder / "input_ac.dat").unlink()
+        with self.assertRaises(MeasureError):
+            blocks.input_buffer(self.folder)
+        self.write(self.folder)
+        shutil.copy(CASES / "garbled.dat", self.folder / "input_dc.dat")
+        with self.assertRaises(MeasureError):
+            blocks.input_buffer(self.folder)
+
+    def test_short_sweep_fails(self):
+        data = numpy.loadtxt(self.folder / "input_dc.dat")
+        numpy.savetxt(self.folder / "input_dc.dat", data[40:100])
+        with self.assertRaises(MeasureError):
+            blocks.input_buffer(self.folder)
+
+
+class SamplerTest(unittest.TestCase):
+    """Admittances and currents as ngspice reports them: into each source's positive node."""
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        omega = 2 * math.pi * 1e9
+        for level in numpy.arange(0.05, 0.501, 0.025):
+            name = f"{level:.3f}".rstrip("0")
+            offset = level - 0.25
+            conductance = 0.043 - 0.1 * offset
+            track_c = 282e-15 - 15e-15 * offset
+            hold_c = 285e-15
+            write_complex(self.folder / f"sampler_admittance_{name}.dat", numpy.array([1e9]),
+                          [numpy.array([-(conductance + 1j * omega * track_c)]), numpy.array([-1j * omega * hold_c])])
+            write_complex(self.folder / f"sampler_near_{name}.dat", numpy.array([1e9]), [numpy.array([1j * omega * 4.4e-15])])
+            write_complex(self.folder / f"sampler_far_{name}.dat", numpy.array([1e9]), [numpy.array([1j * omega * 4.3e-15])])
+            write_real(self.folder / f"sampler_leak_{name}.dat", numpy.array([level, level + 0.05]),
+                       [numpy.array([3e-10, 3e-10 + 0.05 * 7e-11])])
+
+    def test_known_switch_and_node_recovered(self):
+        found = blocks.sampler(self.folder, 0.25)
+        self.assertAlmostEqual(found["switch_g0"], 0.043, delta=1e-9)
+        self.assertAlmostEqual(found["switch_g1"], -0.1, delta=1e-7)
+        self.assertAlmostEqual(found["track_c0"] * 1e15, 282.0, delta=1e-6)
+        self.assertAlmostEqual(found["track_c1"] * 1e15, -15.0, delta=1e-5)
+        self.assertAlmostEqual(found["hold_c0"] * 1e15, 285.0, delta=1e-6)
+        self.assertAlmostEqual(found["near_c"] * 1e15, 4.4, delta=1e-9)
+        self.assertAlmostEqual(found["far_c"] * 1e15, 4.3, delta=1e-9)
+        self.assertAlmostEqual(found["leak_i0"] * 1e9, 0.3, delta=1e-9)
+        self.assertAlmostEqual(found["leak_g"] * 1e12, 70.0, delta=1e-6)
+
+    def test_missing_level_file_fails(self):
+        (self.folder / "sampler_far_0.3.dat").unlink()
+        with self.assertRaises(MeasureError):
+            blocks.sampler(self.folder, 0.25)
+
+
+class PedestalTest(unittest.TestCase):
+    """A clock whose falling edge comes early or late in each period, with a known pedestal."""
+
+    def record(self, edge_phase, folder):
+        time = numpy.arange(0, 9e-9, 0.5e-12)
+        phase = numpy.mod(time - edge_phase, 250e-12)
+        # falls through 0.6 V at each edge, low for 125 ps, 10 ps edges
+        clock = numpy.interp(phase, [0, 5e-12, 120e-12, 130e-12, 245e-12, 250e-12], [0.6, 0, 0, 1.2, 1.2, 0.6])
+        steps = [590e-12 + 750e-12 * level + ramp for level in range(11) for ramp in (0, 20e-12)]
+        values = [value for level in range(11)
+                  for value in (-0.25 + 0.05 * (level - 1) if level else 0.0, -0.25 + 0.05 * level)]
+        levels = numpy.interp(time, [0] + steps, [0.0] + values)
+        bufp = 0.25 + 0.35 * levels
+        bufn = 0.25 - 0.35 * levels
+        # each hold node follows its buffer in track and keeps buffer plus pedestal in hold
+        falling = numpy.nonzero((clock[:-1] > 0.6) & (clock[1:] <= 0.6))[0]
+        holdp, holdn = bufp.copy(), bufn.copy()
+        for index in falling:
+            stop = min(index + 250, len(time))
+            holdp[index:stop] = bufp[index] - 0.006 + 0.02 * (bufp[index] - 0.25)
+            holdn[index:stop] = bufn[index] - 0.007 + 0.01 * (bufn[index] - 0.25)
+        write_real(folder / "pedestal.dat", time, [clock, bufp, bufn, holdp, holdn])
+
+    def test_known_pedestal_at_early_and_late_edges(self):
+        for edge_phase in (225e-12, 25e-12):
+            with self.subTest(edge_phase=edge_phase):
+                folder = pathlib.Path(tempfile.mkdtemp())
+                self.addCleanup(shutil.rmtree, folder)
+                self.record(edge_phase, folder)
+                found = blocks.pedestal(folder, 1.2, 0.25)
+                self.assertAlmostEqual(found["holdp_pedestal0"] * 1e3, -6.0, delta=0.05)
+                self.assertAlmostEqual(found["holdp_pedestal1"], 0.02, delta=1e-3)
+                self.assertAlmostEqual(found["holdn_pedestal0"] * 1e3, -7.0, delta=0.05)
+                self.assertAlmostEqual(found["holdn_pedestal1"], 0.01, delta=1e-3)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(MeasureError):
+            blocks.pedestal(CASES, 1.2, 0.25)
+
+
+class ComposeTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+        self.deck = self.folder / "deck.sp"
+        self.deck.write_text("title line\n.include ../circuit/track_hold.spice\n.param tone = 1g\nv1 a 0 1\n.end\n")
+
+    def test_include_and_parameter_replaced(self):
+        text = model.compose(self.deck, "/corner/header.spice", "/corner/cells.spice", {"tone": "2e9"})
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "title line")
+        self.assertEqual(lines[1:3], [".include /corner/header.spice", ".include /corner/cells.spice"])
+        self.assertIn(".subckt track_hold VDD VSS INP INN CLK IBIAS OUTP OUTN", text)
+        self.assertIn(".param tone = 2e9", lines)
+        self.assertNotIn("../circuit/track_hold.spice", text)
+
+    def test_unknown_parameter_or_missing_include_fails(self):
+        with self.assertRaises(MeasureError):
+            model.compose(self.deck, "h", "n", {"frequency": "2e9"})
+        self.deck.write_text("title line\nv1 a 0 1\n.end\n")
+        with self.assertRaises(MeasureError):
+            model.compose(self.deck, "h", "n")
+
+
+class SamplesTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_count_garbled_and_missing(self):
+        path = self.folder / "samples.txt"
+        path.write_text("0.1\n-0.2\n0.3\n")
+        numpy.testing.assert_allclose(model.read_samples(path, 3), [0.1, -0.2, 0.3])
+        with self.assertRaises(MeasureError):
+            model.read_samples(path, 4)
+        path.write_text("0.1\nnan\n0.3\n")
+        with self.assertRaises(MeasureError):
+            model.read_samples(path, 3)
+        path.write_text("0.1\nx\n0.3\n")
+        with self.assertRaises(MeasureError):
+            model.read_samples(path, 3)
+        path.unlink()
+        with self.assertRaises(MeasureError):
+            model.read_samples(path, 3)
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed")
+class ModelTest(unittest.TestCase):
+    """The SystemVerilog model against answers worked by hand for a linear chain and one cubic."""
+
+    linear = {
+        "input_gain": 1.0, "input_tau": 1e-15, "input_zero": 0.0,
+        "drive_d1": 0.7, "drive_d3": 0.0, "drive_d5": 0.0, "drive_d7": 0.0,
+        "degeneration_q1": 0.0, "degeneration_q3": 0.0, "degeneration_q5": 0.0, "tau_z": 0.0, "tau_g": 0.0,
+        "load_tau": 1e-15, "load_zero": 0.0, "common_c0": 0.25, "common_c2": 0.0, "common_c4": 0.0,
+        "hold_centre": 0.25, "switch_g0": 1.0, "switch_g1": 0.0, "switch_g2": 0.0, "switch_g3": 0.0,
+        "track_c0": 100e-15, "track_c1": 0.0, "track_c2": 0.0, "track_c3": 0.0,
+        "hold_c0": 100e-15, "hold_c1": 0.0, "hold_c2": 0.0, "hold_c3": 0.0,
+        "holdp_pedestal0": 0.0, "holdp_pedestal1": 0.0, "holdp_pedestal2": 0.0, "holdp_pedestal3": 0.0,
+        "holdn_pedestal0": 0.0, "holdn_pedestal1": 0.0, "holdn_pedestal2": 0.0, "holdn_pedestal3": 0.0,
+        "near_c": 0.0, "far_c": 0.0, "leak_i0": 0.0, "leak_i1": 0.0, "leak_g": 0.0,
+        "output_o0": 0.9, "output_o1": 0.5, "output_o2": 0.0, "output_o3": 0.0,
+        "output_tau": 1e-15, "output_zero": 0.0,
+    }
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_linear_chain_gain(self):
+        samples = model.run_model(self.linear, self.folder, 31)
+        figures = spectrum.sfdr(samples, 31)
+        # 0.2 V through 0.7 and then 0.5, with a 0.1 ps switch time constant
+        self.assertAlmostEqual(figures["amplitude_v"], 0.07, delta=2e-4)
+        self.assertGreater(figures["sfdr_dbc"], 100)
+
+    def test_output_cubic_gives_known_third_harmonic(self):
+        parameters = dict(self.linear, output_o3=-2.0)
+        figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
+        # each hold node swings a = 0.07 V, and each side's cubic gives a third harmonic of
+        # o3 a^3 / 4 against o1 a + 3 o3 a^3 / 4
+        side = 0.07
+        expected = 20 * math.log10(2.0 * side ** 3 / 4 / (0.5 * side - 3 * 2.0 * side ** 3 / 4))
+        self.assertAlmostEqual(figures["hd3_dbc"], expected, delta=0.1)
+        self.assertAlmostEqual(figures["sfdr_dbc"], -expected, delta=0.1)
+
+    def test_pedestal_slope_changes_gain_only(self):
+        parameters = dict(self.linear, holdp_pedestal1=0.1, holdn_pedestal1=0.1)
+        figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
+        self.assertAlmostEqual(figures["amplitude_v"], 0.07 * 1.1, delta=2e-4)
+
+    def test_incoherent_tone_and_bad_parameter_fail(self):
+        with self.assertRaises(MeasureError):
+            model.run_model(self.linear, self.folder, 32)
+        with self.assertRaises(MeasureError):
+            model.run_model(dict(self.linear, drive_d1=float("nan")), self.folder, 31)
+        with self.assertRaises(MeasureError):
+            model.run_model(dict(self.linear, no_such_parameter=1.0), self.folder, 31)
+
+
+if __name__ == "__main__":
+    unittest.main()
