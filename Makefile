@@ -4,14 +4,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := typ_1p20V_27C
 ROW_BENCHES := track hold sfdr droop
-BLOCK_BENCHES := block_bias block_input_buffer block_clock_driver block_sampler block_sampler_feedthrough block_output_buffer
+BLOCK_BENCHES := block_bias block_input_buffer block_clock_driver block_sampler block_sampler_feedthrough block_output_buffer noise
 LAYOUT := build/gds/sampler.gds
 CROSSED_BENCHES := $(BLOCK_BENCHES) track hold sfdr droop
+ISOLATION_FREQUENCIES := 0.25e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,4e9
+ISOLATION_RECORD := doc/records/isolation_frequency.csv
 
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test unit blocks signoff crossed layout tables figures clean
+.PHONY: typical test unit blocks signoff crossed isolation_sweep layout tables figures clean
 
 # MAIN JOB
 typical: layout
@@ -26,7 +28,7 @@ test: unit blocks signoff
 unit: $(VENV)/ready
 	$(PYTHON) -m unittest discover -s tests -v
 
-# block benches print the worst-instant figures at every corner; no row judges them
+# block benches print the worst-instant figures and the noise estimate at every corner; no row judges them
 blocks: layout
 	@for bench in $(BLOCK_BENCHES); do \
 		signoff sim signoff/tha.toml $$bench || exit 1; \
@@ -53,6 +55,16 @@ crossed: layout
 	$(PYTHON) sweeps/record.py $(CROSSED_BENCHES)
 	@if [ -s build/crossed/failed ]; then echo "failed:" $$(cat build/crossed/failed); exit 1; fi
 
+# HOLD ISOLATION AGAINST FREQUENCY
+# Not part of CI. Every frequency must be a whole number of periods in the 8 ns that the isolation
+# job analyses. The 24 runs take about 25 s each, so two cores are enough.
+isolation_sweep: layout
+	@mkdir -p build/isolation
+	signoff sim sweeps/isolation.toml hold -j 2 --at isolation_hz=$(ISOLATION_FREQUENCIES) \
+		>build/isolation/hold.log 2>&1 || { cat build/isolation/hold.log; exit 1; }
+	@cat build/isolation/hold.log
+	$(PYTHON) sweeps/isolation_record.py build/isolation/hold.log $(ISOLATION_FREQUENCIES)
+
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -70,8 +82,9 @@ tables: $(VENV)/ready
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/inverter_delay.py
 
-# README plots, from fresh runs
+# README plots, from fresh runs and from the isolation sweep's record, which is too long to rerun here
 figures: layout
+	@test -f $(ISOLATION_RECORD) || { echo "$(ISOLATION_RECORD) is missing: run make isolation_sweep first"; exit 1; }
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	signoff sim signoff/tha.toml track
 	signoff sim signoff/tha.toml sfdr --corner $(TYPICAL)

@@ -6,9 +6,11 @@ vsupply vdd 0 {vdd}
 ibias ibias 0 100u
 
 * INPUT
-* full scale at 2 GHz, 0.8 Vpp differential open circuit behind 50 ohm
-vinp sourcep 0 dc 0.15 sin(0.15 0.2 2g)
-vinn sourcen 0 dc 0.15 sin(0.15 -0.2 2g)
+* full scale, 0.8 Vpp differential open circuit behind 50 ohm. The row runs at 2 GHz, and a
+* sweep sets isolation_hz, which the isolation job reads back from SIGNOFF_ISOLATION_HZ.
+.param isolation_hz=2g
+vinp sourcep 0 dc 0.15 sin(0.15 0.2 {isolation_hz})
+vinn sourcen 0 dc 0.15 sin(0.15 -0.2 {isolation_hz})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 

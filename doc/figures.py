@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Plots for the README: the held-sample spectrum and the track response from the benches' run folders, and the drawn sampler core from its GDS."""
+"""Plots for the README: the held-sample spectrum and the track response from the benches' run folders, hold isolation against frequency from its sweep's record, and the drawn sampler core from its GDS."""
 
 import argparse
+import csv
 import pathlib
 import sys
 
 import gdstk
 import matplotlib
+import matplotlib.ticker
 import numpy
 
 matplotlib.use("Agg")
@@ -57,6 +59,47 @@ def track_plot(runs, out):
     figure.savefig(out / "track_response.png", dpi=90)
 
 
+def read_isolation(record):
+    if not record.is_file():
+        raise SystemExit(f"{record} is missing: run make isolation_sweep first")
+    curves = {}
+    with open(record, newline="") as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            try:
+                point = [float(row[name]) for name in ("frequency_ghz", "isolation_detrended_db", "isolation_db")]
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"{record}:{rows.line_num}: unreadable row {row}") from None
+            curves.setdefault(row["corner"], []).append(point)
+    if not curves:
+        raise SystemExit(f"{record} holds no rows")
+    return {corner: numpy.array(sorted(points)) for corner, points in curves.items()}
+
+
+def isolation_plot(record, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner, points in read_isolation(record).items():
+        frequency, detrended, plain = points.T
+        line, = axes.semilogx(frequency, detrended, marker="o", markersize=3, label=corner)
+        row = frequency == post.ISOLATION_HZ / 1e9
+        axes.plot(frequency[row], plain[row], linestyle="none", marker="s", markersize=6,
+                  markerfacecolor="none", color=line.get_color())
+    axes.plot([], [], linestyle="none", marker="s", markerfacecolor="none", color="grey",
+              label="row figure at 2 GHz, drift not fitted")
+    axes.axhline(40, color="grey", linewidth=0.8, linestyle="--", label="limit, 40 dB")
+    axes.set_xticks([0.25, 0.5, 1, 2, 4], ["0.25", "0.5", "1", "2", "4"])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_ylim(30, 140)
+    axes.set_xlabel("input frequency (GHz)")
+    axes.set_ylabel("track over hold output (dB)")
+    axes.set_title("hold-mode isolation, drift fitted out, sampler core extracted (hold bench, make isolation_sweep)",
+                   fontsize=8)
+    axes.legend(fontsize=6, loc="lower right")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "isolation_frequency.png", dpi=90)
+
+
 # layer, colour and label of what the core plot shows, bottom up
 LAYOUT_LAYERS = [
     ((1, 0), "#2ca02c", "Activ"),
@@ -96,11 +139,15 @@ def main():
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "figures"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sampler.gds"))
+    parser.add_argument("--isolation", default=str(ROOT / "doc" / "records" / "isolation_frequency.csv"))
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    # a missing record stops here, before any plot is rewritten
+    read_isolation(pathlib.Path(arguments.isolation))
     spectrum_plot(pathlib.Path(arguments.runs), out)
     track_plot(pathlib.Path(arguments.runs), out)
+    isolation_plot(pathlib.Path(arguments.isolation), out)
     layout_plot(pathlib.Path(arguments.gds), out)
 
 

@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from measure import MeasureError, droop, report, sampling, spectrum, waveform
+from measure import MeasureError, droop, noise, report, sampling, spectrum, waveform
 
 SAMPLE_RATE = 4e9
 RECORD = 128
@@ -20,7 +20,12 @@ SETTLE = 3e-9
 HOLD_SKIP = 1e-9
 HOLD_SPAN = 8e-9
 ISOLATION_HZ = 2e9
-ISOLATION_PERIODS = 16
+ISOLATION_SPAN = 8e-9
+HOLD_CAPACITANCE = 100e-15
+FULL_SCALE = 0.2  # differential amplitude at the pins
+GAIN_HZ = 100e6
+DENSITY_DROP_DB = 20
+RPPD_RATIO_BAND = (0.8, 1.25)
 
 
 def tones(folder, vdd):
@@ -78,29 +83,134 @@ def droop_figures(folder, vdd):
     }
 
 
-def isolation(folder, vdd):
-    """Track gain over hold gain at 2 GHz, from the output's tone with the clock high, then low."""
+def isolation(folder, vdd, frequency=ISOLATION_HZ, detrend=False):
+    """Track gain over hold gain at one frequency, from the output's tone with the clock high, then low."""
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise MeasureError(f"isolation frequency {frequency} Hz is not a positive number")
+    periods = round(frequency * ISOLATION_SPAN)
+    if periods < 1 or abs(frequency * ISOLATION_SPAN - periods) > 1e-6:
+        raise MeasureError(f"{frequency / 1e9:g} GHz is not a whole number of periods in "
+                           f"{ISOLATION_SPAN * 1e9:g} ns, so its tone is not coherent")
+    span = periods / frequency
     amplitudes = {}
+    detrended = {}
     for mode, clock_high in (("track", True), ("hold", False)):
         path = pathlib.Path(folder) / f"isolation_{mode}.dat"
         time, (clock, output) = waveform.read(path, 2)
-        span = ISOLATION_PERIODS / ISOLATION_HZ
         window = time >= time[-1] - span
         level = clock[window]
         static = numpy.all(level > 0.9 * vdd) if clock_high else numpy.all(level < 0.1 * vdd)
         if not static:
             raise MeasureError(f"{path}: clock is not static {'high' if clock_high else 'low'} "
                                f"over the last {span * 1e9:.0f} ns")
-        tone = spectrum.phasors(time, output, ISOLATION_HZ, 1, ISOLATION_PERIODS)
+        tone = spectrum.phasors(time, output, frequency, 1, periods)
         amplitudes[mode] = abs(tone[1])
+        # a deck run at another frequency than the one analysed leaves almost nothing in this bin
+        if clock_high and amplitudes[mode] < 0.25 * numpy.ptp(output[window]):
+            raise MeasureError(f"{path}: the track output holds no tone at {frequency / 1e9:g} GHz")
+        if detrend:
+            detrended[mode] = spectrum.detrended_tone(time, output, frequency, periods)
     if amplitudes["track"] == 0:
         raise MeasureError("no output in track")
     track_db = 20 * math.log10(amplitudes["track"])
     hold_db = 20 * math.log10(max(amplitudes["hold"], 1e-300))
-    return {"track_output_dbv": track_db, "hold_output_dbv": hold_db, "isolation_db": track_db - hold_db}
+    figures = {"track_output_dbv": track_db, "hold_output_dbv": hold_db, "isolation_db": track_db - hold_db}
+    if detrend:
+        (track_amplitude, _), (hold_amplitude, hold_level) = detrended["track"], detrended["hold"]
+        hold_detrended_db = 20 * math.log10(max(hold_amplitude, 1e-300))
+        figures["hold_output_detrended_dbv"] = hold_detrended_db
+        figures["isolation_detrended_db"] = 20 * math.log10(track_amplitude) - hold_detrended_db
+        figures["hold_output_level_mv"] = hold_level * 1e3
+    return figures
 
 
-JOBS = {"tones": tones, "sfdr": sfdr, "droop": droop_figures, "isolation": isolation}
+def noise_figures(folder, temperature):
+    """Noise estimate: .noise in track plus kT/C of the hold capacitors, and the rppd noise check.
+
+    ngspice has no periodic noise analysis and its devices are silent in transient, so every
+    figure here is an estimate.
+    """
+    folder = pathlib.Path(folder)
+    kelvin = temperature + 273.15
+
+    # OPERATING POINT
+    # When every DC method fails, ngspice takes the end of a short transient as the operating point
+    # and says so only in its log, so a run whose log mentions it is refused.
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: simulator log is missing")
+    if "transient op" in log.read_text(errors="replace").lower():
+        raise MeasureError(f"{log}: an operating point came from a transient, not a DC solution")
+
+    frequency, (density,) = waveform.read(folder / "noise_density.dat", 1)
+    gain_frequency, (output_gains, hold_gains) = waveform.read(folder / "noise_gain.dat", 2)
+    current, (voltage,) = waveform.read(folder / "rppd_dc.dat", 1)
+    check_frequency, (check_density,) = waveform.read(folder / "rppd_density.dat", 1)
+
+    # OUTPUT NOISE IN TRACK
+    output_rms = noise.integrated_rms(frequency, density)
+    drop_db = 20 * math.log10(noise.level_at(frequency, density, GAIN_HZ) / density[-1])
+    if drop_db < DENSITY_DROP_DB:
+        raise MeasureError(f"noise density falls only {drop_db:.1f} dB from {GAIN_HZ / 1e6:g} MHz to "
+                           f"{frequency[-1] / 1e9:g} GHz, so its integral is cut short")
+
+    # REFERRED TO THE PINS
+    output_gain = noise.level_at(gain_frequency, output_gains, GAIN_HZ)
+    hold_gain = noise.level_at(gain_frequency, hold_gains, GAIN_HZ)
+    if output_gain <= 0 or hold_gain <= 0:
+        raise MeasureError("no gain from the pins")
+    input_rms = output_rms / output_gain
+    # The hold capacitors' kT/C is referred to the pins by the gain from the pins to the hold
+    # nodes with the switches closed, which is the input buffer's own gain. It takes the 100 fF
+    # cmim alone, though each hold node carries about 280 fF in all, so it reads high.
+    sampled_rms = noise.sampled_rms(HOLD_CAPACITANCE, kelvin) / hold_gain
+    # The track-mode integral already holds the switches' own kT/C on the hold nodes, so the sum
+    # counts it twice and is pessimistic by at most that much.
+    estimate = math.hypot(input_rms, sampled_rms)
+
+    # RPPD CHECK
+    if numpy.any(current <= 0):
+        raise MeasureError("rppd_dc.dat: the check current must be positive")
+    resistance = float(numpy.mean(voltage / current))
+    ratio = noise.thermal_ratio(check_frequency, check_density, resistance, kelvin)
+    low, high = RPPD_RATIO_BAND
+    if not low <= ratio <= high:
+        raise MeasureError(f"rppd noise is {ratio:.3g} times 4kTR, outside {low} to {high}, "
+                           "so .noise can't be trusted with the kit's resistors")
+
+    return {
+        "noise_output_uv": output_rms * 1e6,
+        "noise_input_uv": input_rms * 1e6,
+        "ktc_input_uv": sampled_rms * 1e6,
+        "noise_estimate_uv": estimate * 1e6,
+        "snr_estimate_db": 20 * math.log10(FULL_SCALE / math.sqrt(2) / estimate),
+        "rppd_noise_ratio": ratio,
+        "output_gain": output_gain,
+        "hold_gain": hold_gain,
+        "noise_density_drop_db": drop_db,
+        "rppd_resistance_ohm": resistance,
+    }
+
+
+# each job with the run condition that it needs
+JOBS = {
+    "tones": (tones, "vdd"),
+    "sfdr": (sfdr, "vdd"),
+    "droop": (droop_figures, "vdd"),
+    "isolation": (isolation, "vdd"),
+    "noise": (noise_figures, "temp"),
+}
+CONDITIONS = {"vdd": ("SIGNOFF_VDD", "supply"), "temp": ("SIGNOFF_TEMP", "temperature")}
+
+
+def condition(options, key):
+    variable, label = CONDITIONS[key]
+    value = getattr(options, key)
+    if value is None:
+        if variable not in os.environ:
+            raise MeasureError(f"no {label} given: set --{key} or {variable}")
+        value = float(os.environ[variable])
+    return value
 
 
 def main(arguments=None):
@@ -108,15 +218,21 @@ def main(arguments=None):
     parser.add_argument("job", choices=sorted(JOBS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts; default $SIGNOFF_VDD")
+    parser.add_argument("--temp", type=float, default=None, help="temperature in C; default $SIGNOFF_TEMP")
+    parser.add_argument("--frequency", default=None,
+                        help="isolation tone in hertz; default $SIGNOFF_ISOLATION_HZ, else 2 GHz")
+    parser.add_argument("--detrend", action="store_true",
+                        help="isolation: also fit each tone together with a straight line")
     options = parser.parse_args(arguments)
 
     def compute():
-        vdd = options.vdd
-        if vdd is None:
-            if "SIGNOFF_VDD" not in os.environ:
-                raise MeasureError("no supply given: set --vdd or SIGNOFF_VDD")
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        return JOBS[options.job](options.folder, vdd)
+        job, key = JOBS[options.job]
+        if options.job == "isolation":
+            frequency = options.frequency or os.environ.get("SIGNOFF_ISOLATION_HZ") or ISOLATION_HZ
+            return isolation(options.folder, condition(options, key), float(frequency), options.detrend)
+        if options.frequency or options.detrend:
+            raise MeasureError("--frequency and --detrend belong to the isolation job")
+        return job(options.folder, condition(options, key))
 
     return report("measure", compute)
 

@@ -16,6 +16,33 @@ def phasors(time, signal, frequency, harmonics, periods):
     The waveform is resampled on a uniform grid and taken through a rectangular DFT,
     which is exact for a periodic signal. Index k holds harmonic k (index 0 is DC).
     """
+    start, span, values = _resampled(time, signal, frequency, periods)
+    points = len(values)
+    if harmonics * periods >= points // 2:
+        raise MeasureError("too many harmonics for the resampling grid")
+    spectrum = numpy.fft.rfft(values) / points
+    result = [spectrum[0].real]
+    for harmonic in range(1, harmonics + 1):
+        result.append(2 * spectrum[harmonic * periods] * cmath.exp(-2j * math.pi * harmonic * periods * start / span))
+    return result
+
+
+def detrended_tone(time, signal, frequency, periods):
+    """The tone's amplitude and the mean level over the last whole `periods` periods, fitted with a straight line.
+
+    A ramp of D across the window leaks D / (pi k) into bin k of a rectangular DFT, which can
+    hide a tone far below the drift of a held node when the window holds few periods.
+    """
+    _, _, values = _resampled(time, signal, frequency, periods)
+    phase = 2 * math.pi * periods * numpy.arange(len(values)) / len(values)
+    ramp = numpy.linspace(-0.5, 0.5, len(values))
+    basis = numpy.column_stack([numpy.ones_like(ramp), ramp, numpy.cos(phase), numpy.sin(phase)])
+    coefficients, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    return math.hypot(coefficients[2], coefficients[3]), float(coefficients[0])
+
+
+def _resampled(time, signal, frequency, periods):
+    """The window's start, its span and the signal on a uniform grid of POINTS_PER_PERIOD a period."""
     if frequency <= 0 or periods < 1:
         raise MeasureError("tone frequency and period count must be positive")
     span = periods / frequency
@@ -24,15 +51,8 @@ def phasors(time, signal, frequency, harmonics, periods):
     if start < time[0]:
         raise MeasureError(f"record of {(stop - time[0]) * 1e9:.3f} ns is shorter than {periods} periods")
     points = POINTS_PER_PERIOD * periods
-    if harmonics * periods >= points // 2:
-        raise MeasureError("too many harmonics for the resampling grid")
     grid = start + numpy.arange(points) * (span / points)
-    values = numpy.interp(grid, time, signal)
-    spectrum = numpy.fft.rfft(values) / points
-    result = [spectrum[0].real]
-    for harmonic in range(1, harmonics + 1):
-        result.append(2 * spectrum[harmonic * periods] * cmath.exp(-2j * math.pi * harmonic * periods * start / span))
-    return result
+    return start, span, numpy.interp(grid, time, signal)
 
 
 def distortion(tone):

@@ -3,13 +3,14 @@ import io
 import math
 import os
 import pathlib
+import shutil
 import tempfile
 import unittest
 from unittest import mock
 
 import numpy
 
-from measure import MeasureError, droop, post, sampling, spectrum, waveform
+from measure import MeasureError, droop, noise, post, sampling, spectrum, waveform
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PERIOD = 250e-12
@@ -65,6 +66,37 @@ class ToneTest(unittest.TestCase):
         short = time < 5e-9
         with self.assertRaises(MeasureError):
             spectrum.phasors(time[short], signal[short], self.frequency, 3, 8)
+
+
+class DetrendTest(unittest.TestCase):
+    frequency = 0.25e9
+
+    def held(self, ramp, level=0.05, amplitude=1e-6):
+        time = numpy.arange(0, 10.5e-9, 1e-12)
+        signal = (level + ramp * (time - time[-1] + 4e-9) / 8e-9
+                  + amplitude * numpy.sin(2 * math.pi * self.frequency * time + 0.4))
+        return time, signal
+
+    def test_tone_under_ramp_both_signs(self):
+        for ramp in (20e-6, -20e-6):
+            with self.subTest(ramp=ramp):
+                time, signal = self.held(ramp)
+                amplitude, level = spectrum.detrended_tone(time, signal, self.frequency, 2)
+                self.assertAlmostEqual(amplitude, 1e-6, delta=1e-8)
+                self.assertAlmostEqual(level, 0.05, delta=1e-7)
+                # the plain DFT takes the ramp's leak, 20 uV / (2 pi), for the tone
+                self.assertGreater(abs(spectrum.phasors(time, signal, self.frequency, 1, 2)[1]), 2e-6)
+
+    def test_level_sign(self):
+        time, signal = self.held(0.0, level=-0.03, amplitude=2e-6)
+        amplitude, level = spectrum.detrended_tone(time, signal, self.frequency, 2)
+        self.assertAlmostEqual(amplitude, 2e-6, delta=2e-8)
+        self.assertAlmostEqual(level, -0.03, delta=1e-7)
+
+    def test_short_record_fails(self):
+        time, signal = self.held(0.0)
+        with self.assertRaises(MeasureError):
+            spectrum.detrended_tone(time, signal, self.frequency, 3)
 
 
 class SfdrTest(unittest.TestCase):
@@ -153,6 +185,49 @@ class DroopTest(unittest.TestCase):
             droop.worst({})
 
 
+class NoiseTest(unittest.TestCase):
+    frequency = numpy.logspace(6, 10, 81)
+
+    def test_flat_density(self):
+        density = numpy.full_like(self.frequency, 10e-9)
+        rms = noise.integrated_rms(self.frequency, density)
+        self.assertAlmostEqual(rms, 10e-9 * math.sqrt(10e9 - 1e6), delta=1e-9)
+
+    def test_single_pole(self):
+        frequency = numpy.logspace(6, 12, 121)
+        pole = 10e9
+        density = 2e-9 / numpy.sqrt(1 + (frequency / pole) ** 2)
+        expected = 2e-9 * math.sqrt(pole * (math.atan(1e12 / pole) - math.atan(1e6 / pole)))
+        self.assertAlmostEqual(noise.integrated_rms(frequency, density) / expected, 1.0, delta=2e-3)
+
+    def test_level_at(self):
+        values = numpy.log10(self.frequency)
+        self.assertAlmostEqual(noise.level_at(self.frequency, values, 1e8), 8.0, delta=1e-9)
+        with self.assertRaises(MeasureError):
+            noise.level_at(self.frequency, values, 1e11)
+
+    def test_thermal_ratio(self):
+        kelvin = 300.15
+        thermal = math.sqrt(4 * noise.BOLTZMANN * kelvin * 28.2)
+        density = numpy.full_like(self.frequency, thermal)
+        self.assertAlmostEqual(noise.thermal_ratio(self.frequency, density, 28.2, kelvin), 1.0, delta=1e-9)
+        self.assertAlmostEqual(noise.thermal_ratio(self.frequency, density * math.sqrt(2), 28.2, kelvin),
+                               2.0, delta=1e-9)
+        self.assertAlmostEqual(noise.thermal_ratio(self.frequency, density, 56.4, kelvin), 0.5, delta=1e-9)
+
+    def test_sampled_rms(self):
+        # sqrt(2 kT / C) for two 100 fF capacitors at 300 K
+        self.assertAlmostEqual(noise.sampled_rms(100e-15, 300.0) * 1e6, 287.8, delta=0.1)
+        self.assertAlmostEqual(noise.sampled_rms(100e-15, 300.0, sides=1) * 1e6, 203.5, delta=0.1)
+
+    def test_bad_spectra_fail(self):
+        density = numpy.full_like(self.frequency, 1e-9)
+        for frequency, values in ((self.frequency[::-1], density), (self.frequency, density * 0),
+                                  (self.frequency[:1], density[:1]), (self.frequency - 1e6, density)):
+            with self.subTest(points=len(frequency)), self.assertRaises(MeasureError):
+                noise.integrated_rms(frequency, values)
+
+
 class WaveformTest(unittest.TestCase):
     def test_bad_files_fail(self):
         for name in ("empty.dat", "garbled.dat", "short_row.dat", "not_finite.dat", "one_point.dat",
@@ -237,11 +312,14 @@ class PostTest(unittest.TestCase):
             status, _, errors = self.run_post(["droop", "--folder", folder, "--vdd", "1.2"])
             self.assertEqual(status, 1)
 
-    def isolation_records(self, folder, track_amplitude, hold_amplitude, hold_clock=0.0):
+    def isolation_records(self, folder, track_amplitude, hold_amplitude, hold_clock=0.0,
+                          frequency=post.ISOLATION_HZ, hold_level=0.05, hold_ramp=0.0):
         time = numpy.arange(0, 10.5e-9, 1e-12)
-        omega = 2 * math.pi * post.ISOLATION_HZ
+        omega = 2 * math.pi * frequency
         for mode, amplitude, clock in (("track", track_amplitude, 1.2), ("hold", hold_amplitude, hold_clock)):
             output = 0.05 + amplitude * numpy.sin(omega * time + 0.4)
+            if mode == "hold":
+                output += hold_level - 0.05 + hold_ramp * (time - 6.5e-9) / 8e-9
             write_columns(pathlib.Path(folder) / f"isolation_{mode}.dat", time,
                           [numpy.full_like(time, clock), output])
 
@@ -266,6 +344,168 @@ class PostTest(unittest.TestCase):
             status, _, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2"])
             self.assertEqual(status, 1)
             self.assertIn("missing", errors)
+
+    def noise_run(self, folder, pole=10e9, log="Note: Dynamic gmin stepping completed\n"):
+        """A run at 27 C: a 2 nV/rtHz single pole, gains of 0.5 and 0.8, and a 28.2 ohm rppd check."""
+        folder = pathlib.Path(folder)
+        resistance = 28.2
+        frequency = numpy.logspace(6, 12, 121)
+        density = 2e-9 / numpy.sqrt(1 + (frequency / pole) ** 2)
+        write_columns(folder / "noise_density.dat", frequency, [density])
+        gain_frequency = numpy.logspace(7, 9, 21)
+        write_columns(folder / "noise_gain.dat", gain_frequency,
+                      [numpy.full_like(gain_frequency, 0.5), numpy.full_like(gain_frequency, 0.8)])
+        current = numpy.array([50e-6, 100e-6, 150e-6])
+        write_columns(folder / "rppd_dc.dat", current, [current * resistance])
+        check_frequency = numpy.logspace(6, 8, 21)
+        thermal = math.sqrt(4 * noise.BOLTZMANN * 300.15 * resistance)
+        write_columns(folder / "rppd_density.dat", check_frequency, [numpy.full_like(check_frequency, thermal)])
+        (folder / "run.log").write_text(log)
+        return 2e-9 * math.sqrt(pole * (math.atan(1e12 / pole) - math.atan(1e6 / pole)))
+
+    def test_noise_job(self):
+        with tempfile.TemporaryDirectory() as folder:
+            output = self.noise_run(folder)
+            status, figures, _ = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 0)
+            sampled = math.sqrt(2 * noise.BOLTZMANN * 300.15 / 100e-15) / 0.8
+            estimate = math.hypot(output / 0.5, sampled)
+            self.assertAlmostEqual(figures["noise_output_uv"] / (output * 1e6), 1.0, delta=2e-3)
+            self.assertAlmostEqual(figures["noise_input_uv"] / (output / 0.5 * 1e6), 1.0, delta=2e-3)
+            self.assertAlmostEqual(figures["ktc_input_uv"], sampled * 1e6, delta=0.01)
+            self.assertAlmostEqual(figures["noise_estimate_uv"] / (estimate * 1e6), 1.0, delta=2e-3)
+            self.assertAlmostEqual(figures["snr_estimate_db"], 20 * math.log10(0.2 / math.sqrt(2) / estimate),
+                                   delta=0.02)
+            self.assertAlmostEqual(figures["rppd_noise_ratio"], 1.0, delta=1e-4)
+            self.assertAlmostEqual(figures["rppd_resistance_ohm"], 28.2, delta=1e-4)
+            self.assertAlmostEqual(figures["noise_density_drop_db"], 40.0, delta=0.1)
+
+    def test_noise_job_rppd_band(self):
+        with tempfile.TemporaryDirectory() as folder:
+            # a resistor that makes half of 4kTR, and a check run at 27 C read as -40 C
+            self.noise_run(folder)
+            path = pathlib.Path(folder) / "rppd_density.dat"
+            rows = numpy.loadtxt(path)
+            rows[:, 1] /= math.sqrt(2)
+            numpy.savetxt(path, rows)
+            status, figures, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
+            self.assertIn("4kTR", errors)
+            self.noise_run(folder)
+            status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "-40"])
+            self.assertEqual(status, 1)
+            self.assertIn("4kTR", errors)
+
+    def test_noise_job_fails_on_bad_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.noise_run(folder)
+            (pathlib.Path(folder) / "noise_gain.dat").unlink()
+            status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 1)
+            self.assertIn("missing", errors)
+
+            self.noise_run(folder)
+            (pathlib.Path(folder) / "noise_density.dat").write_text((CASES / "garbled.dat").read_text())
+            status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 1)
+            self.assertIn("noise_density.dat", errors)
+
+            self.noise_run(folder, log="Note: Transient op started\nNote: Transient op finished successfully\n")
+            status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 1)
+            self.assertIn("transient", errors)
+
+            # a density still flat at the top of the span
+            self.noise_run(folder, pole=1e14)
+            status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertEqual(status, 1)
+            self.assertIn("cut short", errors)
+
+            self.noise_run(folder)
+            with mock.patch.dict(os.environ, {}, clear=True):
+                status, _, errors = self.run_post(["noise", "--folder", folder])
+            self.assertEqual(status, 1)
+            self.assertIn("temperature", errors)
+
+    def test_isolation_job_at_another_frequency(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.isolation_records(folder, 0.1, 0.001, frequency=0.5e9)
+            status, figures, _ = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                                "--frequency", "0.5e9"])
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["isolation_db"], 40.0, delta=0.01)
+            self.assertAlmostEqual(figures["track_output_dbv"], -20.0, delta=0.01)
+            self.assertNotIn("isolation_detrended_db", figures)
+            status, figures, _ = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2"],
+                                               {"SIGNOFF_ISOLATION_HZ": "500000000.0"})
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["isolation_db"], 40.0, delta=0.01)
+            self.isolation_records(folder, 0.001, 0.1, frequency=3e9)
+            status, figures, _ = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                                "--frequency", "3e9"])
+            self.assertAlmostEqual(figures["isolation_db"], -40.0, delta=0.01)
+
+    def test_isolation_job_needs_the_deck_frequency(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.isolation_records(folder, 0.1, 0.001, frequency=1e9)
+            with mock.patch.dict(os.environ, {}, clear=True):
+                status, _, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2"])
+            self.assertEqual(status, 1)
+            self.assertIn("no tone at 2 GHz", errors)
+            status, _, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                               "--frequency", "0.5e9"])
+            self.assertEqual(status, 1)
+            self.assertIn("no tone at 0.5 GHz", errors)
+
+    def test_isolation_frequency_must_be_coherent_and_finite(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.isolation_records(folder, 0.1, 0.001)
+            for frequency, words in (("1.3e9", "coherent"), ("0.1e9", "coherent"), ("-2e9", "positive"),
+                                     ("nan", "positive"), ("inf", "positive"), ("2 GHz", "could not convert")):
+                with self.subTest(frequency=frequency):
+                    status, figures, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                                             f"--frequency={frequency}"])
+                    self.assertEqual(status, 1)
+                    self.assertEqual(figures, {})
+                    self.assertIn(words, errors)
+
+    def test_isolation_job_detrended(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for level, ramp in ((0.05, 20e-6), (-0.03, -20e-6)):
+                with self.subTest(level=level, ramp=ramp):
+                    self.isolation_records(folder, 0.1, 1e-6, frequency=0.25e9, hold_level=level, hold_ramp=ramp)
+                    status, figures, _ = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                                        "--frequency", "0.25e9", "--detrend"])
+                    self.assertEqual(status, 0)
+                    self.assertAlmostEqual(figures["isolation_detrended_db"], 100.0, delta=0.1)
+                    self.assertAlmostEqual(figures["hold_output_detrended_dbv"], -120.0, delta=0.1)
+                    self.assertAlmostEqual(figures["hold_output_level_mv"], level * 1e3, delta=0.01)
+                    # the plain window takes the ramp's leak for the tone
+                    self.assertLess(figures["isolation_db"], 94.0)
+
+    def test_isolation_job_fails_on_bad_records(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.isolation_records(folder, 0.1, 0.001, frequency=0.5e9)
+            shutil.copy(CASES / "garbled.dat", pathlib.Path(folder) / "isolation_hold.dat")
+            status, figures, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                                     "--frequency", "0.5e9", "--detrend"])
+            self.assertEqual(status, 1)
+            self.assertEqual(figures, {})
+            self.assertIn("isolation_hold.dat", errors)
+            (pathlib.Path(folder) / "isolation_track.dat").unlink()
+            status, _, errors = self.run_post(["isolation", "--folder", folder, "--vdd", "1.2",
+                                               "--frequency", "0.5e9", "--detrend"])
+            self.assertEqual(status, 1)
+            self.assertIn("missing", errors)
+
+    def test_isolation_options_belong_to_isolation(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for option in (["--detrend"], ["--frequency", "1e9"]):
+                with self.subTest(option=option):
+                    status, _, errors = self.run_post(["droop", "--folder", folder, "--vdd", "1.2", *option])
+                    self.assertEqual(status, 1)
+                    self.assertIn("isolation job", errors)
 
     def test_tones_job_needs_files(self):
         with tempfile.TemporaryDirectory() as folder:

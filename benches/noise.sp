@@ -1,0 +1,62 @@
+Noise estimate in track, clock static high, and a check that rppd makes thermal noise
+.include ../circuit/track_hold.spice
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+ibias ibias 0 100u
+
+* INPUT
+* .noise refers to one source, so a single drive sets both sides through noiseless controlled
+* sources. The 50 ohm source resistors stand for the driver, whose noise is not the front end's,
+* so they are made noiseless. The on-chip termination keeps its noise.
+vcommon common 0 0.15
+vdrive drive 0 dc 0 ac 1
+edrivep sourcep common drive 0 0.5
+edriven sourcen common drive 0 -0.5
+rsourcep sourcep inp 50 noisy=0
+rsourcen sourcen inn 50 noisy=0
+
+* CLOCK
+* held high through the source resistance, so the switches track
+vclock clocksource 0 {vdd}
+rclock clocksource clk 50
+
+* LOAD
+xloadp outp 0 cap_cmim w=8.1u l=8.1u
+xloadn outn 0 cap_cmim w=8.1u l=8.1u
+
+xdut vdd 0 inp inn clk ibias outp outn track_hold
+
+* RPPD CHECK
+* one input buffer load alone, fed by a current source that also serves as the noise input
+icheck 0 check dc 100u ac 1
+xcheck check 0 0 rppd w=20u l=1.9u
+
+.control
+* .noise aborts with "no data saved" unless its spectrum and total are on the save list. It leaves
+* the total's plot current, so each spectrum is written from the plot before it.
+save inp inn outp outn xdut.holdp xdut.holdn check onoise_spectrum onoise_total
+
+* OUTPUT NOISE IN TRACK
+* By 1 THz the density has fallen more than 30 dB below its level at 100 MHz. Above that it falls
+* only slowly, held up by series resistances in the device models (the cmim's 55 mohm among them),
+* and each further decade would add about 5 % to the integral.
+noise v(outp,outn) vdrive dec 20 1meg 1t
+setplot previous
+wrdata noise_density.dat onoise_spectrum
+
+* GAINS FROM THE PINS
+ac dec 10 10meg 1g
+let pins = v(inp) - v(inn)
+let outputgain = mag((v(outp) - v(outn)) / pins)
+let holdgain = mag((v(xdut.holdp) - v(xdut.holdn)) / pins)
+wrdata noise_gain.dat outputgain holdgain
+
+* RPPD RESISTANCE AND NOISE
+dc icheck 50u 150u 50u
+wrdata rppd_dc.dat v(check)
+noise v(check) icheck dec 10 1meg 100meg
+setplot previous
+wrdata rppd_density.dat onoise_spectrum
+.endc
+.end
