@@ -13,7 +13,7 @@ ISOLATION_RECORD := doc/records/isolation_frequency.csv
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test unit blocks signoff crossed isolation_sweep layout tables figures clean
+.PHONY: typical test unit blocks signoff crossed isolation_sweep records layout tables figures clean
 
 # MAIN JOB
 typical: layout
@@ -65,6 +65,22 @@ isolation_sweep: layout
 	@cat build/isolation/hold.log
 	$(PYTHON) sweeps/isolation_record.py build/isolation/hold.log $(ISOLATION_FREQUENCIES)
 
+# MODEL RECORDS
+# Not part of CI. The model bench runs at every corner, and its parameters at typical and at the corner
+# of lowest transistor SFDR drive the model's long records. The stamp dates the run, so that records.py
+# never reads a corner folder left by an older run. As with the crossed corners, the records and plots
+# are written after a failure, and the target fails at the end.
+records: layout
+	@mkdir -p build/records
+	@rm -f build/records/failed
+	@touch build/records/started
+	@{ signoff sim signoff/tha.toml model -j 4 2>&1 || echo model >>build/records/failed; } \
+		| tee build/records/model.log
+	@{ $(PYTHON) sweeps/records.py 2>&1 || echo records >>build/records/failed; } | tee build/records/records.log
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	@$(PYTHON) doc/figures.py --records || echo figures >>build/records/failed
+	@if [ -s build/records/failed ]; then echo "failed:" $$(cat build/records/failed); exit 1; fi
+
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -82,7 +98,8 @@ tables: $(VENV)/ready
 	$(PYTHON) sizing/mos_tables.py
 	$(PYTHON) sizing/inverter_delay.py
 
-# README plots, from fresh runs and from the isolation sweep's record, which is too long to rerun here
+# datasheet plots, from fresh runs and from the records of the isolation sweep and the model, which are
+# too long to rerun here
 figures: layout
 	@test -f $(ISOLATION_RECORD) || { echo "$(ISOLATION_RECORD) is missing: run make isolation_sweep first"; exit 1; }
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt

@@ -100,3 +100,19 @@ def sfdr(samples, fundamental_bin):
         "hd3_dbc": dbc(folded(3)),
         "amplitude_v": 2 * math.sqrt(signal) / count,
     }
+
+
+def dbc(samples, fundamental_bin, floor_dbc=-300.0):
+    """Power of every bin from DC to Nyquist against the fundamental's bin, in dB."""
+    samples = numpy.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 8 or not 0 < fundamental_bin < count // 2:
+        raise MeasureError(f"{count} samples can't hold bin {fundamental_bin}")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise MeasureError("a sample is not finite")
+    power = numpy.abs(numpy.fft.rfft(samples)) ** 2
+    signal = power[fundamental_bin]
+    if signal == 0 or signal < numpy.max(power[1:]):
+        raise MeasureError(f"bin {fundamental_bin} is not the largest tone of the record")
+    # empty bins of a noiseless model would give minus infinity
+    return numpy.maximum(10 * numpy.log10(numpy.maximum(power, 1e-300) / signal), floor_dbc)
