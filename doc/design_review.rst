@@ -64,11 +64,11 @@ Findings
      - Amplitude budgets of 52, 50 and 56 dBc. Block benches print each HD3 with its phase, and the
        model adds them as phasors with C_hold(v).
      - block_input_buffer (buf and hold tones), block_output_buffer (LABEL_hd3_dbc,
-       LABEL_hd3_phase_deg), sfdr rows; the model is not built yet
+       LABEL_hd3_phase_deg), sfdr rows, and the model bench (row model_agreement)
      - Input buffer -52.09 dBc at -163.7 deg (typical, on its budget), -48.8 dBc at
        slow_1p08V_m40C. Output buffer -68.7 dBc at -174 deg (typical), -60.5 dBc at
        slow_1p08V_m40C. SFDR 51.2 dBc at typical and 48.3 dBc at worst (slow_1p08V_85C), set by
-       the input buffer. The phasor sum in the model is pending with the model.
+       the input buffer. The model is answered under finding 16.
    * - 5. PHI edge
      - PHI carries 235 to 340 fC. A 20 um pull-down gives 20 to 30 ps at typical and about 60 ps at
        slow, 1.08 V, leaving the switch on at the top of the swing for only about 50 ps.
@@ -107,7 +107,7 @@ Findings
      - The slip becomes a shorted degeneration (HD3 near -25 dBc), caught by the project's own row
        model_sfdr_typical.
      - fault shorted_degeneration
-     - Pending with the model (signoff/pending).
+     - Pending at the first cut. The model answers it under finding 18.
    * - 9. Follower current source at slow_1p08V_m40C
      - A follower small enough for the hold node has VSG near 0.7 V at slow and cold, so the
        output peaks near 1.0 V and a PMOS current source keeps about 0.05 V.
@@ -197,6 +197,61 @@ Review of the first cut
      - both README commands in a fresh clone with an empty HOME
      - Both passed in a fresh clone with an empty HOME (times in the README).
 
+Review of the model
+-------------------
+
+The model bench fits model/track_hold.sv to four block decks at each corner (benches/model/) and
+runs it beside the transistors' own sfdr deck. The last column gives ``signoff run
+signoff/tha.toml`` with the sampler core extracted, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Model
+   * - 16. The input buffer's HD3 rises with frequency
+     - The buffer's static transfer gives -52.73 dBc at typical, and its own transients -51.35 dBc
+       at 0.97 GHz and -49.71 dBc at 1.97 GHz. A polynomial inside a loop timed by the bypass
+       cmim alone gave -52.24 and -51.43 dBc (a Python prototype of the model's equations).
+     - medium
+     - The source nodes' AC response is fitted as (t1 + s tau_g) / (1 + t1 + s (tau_z + tau_g)),
+       which takes in the tails' drain capacitance and the pair's gate-source capacitance
+       (model-input-buffer-dynamics.md). Every block's harmonics keep their phase, so the three
+       HD3 terms of finding 4 add as phasors, and the hold node carries C(v).
+     - model bench at every corner (rows model_agreement and model_sfdr_nyquist)
+     - Model less transistors 0.25 dB at typical, 0.63 dB at slow_1p08V_m40C, 0.22 dB at
+       slow_1p08V_85C and 0.53 dB at fast_1p32V_85C, against 2 dB. At 1.97 GHz and typical the
+       model gives 48.76 dBc and the transistors 48.92 dBc.
+   * - 17. PHIB falls before PHI rises at the slow corners
+     - At slow_1p08V_m40C PHIB falls through half of VDD 105 ps after PHI falls, and PHI rises
+       through it at 122 ps. The charge dummies give their charge back to the isolated hold nodes,
+       which drop 41 mV common mode by the 100 ps sample instant.
+     - medium
+     - None yet. PHIB's fall should follow PHI's rise, for example through a weaker pull-down in
+       PHIB's last stage, which moves every row (clock_driver-phib-early-fall.md). The model's
+       pedestal is read at the same instant, so the model carries the effect.
+     - model bench (pedestal deck), sfdr rows
+     - Open. The hold common mode moves by -41.0 and -37.8 mV between 60 and 100 ps after PHI
+       falls at the slow corners, and by +0.6 and +3.9 mV at typical and fast. SFDR read at
+       60 ps is 46.79 and 47.33 dBc against 47.13 and 47.49 dBc at 100 ps (slow corners, the
+       model bench's transistor runs).
+   * - 18. shorted_degeneration could not reach the model
+     - With the pair's sources joined there is no degeneration loop to fit, and the pins'
+       response missed a single pole by 6 %, so the bench failed instead of moving a figure.
+     - high
+     - The model is written in the pair's drive and the source nodes against it, so a pair
+       with no degeneration has no source node to step. Every AC response is fitted as a pole
+       and a zero (model-pole-zero-fits.md).
+     - fault shorted_degeneration (``fails = "spec:model_sfdr_typical"``)
+     - Caught. The model's SFDR at typical falls to 36.71 dBc against 40 dBc (fault run of
+       ``signoff run``). In a ``signoff sim`` of the faulted copy the transistors gave 37.55 dBc,
+       0.84 dB from the model.
+
 Changes after the review
 ------------------------
 
@@ -219,6 +274,15 @@ Changes after the review
    * - Bypass cmim of the input buffer from 16 to 21 um square
      - Bandwidth margin before drawing (finding 10).
      - track and sfdr rows
+   * - The sfdr and hold decks take their tone from a parameter
+     - The model bench runs the sfdr deck at 63/128 as well, and ``make isolation_sweep`` runs
+       the hold deck from 0.25 to 4 GHz. Both defaults are unchanged, and the hold row prints the
+       same 113.514 dB at typical as before.
+     - sfdr and hold rows, model bench, measure tests
+   * - Noise estimate bench
+     - Noise is not bound by a row, and the datasheet states it as an estimate from .noise in
+       track plus kT/C. The bench also checks that rppd makes thermal noise.
+     - noise bench in ``make blocks``, measure tests
    * - Hold isolation taken from transients, not from an AC at a static hold
      - A static hold leaves the hold nodes at a level set by leakage alone (0.60 V at
        slow_1p08V_m40C), with the followers near cut-off. The bench now holds a sampled value and
@@ -237,3 +301,6 @@ Budgets not met
   1.08 V and -40 C, where droop is negligible (crossed-corners.md, ``make crossed``).
 - Input tail headroom at slow_1p08V_m40C is 0.151 V against 0.15 V, met by 1 mV and only because
   the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).
+- The residual pedestal at the sample instant reaches 51 mV common mode at slow_1p08V_m40C,
+  against the plan's 40 mV, through finding 17 (model bench, holdp_pedestal0 at the hold common
+  mode). block_sampler reads it 60 ps after PHI falls, before PHIB moves, at -16.3 mV there.

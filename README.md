@@ -18,7 +18,7 @@ dobber-track is a 4 GS/s differential track-and-hold front end for one channel o
 
 ## Results
 
-The figures below come from `signoff run signoff/tha.toml`, in which the sampler core is its extracted layout (Magic, capacitance only) and the other four blocks are schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. Each run's cells.spice opens with "sampler, extracted by Magic". The model does not exist yet, so no figure comes from it.
+The figures below come from `signoff run signoff/tha.toml`, which ends SIGNOFF PASS. In it the sampler core is its extracted layout (Magic, capacitance only) and the other four blocks are schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. Each run's cells.spice opens with "sampler, extracted by Magic". The model rows come from the model bench of the same run, which fits the real-number model (model/track_hold.sv) to block simulations at each corner and runs it in Icarus beside the transistors' own sfdr deck. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner, the noise estimate, power by block and the model's long records.
 
 | Row | Limit | Worst | Where | Over the four corners |
 |---|---|---|---|---|
@@ -29,23 +29,24 @@ The figures below come from `signoff run signoff/tha.toml`, in which the sampler
 | SFDR at 0.97 GHz | at least 37 dBc | 47.1 dBc | slow_1p08V_m40C | 47.1 to 50.5 dBc |
 | Differential droop | at most 1 mV/ns | 0.005 mV/ns | fast_1p32V_85C | |
 | Power | at most 35 mW | 32.1 mW | typ_1p20V_27C | |
-| Model SFDR against transistors | at most 2 dB | not built | | |
+| Model SFDR against transistors | at most 2 dB | 0.63 dB | slow_1p08V_m40C | 0.22 to 0.63 dB |
+| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 50.7 dBc | typ_1p20V_27C | |
 | SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 50.5 dBc | typ_1p20V_27C | |
-| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | not built | | |
+| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 48.8 dBc | typ_1p20V_27C | 0.15 dB from the transistors there |
 
 The core is signed off alone by `signoff run signoff/sampler.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row, hold isolation at 2 GHz between 28 ohm sources and the followers, of 113.3 dB at worst (slow_1p08V_m40C) against at least 40 dB. Its bench prints each hold node's extracted coupling. HOLDP couples 4.354 fF to BUFP and 4.336 fF to BUFN, and HOLDN 4.333 fF to BUFN and 4.350 fF to BUFP, so the dummies leave +0.018 fF and -0.017 fF. One switch alone couples -36.3 dB at 2 GHz at typ_1p20V_27C (block_sampler_feedthrough). Device mismatch brings the isolation at slow_1p08V_m40C from 130.9 dB nominal to a mean of 109.0 dB and a sigma of 5.4 dB over 30 samples, and the kit's mismatch moves no extracted wire capacitor. Note that the isolation above 90 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
 
-The planted faults of the same run are caught on the extracted core. crossed_dummies brings hold isolation down to 30.1 dB and hold_route, a HOLDP wire laid along the BUFP line, to 36.5 dB.
+The planted faults of the same run are caught. On the extracted core, crossed_dummies brings hold isolation down to 30.1 dB and hold_route, a HOLDP wire laid along the BUFP line, to 36.5 dB. shorted_degeneration wires the input pair's second half to the first half's source, so the degeneration carries no current, and the model's own SFDR at typical falls to 36.7 dBc through its fitted parameters.
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)
 ![sampler core](doc/figures/sampler_layout.png)
 
-The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C and of the track bench at every corner, both with the extracted core, and from build/gds/sampler.gds.
+The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C and of the track bench at every corner, both with the extracted core, from build/gds/sampler.gds, and from the records in doc/records/. The datasheet shows the rest: hold isolation against frequency, and the model's spectrum and SFDR against frequency and amplitude.
 
 ## Use
 
-The main job builds the Python environment and the sampler's GDS, runs the four row benches at typ_1p20V_27C, and prints their table. It takes about 4 minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop and the model bench) at typ_1p20V_27C, and prints their table. It takes about 4 minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
@@ -59,6 +60,11 @@ The corners that the locked set leaves out (supply against temperature, passives
 
     make crossed
 
+The model's long records (a 4096-sample spectrum at 0.97 GHz, and SFDR against frequency and amplitude) come from the model with the parameters that the model bench fits at typ_1p20V_27C and at the corner of lowest transistor SFDR. Hold isolation against frequency is the hold bench swept from 0.25 to 4 GHz at three corners. Both run outside CI, take about 4 and 5 minutes, and write CSV files that name their run to doc/records/:
+
+    make records
+    make isolation_sweep
+
 ## Tools
 
 | Tool | Use |
@@ -66,8 +72,9 @@ The corners that the locked set leaves out (supply against temperature, passives
 | signoff | the project's sign-off. `signoff run signoff/tha.toml` judges every row at every corner, the mismatch run and the planted faults, and `signoff run signoff/sampler.toml` signs off the drawn core (KLayout DRC, Magic and netgen LVS, Magic extraction). Only its last line SIGNOFF PASS is signed off. It ends SIGNOFF OPEN while items stand in signoff/pending |
 | ngspice 45 | every bench, through signoff |
 | IHP SG13G2 kit under $PDK_ROOT | devices, corners and layout rules |
-| Python 3.11 with numpy and gdstk, in build/venv | measurements (measure/), sizing tables (sizing/) and the core's layout (layout/) |
-| matplotlib | the README plots only (doc/requirements.txt) |
+| Python 3.11 with numpy and gdstk, in build/venv | measurements and the model's parameter fit (measure/), sizing tables (sizing/) and the core's layout (layout/) |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the real-number model, from the model bench and `make records` |
+| matplotlib | the plots of the README and the datasheet only (doc/requirements.txt) |
 
 ## Ports
 
@@ -86,11 +93,12 @@ A sample is the differential output 100 ps after PHI falls through half of VDD.
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and track_hold.spice, which connects them |
-| benches/ | the row benches (track, hold, sfdr, droop), the core's own bench (core), benches.toml, which lists the benches for signoff, and, in blocks/, the block benches |
+| benches/ | the row benches (track, hold, sfdr, droop), the core's own bench (core), the noise estimate (noise), benches.toml, which lists the benches for signoff, in blocks/, the block benches, and in model/, the block decks that the model bench fits |
 | layout/ | sampler.py, the gdstk script that draws the sampler core into build/gds/sampler.gds |
-| measure/ | SFDR, sample instants, tone distortion, isolation and droop from the benches' waveforms |
+| measure/ | SFDR, sample instants, tone distortion, isolation, droop and noise from the benches' waveforms, and the model bench (model.py, blocks.py, fit.py) |
+| model/ | track_hold.sv, the real-number model, and its testbench |
 | sizing/ | gm/ID and inverter delay tables with their generators |
 | signoff/ | the configurations (tha.toml for the whole front end, sampler.toml for the drawn core), the locked limits and the pending list |
-| sweeps/ | the crossed-corner configuration and its record generator, run by `make crossed` outside CI |
+| sweeps/ | the sweeps run outside CI and their record generators: crossed corners (`make crossed`), hold isolation against frequency (`make isolation_sweep`) and the model's records (`make records`) |
 | tests/ | measurement tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes, figures and their generator, and records/ of the runs too long for CI |
+| doc/ | the datasheet, design review table, design notes, figures and their generator, and records/ of the runs too long for CI |
