@@ -287,7 +287,6 @@ class SamplesTest(unittest.TestCase):
             model.read_samples(path, 3)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed")
 class ModelTest(unittest.TestCase):
     """The SystemVerilog model against answers worked by hand for a linear chain and one cubic."""
 
