@@ -46,11 +46,11 @@ The plots are made by `make figures` (doc/figures.py) from runs of the sfdr benc
 
 ## Use
 
-The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop and the model bench) at typ_1p20V_27C, and prints their table. It takes about 4 minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop and the model bench) at typ_1p20V_27C, and prints their table. It takes about 5 minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
-The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 6 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
+The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 7 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
 
     make test
 
