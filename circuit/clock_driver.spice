@@ -25,14 +25,18 @@ xpphi PHI PHITWO VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20 ad=18.24p as=19.68p pd
 
 * PHIB BRANCH
 * The always-on pass gate stands in for the third inverter of the PHI branch, so both branches
-* have the same depth. Its width places PHIB's rising edge 3.5 to 5.5 ps after PHI's fall.
-xnpass PHIBPASS VDD CLKB VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-xppass PHIBPASS VSS CLKB VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* have the same depth. Its width places PHIB's rising edge 3.2 to 6.6 ps after PHI's fall
+* (block_clock_driver), with the last stage's small pull-down below.
+xnpass PHIBPASS VDD CLKB VSS sg13_lv_nmos w=2.7u l=0.13u ng=2 ad=0.513p as=0.918p pd=3.46u ps=6.76u
+xppass PHIBPASS VSS CLKB VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u
 * small, so the pass gate sees little load; fanout about 3
 xnphibone PHIBONE PHIBPASS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 xpphibone PHIBONE PHIBPASS VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-* about 80 fF of charge-dummy gates and wire at a fanout near 1
-xnphib PHIB PHIBONE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* about 80 fF of charge-dummy gates and wire at a fanout near 1 on the rising edge. The pull-down
+* is only 6 um so that PHIB falls 20 to 26 ps after PHI rises: the charge dummies must give their
+* charge back once the switches conduct again, not onto the held nodes before the sample (16 um
+* let PHIB fall 17 ps before PHI rose at slow_1p08V_m40C).
+xnphib PHIB PHIBONE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xpphib PHIB PHIBONE VDD VDD sg13_lv_pmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
 
 * ESTIMATED WIRE LOADS
