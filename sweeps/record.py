@@ -1,10 +1,13 @@
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sweeps.corners import names  # noqa: E402
+
 CONFIG = ROOT / "sweeps" / "crossed.toml"
 LOGS = ROOT / "build" / "crossed"
 RECORD = ROOT / "doc" / "records" / "crossed_corners.csv"
@@ -15,8 +18,7 @@ LOGGED = re.compile(r"\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)
 
 
 def corners():
-    with open(CONFIG, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    return names(CONFIG)
 
 
 # signoff sim prints one line a bench and corner: either name=value pairs or the reason the run failed

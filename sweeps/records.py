@@ -10,12 +10,12 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, model, post, spectrum  # noqa: E402
+from sweeps.corners import names  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "tha.limits.toml"
 RUN = ROOT / "build" / "signoff" / "tha.sim.model" / "spec" / "model"
@@ -37,8 +37,7 @@ LOGGED = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 # MODEL BENCH RUN
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    return names(LIMITS)
 
 
 def fresh(path, since):
