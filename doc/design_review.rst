@@ -224,22 +224,23 @@ signoff/tha.toml`` with the sampler core extracted, unless it names another run.
        (model-input-buffer-dynamics.md). Every block's harmonics keep their phase, so the three
        HD3 terms of finding 4 add as phasors, and the hold node carries C(v).
      - model bench at every corner (rows model_agreement and model_sfdr_nyquist)
-     - Model less transistors 0.25 dB at typical, 0.63 dB at slow_1p08V_m40C, 0.22 dB at
+     - Model less transistors 0.26 dB at typical, 0.51 dB at slow_1p08V_m40C, 0.13 dB at
        slow_1p08V_85C and 0.53 dB at fast_1p32V_85C, against 2 dB. At 1.97 GHz and typical the
-       model gives 48.76 dBc and the transistors 48.92 dBc.
+       model gives 48.81 dBc and the transistors 48.99 dBc.
    * - 17. PHIB falls before PHI rises at the slow corners
      - At slow_1p08V_m40C PHIB falls through half of VDD 105 ps after PHI falls, and PHI rises
        through it at 122 ps. The charge dummies give their charge back to the isolated hold nodes,
        which drop 41 mV common mode by the 100 ps sample instant.
      - medium
-     - None yet. PHIB's fall should follow PHI's rise, for example through a weaker pull-down in
-       PHIB's last stage, which moves every row (clock_driver-phib-early-fall.md). The model's
-       pedestal is read at the same instant, so the model carries the effect.
-     - model bench (pedestal deck), sfdr rows
-     - Open. The hold common mode moves by -41.0 and -37.8 mV between 60 and 100 ps after PHI
-       falls at the slow corners, and by +0.6 and +3.9 mV at typical and fast. SFDR read at
-       60 ps is 46.79 and 47.33 dBc against 47.13 and 47.49 dBc at 100 ps (slow corners, the
-       model bench's transistor runs).
+     - PHIB's last stage pulls down through 6 um instead of 16 um, so PHIB falls after PHI
+       rises, and the pass gate goes from 5 um to 2.7 um to keep PHIB's rise after PHI's fall
+       (clock_driver-phib-early-fall.md).
+     - block_clock_driver (phib_skew_ps), model bench (pedestal deck, pedestal_mv), sfdr rows
+     - PHIB falls 20 to 26 ps after PHI rises, and the hold common mode moves by -0.7 to +3.1 mV
+       between 60 and 100 ps after PHI falls (it moved by -41.0 mV at slow_1p08V_m40C). PHIB
+       rises 3.2 to 6.6 ps after PHI falls. The model's pedestal at the sample instant is
+       -12.0 mV at slow_1p08V_m40C (-51.3 mV before). SFDR there is 46.77 dBc, the value that the
+       sample at 60 ps gave before the fix (47.13 dBc at 100 ps).
    * - 18. shorted_degeneration could not reach the model
      - With the pair's sources joined there is no degeneration loop to fit, and the pins'
        response missed a single pole by 6 %, so the bench failed instead of moving a figure.
@@ -248,7 +249,7 @@ signoff/tha.toml`` with the sampler core extracted, unless it names another run.
        with no degeneration has no source node to step. Every AC response is fitted as a pole
        and a zero (model-pole-zero-fits.md).
      - fault shorted_degeneration (``fails = "spec:model_sfdr_typical"``)
-     - Caught. The model's SFDR at typical falls to 36.71 dBc against 40 dBc (fault run of
+     - Caught. The model's SFDR at typical falls to 36.70 dBc against 40 dBc (fault run of
        ``signoff run``). In a ``signoff sim`` of the faulted copy the transistors gave 37.55 dBc,
        0.84 dB from the model.
 
@@ -274,6 +275,9 @@ Changes after the review
    * - Bypass cmim of the input buffer from 16 to 21 um square
      - Bandwidth margin before drawing (finding 10).
      - track and sfdr rows
+   * - PHIB's last pull-down from 16 um to 6 um, and its pass gate from 5 um to 2.7 um
+     - PHIB fell before PHI rose at the slow corners (finding 17).
+     - block_clock_driver, every row, model bench
    * - The sfdr and hold decks take their tone from a parameter
      - The model bench runs the sfdr deck at 63/128 as well, and ``make isolation_sweep`` runs
        the hold deck from 0.25 to 4 GHz. Both defaults are unchanged, and the hold row prints the
@@ -297,10 +301,7 @@ Budgets not met
 - Each hold node is about 275 fF against at most 220 fF, because the follower adds 63 fF.
 - The input buffer's own HD3 is -51.35 dBc at typical against its -52 dBc budget, since the
   bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
-- The low hold node is 0.091 V against 0.1 V at one crossed corner, ss MOS with bcs passives at
+- The low hold node is 0.092 V against 0.1 V at one crossed corner, ss MOS with bcs passives at
   1.08 V and -40 C, where droop is negligible (crossed-corners.md, ``make crossed``).
 - Input tail headroom at slow_1p08V_m40C is 0.151 V against 0.15 V, met by 1 mV and only because
   the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).
-- The residual pedestal at the sample instant reaches 51 mV common mode at slow_1p08V_m40C,
-  against the plan's 40 mV, through finding 17 (model bench, holdp_pedestal0 at the hold common
-  mode). block_sampler reads it 60 ps after PHI falls, before PHIB moves, at -16.3 mV there.

@@ -23,16 +23,16 @@ The figures below come from `signoff run signoff/tha.toml`, which ends SIGNOFF P
 | Row | Limit | Worst | Where | Over the four corners |
 |---|---|---|---|---|
 | Track-mode bandwidth | at least 7 GHz | 7.86 GHz | slow_1p08V_85C | 7.86 to 11.48 GHz |
-| Hold-mode isolation at 2 GHz | at least 40 dB | 102.9 dB | fast_1p32V_85C | 102.9 to 130.9 dB |
+| Hold-mode isolation at 2 GHz | at least 40 dB | 103.4 dB | fast_1p32V_85C | 103.4 to 130.9 dB |
 | Isolation under mismatch, mean - 3 sigma | at least 34 dB | 92.7 dB | slow_1p08V_m40C, 30 samples | |
 | SFDR at 0.97 GHz, typical | at least 40 dBc | 50.5 dBc | typ_1p20V_27C | |
-| SFDR at 0.97 GHz | at least 37 dBc | 47.1 dBc | slow_1p08V_m40C | 47.1 to 50.5 dBc |
+| SFDR at 0.97 GHz | at least 37 dBc | 46.8 dBc | slow_1p08V_m40C | 46.8 to 50.5 dBc |
 | Differential droop | at most 1 mV/ns | 0.005 mV/ns | fast_1p32V_85C | |
-| Power | at most 35 mW | 32.1 mW | typ_1p20V_27C | |
-| Model SFDR against transistors | at most 2 dB | 0.63 dB | slow_1p08V_m40C | 0.22 to 0.63 dB |
-| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 50.7 dBc | typ_1p20V_27C | |
+| Power | at most 35 mW | 31.9 mW | typ_1p20V_27C | |
+| Model SFDR against transistors | at most 2 dB | 0.53 dB | fast_1p32V_85C | 0.13 to 0.53 dB |
+| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 50.8 dBc | typ_1p20V_27C | |
 | SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 50.5 dBc | typ_1p20V_27C | |
-| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 48.8 dBc | typ_1p20V_27C | 0.15 dB from the transistors there |
+| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 48.8 dBc | typ_1p20V_27C | 0.18 dB from the transistors there |
 
 The core is signed off alone by `signoff run signoff/sampler.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row, hold isolation at 2 GHz between 28 ohm sources and the followers, of 113.3 dB at worst (slow_1p08V_m40C) against at least 40 dB. Its bench prints each hold node's extracted coupling. HOLDP couples 4.354 fF to BUFP and 4.336 fF to BUFN, and HOLDN 4.333 fF to BUFN and 4.350 fF to BUFP, so the dummies leave +0.018 fF and -0.017 fF. One switch alone couples -36.3 dB at 2 GHz at typ_1p20V_27C (block_sampler_feedthrough). Device mismatch brings the isolation at slow_1p08V_m40C from 130.9 dB nominal to a mean of 109.0 dB and a sigma of 5.4 dB over 30 samples, and the kit's mismatch moves no extracted wire capacitor. Note that the isolation above 90 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
 

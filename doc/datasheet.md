@@ -38,18 +38,18 @@ Every figure in this table comes from `signoff run signoff/tha.toml`, which ende
 | Track bandwidth (GHz) | at least 7 | 10.34 | 8.53 | 7.86 | 11.48 | track bench |
 | Gain, pins to outputs at 100 MHz (dB) | | -6.34 | -6.04 | -6.87 | -6.41 | track bench |
 | Peaking in track (dB) | | 0.22 | 0.09 | 0.02 | 0.14 | track bench |
-| Hold isolation at 2 GHz (dB) | at least 40 | 113.5 | 130.9 | 123.4 | 102.9 | hold bench |
+| Hold isolation at 2 GHz (dB) | at least 40 | 113.6 | 130.9 | 123.7 | 103.4 | hold bench |
 | Hold isolation under mismatch, mean - 3 sigma (dB) | at least 34 | | 92.7 | | | hold bench, 30 samples |
-| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 50.49 | 47.13 | 47.49 | 49.43 | sfdr bench |
-| Held amplitude (V, differential) | | 0.0969 | 0.1077 | 0.0965 | 0.0919 | sfdr bench |
-| Droop (mV/ns) | at most 1, fast corner | | | | 0.0052 | droop bench |
-| Power (mW) | at most 35, typical | 32.15 | 21.47 | 22.73 | 44.02 | sfdr bench |
-| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.74 | 46.50 | 47.27 | 49.96 | model bench, model |
-| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.25 | 0.63 | 0.22 | 0.53 | model bench |
-| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 48.76 | 43.86 | 45.33 | 48.66 | model bench, model |
-| Transistor SFDR at 1.97 GHz (dBc) | | 48.92 | | | | model bench |
+| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 50.54 | 46.77 | 47.31 | 49.43 | sfdr bench |
+| Held amplitude (V, differential) | | 0.0963 | 0.1037 | 0.0934 | 0.0918 | sfdr bench |
+| Droop (mV/ns) | at most 1, fast corner | | | | 0.0051 | droop bench |
+| Power (mW) | at most 35, typical | 31.89 | 21.28 | 22.54 | 43.66 | sfdr bench |
+| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.80 | 46.25 | 47.18 | 49.96 | model bench, model |
+| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.26 | 0.51 | 0.13 | 0.53 | model bench |
+| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 48.81 | 43.75 | 45.31 | 48.66 | model bench, model |
+| Transistor SFDR at 1.97 GHz (dBc) | | 48.99 | | | | model bench |
 
-SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. At 1.97 GHz the model differs from a transistor run of the same deck by 0.15 dB at typical.
+SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. At 1.97 GHz the model differs from a transistor run of the same deck by 0.18 dB at typical.
 
 The sampler core alone is signed off by `signoff run signoff/sampler.toml`: zero DRC errors, an LVS match, and a hold isolation of at least 113.3 dB at every corner, driven through 28 ohm and loaded by the followers. Each hold node's extracted coupling to BUFP and to BUFN agrees within 0.018 fF.
 
@@ -66,16 +66,16 @@ At 1.08 V the input tails leave saturation, so the input buffer's current and th
 
 ## Power by block
 
-Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks`, schematic blocks with the sampler core extracted). The sum agrees with the sfdr bench's total within 0.4 mW at every corner. The sampler draws no supply current.
+Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks`, schematic blocks with the sampler core extracted). The sum agrees with the sfdr bench's total within 0.5 mW at every corner. The sampler draws no supply current.
 
 | Block | typ_1p20V_27C (mW) | slow_1p08V_m40C (mW) | slow_1p08V_85C (mW) | fast_1p32V_85C (mW) |
 |---|---|---|---|---|
 | input_buffer | 20.78 | 13.93 | 15.06 | 27.50 |
-| clock_driver | 6.15 | 4.47 | 4.39 | 8.00 |
+| clock_driver | 5.95 | 4.35 | 4.27 | 7.69 |
 | output_buffer | 4.80 | 2.29 | 2.65 | 8.34 |
 | bias | 0.48 | 0.40 | 0.40 | 0.56 |
-| Sum | 32.21 | 21.09 | 22.50 | 44.41 |
-| Whole channel, sfdr bench | 32.15 | 21.47 | 22.73 | 44.02 |
+| Sum | 32.01 | 20.97 | 22.38 | 44.10 |
+| Whole channel, sfdr bench | 31.89 | 21.28 | 22.54 | 43.66 |
 
 ## Noise estimate
 
@@ -112,26 +112,26 @@ Each block's harmonics keep their phase through the chain, so the three third ha
 | Hold common mode (V) | 0.244 | 0.198 | 0.215 | 0.269 |
 | Switch on-resistance at that level (ohm) | 23.1 | 30.7 | 34.6 | 20.5 |
 | Hold node capacitance in track (fF) | 282 | 295 | 296 | 270 |
-| Pedestal at that level (mV) | -6.3 | -51.3 | -47.7 | -6.0 |
+| Pedestal at that level (mV) | -1.3 | -12.0 | -12.1 | -5.0 |
 | Follower gain | 0.688 | 0.666 | 0.643 | 0.709 |
 
-The pedestal at the slow corners is read 100 ps after PHI falls, when PHIB has already started to fall and the charge dummies are giving their charge back (doc/notes/clock_driver-phib-early-fall.md). It is common mode and does not move the SFDR by more than 0.34 dB.
+The pedestal is read 100 ps after PHI falls, at the sfdr row's sample instant, and it is mostly common mode.
 
 ## Long records
 
 `make records` runs the model bench at every corner, and then the model alone, at typical and at the corner with the lowest transistor SFDR. The records are written to doc/records/.
 
-All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 47.13 dBc). Every point ran, and none failed.
+All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.77 dBc). Every point ran, and none failed.
 
 | Record | typ_1p20V_27C | slow_1p08V_m40C | File |
 |---|---|---|---|
-| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.74 | 46.50 | model_spectrum.csv, model_sfdr_frequency.csv |
-| SFDR at 31 MHz, 0 dBFS (dBc) | 52.19 | 48.84 | model_sfdr_frequency.csv |
-| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.76 | 43.85 | model_sfdr_frequency.csv |
-| SFDR at 0.97 GHz, -6 dBFS (dBc) | 63.03 | 58.87 | model_sfdr_amplitude.csv |
-| SFDR at 0.97 GHz, -20 dBFS (dBc) | 91.12 | 86.99 | model_sfdr_amplitude.csv |
+| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.80 | 46.25 | model_spectrum.csv, model_sfdr_frequency.csv |
+| SFDR at 31 MHz, 0 dBFS (dBc) | 52.25 | 48.41 | model_sfdr_frequency.csv |
+| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.81 | 43.75 | model_sfdr_frequency.csv |
+| SFDR at 0.97 GHz, -6 dBFS (dBc) | 63.08 | 58.62 | model_sfdr_amplitude.csv |
+| SFDR at 0.97 GHz, -20 dBFS (dBc) | 91.18 | 86.74 | model_sfdr_amplitude.csv |
 
-The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.5 dB (typical) to 5 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. The 4096-sample record's next spurs are HD5 at -92.9 dBc and HD2 at -103.0 dBc at typical.
+The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.4 dB (typical) to 4.7 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. The 4096-sample record's next spurs are HD5 at -92.8 dBc and HD2 at -103.9 dBc at typical.
 
 ## Plots
 
@@ -163,7 +163,6 @@ The sampler core as drawn by layout/sampler.py: each half is one row of ten 10 u
 
 ## Known limitations
 
-- PHIB falls before PHI rises at the slow corners, so the hold nodes drop about 40 mV common mode before the sample instant (doc/notes/clock_driver-phib-early-fall.md).
 - Track bandwidth is 7.86 GHz at slow_1p08V_85C, 12 % over the limit.
 - The input tails leave saturation at 1.08 V, so the input buffer's current and the hold common mode follow the corner (table above).
 - Hold isolation above 90 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.

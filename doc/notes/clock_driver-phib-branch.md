@@ -17,7 +17,9 @@ An always-on pass gate (NMOS gate on VDD, PMOS gate on VSS) stands in for the mi
 | Pass gate (NMOS / PMOS) | phib_skew_ps, typ_1p20V_27C | phib_skew_ps, slow_1p08V_m40C |
 |---|---|---|
 | 4 um / 8 um | 8.6 | 9.0 |
-| 5 um / 10 um (used) | 5.4 | 4.1 |
+| 5 um / 10 um (used then) | 5.4 | 4.1 |
 | 6 um / 12 um | 2.9 | 0.2 |
 
 With 5 um / 10 um, the skew is 3.5 to 5.4 ps at all four corners. PHIB's own rise still takes 54 ps at slow_1p08V_m40C, and PHIBONE stops about 0.2 V short of VSS there, because the pass gate's RC edge is slow. No budget covers either figure.
+
+The pass gate later went to 2.7 um / 5.4 um, when PHIB's last pull-down was cut to 6 um so that PHIB falls after PHI rises (clock_driver-phib-early-fall.md).

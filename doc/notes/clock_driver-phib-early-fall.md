@@ -21,8 +21,17 @@ The PHIB branch of the clock driver runs ahead of the PHI branch on the rising e
 
 ## Effect
 
-The differential held value barely moves. Taken from the same transistor sfdr runs (the model bench's transistors folder), the SFDR with the sample 60 ps after PHI falls is 46.79 dBc at slow_1p08V_m40C and 47.33 dBc at slow_1p08V_85C, against 47.13 and 47.49 dBc at 100 ps. At typ_1p20V_27C and fast_1p32V_85C the two instants agree within 0.02 dB.
+The differential held value barely moved. Taken from the same transistor sfdr runs, the SFDR with the sample 60 ps after PHI falls was 46.79 dBc at slow_1p08V_m40C and 47.33 dBc at slow_1p08V_85C, against 47.13 and 47.49 dBc at 100 ps. At typ_1p20V_27C and fast_1p32V_85C the two instants agreed within 0.02 dB. The output common mode, however, was still moving at the sample instant.
 
 ## Fix
 
-None yet. PHIB's fall should follow PHI's rise at every corner, for example with a weaker pull-down in PHIB's last stage. That changes the clock driver's sized edges and every row, so the case is recorded here and in doc/design_review.rst. The model takes its pedestal at the same 100 ps instant as the sfdr row, so it carries the effect as it stands.
+PHIB's last stage keeps its 36 um pull-up, for the rising edge at the hold edge, and its pull-down went from 16 um to 6 um, so that PHIB falls later. The lighter PHIBONE then ran PHIB's rise ahead of PHI's fall, so the pass gate that sets that skew went from 5 um / 10 um to 2.7 um / 5.4 um. The pedestal deck, rerun at the four corners with only these widths changed, gave for the last stage's pull-down and the pass gate's NMOS:
+
+| Pull-down, pass gate | PHIB fall less PHI rise, slow_1p08V_m40C | Hold common mode, 60 to 100 ps, slow_1p08V_m40C | PHIB rise less PHI fall, worst corner |
+|---|---|---|---|
+| 16 um, 5 um (before) | -16.6 ps | -40.9 mV | 2.7 ps |
+| 8 um, 4 um | 5.6 ps | -14.4 mV | -2.4 ps |
+| 6 um, 3 um | 23.6 ps | -2.4 mV | 1.6 ps |
+| 6 um, 2.7 um (used) | 25.6 ps | -0.5 mV | 4.0 ps |
+
+With the sizes used, PHIB falls 20 to 26 ps after PHI rises, and the hold common mode moves by -0.7 to +3.1 mV between 60 and 100 ps at the four corners. block_clock_driver gives PHIB's rise 3.2 to 6.6 ps after PHI's fall (budget 0 to 10 ps), PHI's fall 23.4 ps at slow_1p08V_m40C, and 5.95 mW at typical. In `signoff run signoff/tha.toml` the SFDR is now 46.77 dBc at slow_1p08V_m40C and 47.31 dBc at slow_1p08V_85C, the values that the earlier runs gave at 60 ps, and the model's pedestal at the sample instant is -12.0 mV there instead of -51.3 mV.

@@ -12,4 +12,4 @@ PHI falls about 225 ps into each period at typical and about 25 ps into it at th
 
 ## Fix
 
-The deck steps every three periods, and the fit (measure/blocks.py) takes for each level the last PHI edge whose whole track phase follows the step and whose sample instant comes before the next step. It uses the nine levels within full scale. The two halves are fitted separately, because at the slow corners their pedestals differ by up to 0.7 mV at equal levels (-54.5 and -54.1 mV at 0.102 V, slow_1p08V_m40C). The tests in tests/test_model.py read a known pedestal with the edge early and late in the period.
+The deck steps every three periods, and the fit (measure/blocks.py) takes for each level the last PHI edge whose whole track phase follows the step and whose sample instant comes before the next step. It uses the nine levels within full scale. The two halves are fitted separately, because at the slow corners their pedestals differed by up to 0.7 mV at equal levels (-54.5 and -54.1 mV at 0.102 V, slow_1p08V_m40C, with the clock driver before the fix in clock_driver-phib-early-fall.md). The tests in tests/test_model.py read a known pedestal with the edge early and late in the period.
