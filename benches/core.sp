@@ -21,7 +21,7 @@ rphib phibsource phib 15
 
 * CORE AND FOLLOWERS
 xcore 0 phi phib bufp bufn holdp holdn sampler
-xfollowers vdd 0 holdp holdn outp outn output_buffer
+xfollowers vdd 0 vdd holdp holdn outp outn output_buffer
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 

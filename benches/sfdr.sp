@@ -24,7 +24,7 @@ rclock clocksource clk 50
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
-xdut vdd 0 inp inn clk ibias outp outn track_hold
+xdut vdd 0 vdd inp inn clk ibias outp outn track_hold
 
 .control
 save xdut.phi outp outn vsupply#branch

@@ -1,6 +1,6 @@
 * Current-mirror bias from the 100 uA IBIAS reference
 
-.subckt bias VDD VSS IBIAS VBPI
+.subckt bias VDD VSS ENABLE IBIAS VBPI
 
 * REFERENCE
 * IBIAS is drawn out of the pin, so the reference diode is a PMOS from VDD

@@ -1,6 +1,6 @@
 * Tapered inverter-chain clock driver, CLK to PHI and PHIB
 
-.subckt clock_driver VDD VSS CLK PHI PHIB
+.subckt clock_driver VDD VSS ENABLE CLK PHI PHIB
 
 * Fingers of 5 um or less, even counts where possible so each drain takes the inner diffusions.
 * Wp = 2.4 Wn gives equal pull-up and pull-down current at L = 0.13 um, which keeps the 50 %

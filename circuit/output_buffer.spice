@@ -1,6 +1,6 @@
 * PMOS source-follower output buffer
 
-.subckt output_buffer VDD VSS HOLDP HOLDN OUTP OUTN
+.subckt output_buffer VDD VSS ENABLE HOLDP HOLDN OUTP OUTN
 
 * FOLLOWERS
 * 100 um at L = 0.13 um runs at 20 uA/um with VSG about 0.63 V at typical, which keeps the positive

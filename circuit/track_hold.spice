@@ -6,10 +6,10 @@
 .include sampler.spice
 .include output_buffer.spice
 
-.subckt track_hold VDD VSS INP INN CLK IBIAS OUTP OUTN
-xbias VDD VSS IBIAS VBPI bias
+.subckt track_hold VDD VSS ENABLE INP INN CLK IBIAS OUTP OUTN
+xbias VDD VSS ENABLE IBIAS VBPI bias
 xinput VDD VSS INP INN VBPI BUFP BUFN input_buffer
-xclock VDD VSS CLK PHI PHIB clock_driver
+xclock VDD VSS ENABLE CLK PHI PHIB clock_driver
 xsampler VSS PHI PHIB BUFP BUFN HOLDP HOLDN sampler
-xoutput VDD VSS HOLDP HOLDN OUTP OUTN output_buffer
+xoutput VDD VSS ENABLE HOLDP HOLDN OUTP OUTN output_buffer
 .ends track_hold

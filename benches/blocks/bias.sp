@@ -5,7 +5,7 @@ Bias block bench: leg currents and bias voltages
 * SUPPLY AND REFERENCE
 vsupply VDD 0 {vdd}
 ibias IBIAS 0 100u
-xbias VDD 0 IBIAS VBPI bias
+xbias VDD 0 VDD IBIAS VBPI bias
 
 * LEG REPLICA
 * The replica copies the leg's diode with the drain forced to the diode's own voltage, so that its

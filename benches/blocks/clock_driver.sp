@@ -13,7 +13,7 @@ vbufp bufsourcep 0 dc 0.23
 vbufn bufsourcen 0 dc 0.23
 rbufp bufsourcep bufp 27
 rbufn bufsourcen bufn 27
-xclock vdd 0 clk phi phib clock_driver
+xclock vdd 0 vdd clk phi phib clock_driver
 xsampler 0 phi phib bufp bufn holdp holdn sampler
 
 .csparam supply={vdd}

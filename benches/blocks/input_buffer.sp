@@ -16,7 +16,7 @@ rsourcep SOURCEP INP 50
 rsourcen SOURCEN INN 50
 
 * BLOCKS UNDER TEST
-xbias VDD 0 IBIAS VBPI bias
+xbias VDD 0 VDD IBIAS VBPI bias
 xinput VDDINPUT 0 INP INN VBPI BUFP BUFN input_buffer
 
 * SAMPLER IN TRACK
@@ -26,7 +26,7 @@ vphib PHIB 0 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
 
 * OUTPUT BUFFER AND NEXT STAGE
-xoutput VDD 0 HOLDP HOLDN OUTP OUTN output_buffer
+xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 

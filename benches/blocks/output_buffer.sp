@@ -24,7 +24,7 @@ xsampler 0 PHI PHIB SOURCEP SOURCEN HOLDP HOLDN sampler
 * GATE CURRENT PROBES
 vsensep HOLDP GATEP 0
 vsensen HOLDN GATEN 0
-xoutput VDD 0 GATEP GATEN OUTP OUTN output_buffer
+xoutput VDD 0 VDD GATEP GATEN OUTP OUTN output_buffer
 
 * NEXT STAGE
 xnextp OUTP 0 cap_cmim w=8.1u l=8.1u

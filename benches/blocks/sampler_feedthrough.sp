@@ -24,11 +24,11 @@ rsinglen quietsource singlen 27
 * SAMPLERS
 * differential drive, and one side alone
 xpair 0 phi phib bufp bufn holdp holdn sampler
-xpairout vdd 0 holdp holdn pairoutp pairoutn output_buffer
+xpairout vdd 0 vdd holdp holdn pairoutp pairoutn output_buffer
 xpairloadp pairoutp 0 cap_cmim w=8.1u l=8.1u
 xpairloadn pairoutn 0 cap_cmim w=8.1u l=8.1u
 xsingle 0 phi phib singlep singlen singleholdp singleholdn sampler
-xsingleout vdd 0 singleholdp singleholdn singleoutp singleoutn output_buffer
+xsingleout vdd 0 vdd singleholdp singleholdn singleoutp singleoutn output_buffer
 xsingleloadp singleoutp 0 cap_cmim w=8.1u l=8.1u
 xsingleloadn singleoutn 0 cap_cmim w=8.1u l=8.1u
 

@@ -15,14 +15,14 @@ rsourcep SOURCEP INP 50
 rsourcen SOURCEN INN 50
 
 * BLOCKS
-xbias VDD 0 IBIAS VBPI bias
+xbias VDD 0 VDD IBIAS VBPI bias
 xinput VDD 0 INP INN VBPI BUFP BUFN input_buffer
 
 * SAMPLER IN TRACK AND ITS LOAD
 vphi PHI 0 {vdd}
 vphib PHIB 0 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
-xoutput VDD 0 HOLDP HOLDN OUTP OUTN output_buffer
+xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 

@@ -11,7 +11,7 @@ vholdp HOLDP 0 dc {hold_common} ac 1
 vholdn HOLDN 0 dc {hold_common}
 
 * BLOCK AND LOAD
-xoutput VDD 0 HOLDP HOLDN OUTP OUTN output_buffer
+xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 

@@ -9,7 +9,7 @@ vsupply VDD 0 {vdd}
 
 * TRACK COPY
 xtrack 0 VDD 0 BUFPT BUFNT HOLDPT HOLDNT sampler
-xtrackload VDD 0 HOLDPT HOLDNT OUTPT OUTNT output_buffer
+xtrackload VDD 0 VDD HOLDPT HOLDNT OUTPT OUTNT output_buffer
 xtrackloadp OUTPT 0 cap_cmim w=8.1u l=8.1u
 xtrackloadn OUTNT 0 cap_cmim w=8.1u l=8.1u
 vbufpt BUFPT 0 dc 0.25 ac 0
@@ -19,7 +19,7 @@ vholdnt HOLDNT 0 dc 0.25 ac 0
 
 * HOLD COPY
 xhold 0 0 VDD BUFPH BUFNH HOLDPH HOLDNH sampler
-xholdload VDD 0 HOLDPH HOLDNH OUTPH OUTNH output_buffer
+xholdload VDD 0 VDD HOLDPH HOLDNH OUTPH OUTNH output_buffer
 xholdloadp OUTPH 0 cap_cmim w=8.1u l=8.1u
 xholdloadn OUTNH 0 cap_cmim w=8.1u l=8.1u
 vbufph BUFPH 0 dc 0.25 ac 0
