@@ -253,7 +253,7 @@ class ComposeTest(unittest.TestCase):
         lines = text.splitlines()
         self.assertEqual(lines[0], "title line")
         self.assertEqual(lines[1:3], [".include /corner/header.spice", ".include /corner/cells.spice"])
-        self.assertIn(".subckt track_hold VDD VSS INP INN CLK IBIAS OUTP OUTN", text)
+        self.assertIn(".subckt track_hold VDD VSS ENABLE INP INN CLK IBIAS OUTP OUTN", text)
         self.assertIn(".param tone = 2e9", lines)
         self.assertNotIn("../circuit/track_hold.spice", text)
 
