@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from measure import MeasureError, droop, noise, report, sampling, spectrum, waveform
+from measure import MeasureError, droop, noise, raw, report, sampling, spectrum, wake, waveform
 
 SAMPLE_RATE = 4e9
 RECORD = 128
@@ -26,6 +26,9 @@ FULL_SCALE = 0.2  # differential amplitude at the pins
 GAIN_HZ = 100e6
 DENSITY_DROP_DB = 20
 RPPD_RATIO_BAND = (0.8, 1.25)
+WAKE_BAND = 1e-3
+WAKE_SPAN = 10e-9
+HOLD_NODES = ("xdut.holdp", "xdut.holdn")
 
 
 def tones(folder, vdd):
@@ -192,6 +195,33 @@ def noise_figures(folder, temperature):
     }
 
 
+def wake_figures(folder, vdd):
+    """Wake-up time from the held samples, and how far any net of the IP goes beyond the rails."""
+    folder = pathlib.Path(folder)
+    time, (enable, clock, output) = waveform.read(folder / "wake.dat", 3)
+    wake_ns, settled, start, stop = wake.wake_up(time, enable, clock, output, vdd, SAMPLE_DELAY,
+                                                 WAKE_BAND, WAKE_SPAN)
+    if stop >= time[-1]:
+        raise MeasureError("wake.dat: ENABLE never falls again, so the entry into power-down is missing")
+    figures = {"wake_up_ns": wake_ns * 1e9, "wake_output_v": settled}
+
+    vectors = raw.read(folder / "wake.raw")
+    for label, (begin, end) in (("powerdown", (0, start)), ("wake", (start, stop)),
+                                ("entry", (stop, vectors["time"][1][-1] + 1))):
+        (above, above_net), (below, below_net) = wake.beyond_rails(vectors, vdd, begin, end)
+        figures[f"{label}_above_vdd_v"] = above
+        figures[f"{label}_below_vss_v"] = below
+        print(f"{label}: highest above VDD {above_net}, lowest below VSS {below_net}", file=sys.stderr)
+
+    missing = [name for name in HOLD_NODES if name not in vectors]
+    if missing:
+        raise MeasureError(f"wake.raw: no {', '.join(missing)}")
+    powered_down = vectors["time"][1] < start
+    figures["powerdown_hold_v"] = max(float(numpy.abs(vectors[name][1][powered_down]).max())
+                                      for name in HOLD_NODES)
+    return figures
+
+
 # each job with the run condition that it needs
 JOBS = {
     "tones": (tones, "vdd"),
@@ -199,6 +229,7 @@ JOBS = {
     "droop": (droop_figures, "vdd"),
     "isolation": (isolation, "vdd"),
     "noise": (noise_figures, "temp"),
+    "wake": (wake_figures, "vdd"),
 }
 CONDITIONS = {"vdd": ("SIGNOFF_VDD", "supply"), "temp": ("SIGNOFF_TEMP", "temperature")}
 
