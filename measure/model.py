@@ -169,7 +169,7 @@ def transistor_sfdr(folder, header, netlist, vdd, tone_bin):
 
 
 # BENCH
-def bench(folder, header, netlist, vdd, corner, nyquist_corner):
+def bench(folder, header, netlist, vdd):
     folder = pathlib.Path(folder)
     figures = {}
     parameters = parameters_at_corner(folder / "blocks", header, netlist, vdd)
@@ -186,10 +186,11 @@ def bench(folder, header, netlist, vdd, corner, nyquist_corner):
     figures["transistor_held_amplitude_v"] = transistors["held_amplitude_v"]
     figures["sfdr_error_db"] = abs(model["sfdr_dbc"] - transistors["sfdr_dbc"])
     figures["nyquist_sfdr_dbc"] = nyquist["sfdr_dbc"]
-    if corner == nyquist_corner:
-        anchor = transistor_sfdr(folder / "transistors_nyquist", header, netlist, vdd, NYQUIST_BIN)
-        figures["transistor_nyquist_sfdr_dbc"] = anchor["sfdr_dbc"]
-        figures["nyquist_error_db"] = abs(nyquist["sfdr_dbc"] - anchor["sfdr_dbc"])
+    # the long records take the model up to 1.97 GHz at other corners than typical, so the
+    # transistors anchor it there at every corner
+    anchor = transistor_sfdr(folder / "transistors_nyquist", header, netlist, vdd, NYQUIST_BIN)
+    figures["transistor_nyquist_sfdr_dbc"] = anchor["sfdr_dbc"]
+    figures["nyquist_error_db"] = abs(nyquist["sfdr_dbc"] - anchor["sfdr_dbc"])
 
     # a few parameters in readable units, for the design review
     figures["loop_gain"] = parameters["drive_d1"] * parameters["degeneration_q1"]
@@ -205,17 +206,15 @@ def bench(folder, header, netlist, vdd, corner, nyquist_corner):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--nyquist-at", default=None,
-                        help="corner at which the transistors also run at 63/128, to anchor the model there")
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
 
     def compute():
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
         if missing:
             raise MeasureError(f"not set: {', '.join(missing)}")
         return bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], options.nyquist_at)
+                     float(os.environ["SIGNOFF_VDD"]))
 
     return report("model", compute)
 

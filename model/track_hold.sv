@@ -158,11 +158,13 @@ module track_hold #(
     bufn = common - load / 2;
 
     // SAMPLER
-    // C(v) dv/dt = G(v) (buf - v) in track; in hold the couplings and leakage move the node
+    // C(v) dv/dt = G(m) (buf - v) in track, with the switch's conductance taken at the channel's
+    // mid-point m = (buf + v) / 2, as for a triode channel whose ends differ. In hold the couplings
+    // and leakage move the node.
     if (phi) begin
-      holdp = holdp + (bufp - holdp) * (1.0 - $exp(-STEP * cubic(holdp, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+      holdp = holdp + (bufp - holdp) * (1.0 - $exp(-STEP * cubic((bufp + holdp) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
                                                    / cubic(holdp, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
-      holdn = holdn + (bufn - holdn) * (1.0 - $exp(-STEP * cubic(holdn, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+      holdn = holdn + (bufn - holdn) * (1.0 - $exp(-STEP * cubic((bufn + holdn) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
                                                    / cubic(holdn, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
     end else begin
       if (phi_last) begin
