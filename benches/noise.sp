@@ -27,6 +27,16 @@ xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 xdut vdd 0 vdd inp inn clk ibias outp outn track_hold
 
+* HOLD NODE PROBES
+* Silent until the hold-mode AC. A hold node floats in hold, so the resistors then tie each one to
+* its track-mode level. They are real, so the capacitance is read from the imaginary part alone.
+iholdp 0 xdut.holdp dc 0 ac 0
+iholdn 0 xdut.holdn dc 0 ac 0
+vlevelp levelp 0 0
+vleveln leveln 0 0
+rlevelp levelp xdut.holdp 1e15 noisy=0
+rleveln leveln xdut.holdn 1e15 noisy=0
+
 * RPPD CHECK
 * one input buffer load alone, fed by a current source that also serves as the noise input
 icheck 0 check dc 100u ac 1
@@ -51,6 +61,26 @@ let pins = v(inp) - v(inn)
 let outputgain = mag((v(outp) - v(outn)) / pins)
 let holdgain = mag((v(xdut.holdp) - v(xdut.holdn)) / pins)
 wrdata noise_gain.dat outputgain holdgain
+
+* HOLD NODE CAPACITANCE
+* Each hold node's capacitance in hold, all in, from a differential AC current with PHI low. Each
+* node keeps its track-mode level through 1 kohm.
+op
+let trackp = v(xdut.holdp)
+let trackn = v(xdut.holdn)
+alter vlevelp dc = $&trackp
+alter vleveln dc = $&trackn
+alter rlevelp = 1k
+alter rleveln = 1k
+alter vclock dc = 0
+alter @vdrive[acmag] = 0
+alter @iholdp[acmag] = 1
+alter @iholdn[acmag] = 1
+alter @iholdn[acphase] = 180
+ac dec 10 10meg 10g
+let capacitancep = imag(1 / v(xdut.holdp)) / (2 * pi * real(frequency))
+let capacitancen = imag(-1 / v(xdut.holdn)) / (2 * pi * real(frequency))
+wrdata hold_capacitance.dat capacitancep capacitancen
 
 * RPPD RESISTANCE AND NOISE
 dc icheck 50u 150u 50u

@@ -125,13 +125,17 @@ def isolation(folder, vdd, frequency=ISOLATION_HZ, detrend=False):
 
 
 def noise_figures(folder, temperature):
-    """Noise estimate: .noise in track plus kT/C of the hold capacitors, and the rppd noise check.
+    """Noise estimate: the track-mode .noise integral referred to the pins, and the rppd noise check.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so every
-    figure here is an estimate.
+    figure here is an estimate. A held sample carries the variance of the tracked node at the
+    sampling instant, which the track-mode integral over the whole band already holds, switch
+    kT/C included. kT/C of each hold node's capacitance in hold is printed beside it, as is the
+    earlier estimate, which added kT/C of the 100 fF cmims on top of the integral.
     """
     folder = pathlib.Path(folder)
     kelvin = temperature + 273.15
+    capacitance_band = (HOLD_CAPACITANCE, 10 * HOLD_CAPACITANCE)
 
     # OPERATING POINT
     # When every DC method fails, ngspice takes the end of a short transient as the operating point
@@ -144,6 +148,7 @@ def noise_figures(folder, temperature):
 
     frequency, (density,) = waveform.read(folder / "noise_density.dat", 1)
     gain_frequency, (output_gains, hold_gains) = waveform.read(folder / "noise_gain.dat", 2)
+    capacitance_frequency, hold_capacitances = waveform.read(folder / "hold_capacitance.dat", 2)
     current, (voltage,) = waveform.read(folder / "rppd_dc.dat", 1)
     check_frequency, (check_density,) = waveform.read(folder / "rppd_density.dat", 1)
 
@@ -159,14 +164,22 @@ def noise_figures(folder, temperature):
     hold_gain = noise.level_at(gain_frequency, hold_gains, GAIN_HZ)
     if output_gain <= 0 or hold_gain <= 0:
         raise MeasureError("no gain from the pins")
-    input_rms = output_rms / output_gain
-    # The hold capacitors' kT/C is referred to the pins by the gain from the pins to the hold
-    # nodes with the switches closed, which is the input buffer's own gain. It takes the 100 fF
-    # cmim alone, though each hold node carries about 280 fF in all, so it reads high.
-    sampled_rms = noise.sampled_rms(HOLD_CAPACITANCE, kelvin) / hold_gain
-    # The track-mode integral already holds the switches' own kT/C on the hold nodes, so the sum
-    # counts it twice and is pessimistic by at most that much.
-    estimate = math.hypot(input_rms, sampled_rms)
+    estimate = output_rms / output_gain
+
+    # KT/C OF THE HOLD NODES
+    # Each side's capacitance in hold, all in, from the bench. It is referred to the pins by the
+    # gain from the pins to the hold nodes in track, which is the input buffer's own gain.
+    sides = [noise.level_at(capacitance_frequency, values, GAIN_HZ) for values in hold_capacitances]
+    low, high = capacitance_band
+    if not all(low <= side <= high for side in sides):
+        found = ", ".join(f"{side * 1e15:.4g}" for side in sides)
+        raise MeasureError(f"hold node capacitance {found} fF lies outside {low * 1e15:g} to "
+                           f"{high * 1e15:g} fF")
+    sampled_rms = math.hypot(*(noise.sampled_rms(side, kelvin, sides=1) for side in sides)) / hold_gain
+
+    # EARLIER SUM
+    # the integral plus kT/C of the two cmims alone, which counts the switches' kT/C twice
+    summed = math.hypot(estimate, noise.sampled_rms(HOLD_CAPACITANCE, kelvin) / hold_gain)
 
     # RPPD CHECK
     if numpy.any(current <= 0):
@@ -180,10 +193,14 @@ def noise_figures(folder, temperature):
 
     return {
         "noise_output_uv": output_rms * 1e6,
-        "noise_input_uv": input_rms * 1e6,
-        "ktc_input_uv": sampled_rms * 1e6,
         "noise_estimate_uv": estimate * 1e6,
         "snr_estimate_db": 20 * math.log10(FULL_SCALE / math.sqrt(2) / estimate),
+        "ktc_input_uv": sampled_rms * 1e6,
+        "ktc_share_percent": 100 * (sampled_rms / estimate) ** 2,
+        "holdp_capacitance_ff": sides[0] * 1e15,
+        "holdn_capacitance_ff": sides[1] * 1e15,
+        "summed_estimate_uv": summed * 1e6,
+        "summed_overcount_percent": 100 * (summed / estimate - 1),
         "rppd_noise_ratio": ratio,
         "output_gain": output_gain,
         "hold_gain": hold_gain,

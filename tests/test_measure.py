@@ -345,8 +345,10 @@ class PostTest(unittest.TestCase):
             self.assertEqual(status, 1)
             self.assertIn("missing", errors)
 
-    def noise_run(self, folder, pole=10e9, log="Note: Dynamic gmin stepping completed\n"):
-        """A run at 27 C: a 2 nV/rtHz single pole, gains of 0.5 and 0.8, and a 28.2 ohm rppd check."""
+    def noise_run(self, folder, pole=10e9, log="Note: Dynamic gmin stepping completed\n", holdp=280e-15,
+                  holdn=300e-15):
+        """A run at 27 C: a 2 nV/rtHz single pole, gains of 0.5 and 0.8, hold nodes of 280 and 300 fF
+        below 1 GHz, and a 28.2 ohm rppd check."""
         folder = pathlib.Path(folder)
         resistance = 28.2
         frequency = numpy.logspace(6, 12, 121)
@@ -355,6 +357,9 @@ class PostTest(unittest.TestCase):
         gain_frequency = numpy.logspace(7, 9, 21)
         write_columns(folder / "noise_gain.dat", gain_frequency,
                       [numpy.full_like(gain_frequency, 0.5), numpy.full_like(gain_frequency, 0.8)])
+        capacitance_frequency = numpy.logspace(7, 10, 31)
+        rise = 1 + (capacitance_frequency / 10e9) ** 2
+        write_columns(folder / "hold_capacitance.dat", capacitance_frequency, [holdp * rise, holdn * rise])
         current = numpy.array([50e-6, 100e-6, 150e-6])
         write_columns(folder / "rppd_dc.dat", current, [current * resistance])
         check_frequency = numpy.logspace(6, 8, 21)
@@ -368,17 +373,41 @@ class PostTest(unittest.TestCase):
             output = self.noise_run(folder)
             status, figures, _ = self.run_post(["noise", "--folder", folder, "--temp", "27"])
             self.assertEqual(status, 0)
-            sampled = math.sqrt(2 * noise.BOLTZMANN * 300.15 / 100e-15) / 0.8
-            estimate = math.hypot(output / 0.5, sampled)
+            kelvin = 300.15
+            estimate = output / 0.5
+            sampled = math.sqrt(noise.BOLTZMANN * kelvin / 280e-15 + noise.BOLTZMANN * kelvin / 300e-15) / 0.8
+            summed = math.hypot(estimate, math.sqrt(2 * noise.BOLTZMANN * kelvin / 100e-15) / 0.8)
             self.assertAlmostEqual(figures["noise_output_uv"] / (output * 1e6), 1.0, delta=2e-3)
-            self.assertAlmostEqual(figures["noise_input_uv"] / (output / 0.5 * 1e6), 1.0, delta=2e-3)
-            self.assertAlmostEqual(figures["ktc_input_uv"], sampled * 1e6, delta=0.01)
             self.assertAlmostEqual(figures["noise_estimate_uv"] / (estimate * 1e6), 1.0, delta=2e-3)
             self.assertAlmostEqual(figures["snr_estimate_db"], 20 * math.log10(0.2 / math.sqrt(2) / estimate),
                                    delta=0.02)
+            self.assertAlmostEqual(figures["holdp_capacitance_ff"], 280.0, delta=0.1)
+            self.assertAlmostEqual(figures["holdn_capacitance_ff"], 300.0, delta=0.1)
+            self.assertAlmostEqual(figures["ktc_input_uv"] / (sampled * 1e6), 1.0, delta=1e-3)
+            self.assertAlmostEqual(figures["ktc_share_percent"], 100 * (sampled / estimate) ** 2, delta=0.1)
+            self.assertAlmostEqual(figures["summed_estimate_uv"] / (summed * 1e6), 1.0, delta=2e-3)
+            self.assertAlmostEqual(figures["summed_overcount_percent"], 100 * (summed / estimate - 1), delta=0.3)
             self.assertAlmostEqual(figures["rppd_noise_ratio"], 1.0, delta=1e-4)
             self.assertAlmostEqual(figures["rppd_resistance_ohm"], 28.2, delta=1e-4)
             self.assertAlmostEqual(figures["noise_density_drop_db"], 40.0, delta=0.1)
+
+    def test_noise_job_hold_capacitance(self):
+        with tempfile.TemporaryDirectory() as folder:
+            # a hold node at half its capacitance doubles that side's kT/C power
+            self.noise_run(folder, holdp=140e-15, holdn=140e-15)
+            _, half, _ = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.noise_run(folder, holdp=280e-15, holdn=280e-15)
+            _, full, _ = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+            self.assertAlmostEqual(half["ktc_input_uv"] / full["ktc_input_uv"], math.sqrt(2), delta=1e-3)
+            self.assertAlmostEqual(half["noise_estimate_uv"], full["noise_estimate_uv"], delta=1e-6)
+
+            # picofarads written as farads, and a node below its own 100 fF cmim
+            for holdp in (0.28, 50e-15):
+                self.noise_run(folder, holdp=holdp)
+                status, figures, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+                self.assertEqual(status, 1)
+                self.assertEqual(figures, {})
+                self.assertIn("hold node capacitance", errors)
 
     def test_noise_job_rppd_band(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -399,11 +428,18 @@ class PostTest(unittest.TestCase):
 
     def test_noise_job_fails_on_bad_runs(self):
         with tempfile.TemporaryDirectory() as folder:
+            for name in ("noise_gain.dat", "hold_capacitance.dat"):
+                self.noise_run(folder)
+                (pathlib.Path(folder) / name).unlink()
+                status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
+                self.assertEqual(status, 1)
+                self.assertIn("missing", errors)
+
             self.noise_run(folder)
-            (pathlib.Path(folder) / "noise_gain.dat").unlink()
+            (pathlib.Path(folder) / "hold_capacitance.dat").write_text((CASES / "short_row.dat").read_text())
             status, _, errors = self.run_post(["noise", "--folder", folder, "--temp", "27"])
             self.assertEqual(status, 1)
-            self.assertIn("missing", errors)
+            self.assertIn("hold_capacitance.dat", errors)
 
             self.noise_run(folder)
             (pathlib.Path(folder) / "noise_density.dat").write_text((CASES / "garbled.dat").read_text())

@@ -4,8 +4,10 @@ output buffer block testbench
 
 .param tone = {31/128*4e9}
 
-* SUPPLY
+* SUPPLY AND ENABLE
+* ENABLE holds VDD until the power-down run gives it a falling edge
 vdd VDD 0 {vdd}
+venable ENABLE 0 dc {vdd} pulse({vdd} {vdd} 0 20p 20p 1 2)
 
 * HOLD NODE DRIVE
 * 60 ohm stands in for the input buffer's load plus the switch in track. The real sampler, held in
@@ -24,14 +26,14 @@ xsampler 0 PHI PHIB SOURCEP SOURCEN HOLDP HOLDN sampler
 * GATE CURRENT PROBES
 vsensep HOLDP GATEP 0
 vsensen HOLDN GATEN 0
-xoutput VDD 0 VDD GATEP GATEN OUTP OUTN output_buffer
+xoutput VDD 0 ENABLE GATEP GATEN OUTP OUTN output_buffer
 
 * NEXT STAGE
 xnextp OUTP 0 cap_cmim w=8.1u l=8.1u
 xnextn OUTN 0 cap_cmim w=8.1u l=8.1u
 
 .control
-save v(HOLDP) v(HOLDN) v(OUTP) v(OUTN) v(VDD) i(vdd) i(vsensep)
+save v(HOLDP) v(HOLDN) v(OUTP) v(OUTN) v(VDD) i(vdd) i(vsensep) v(xoutput.drainp) v(xoutput.drainn)
 
 * SMALL SIGNAL
 ac dec 50 1e8 2e11
@@ -64,6 +66,13 @@ let output_cm_v = (output_mean + outputn_mean) / 2
 let load_drop_min_v = rail - ((outp_max + outn_max) / 2 + abs(outp_max - outn_max) / 2)
 let load_current_min_ma = supply_current_ma / 2 * load_drop_min_v / (rail - output_cm_v)
 print supply_current_ma output_cm_v load_drop_min_v load_current_min_ma
+
+* FOOTER RESISTANCE
+* each side's mean drain voltage over its mean current, half of the supply's
+meas tran footerp_mean avg v(xoutput.drainp) from=2.242n to=10.5n
+meas tran footern_mean avg v(xoutput.drainn) from=2.242n to=10.5n
+let footer_ohm = max(footerp_mean, footern_mean) / (-supply / 2)
+print footer_ohm
 wrdata tone_out.dat v(OUTP) - v(OUTN)
 wrdata tone_hold.dat v(HOLDP) - v(HOLDN)
 
@@ -87,6 +96,27 @@ meas tran last_out when error=0.01 cross=last
 let settle_ps = (last_out - hold_mid) * 1e12
 print settle_ps
 wrdata step_out.dat output_step
+
+* POWER-DOWN
+* ENABLE falls at 200 ps. The hold nodes sit at 0 V and PHI is high, as when the switches stay on
+* and the input buffer's outputs have fallen to VSS.
+alter @vtonep[sin] = [ 0 0 968.75e6 ]
+alter @vtonen[sin] = [ 0 0 968.75e6 ]
+alter @vstepp[pulse] = [ 0 0 100p 10p 10p 10n 20n ]
+alter @vstepn[pulse] = [ 0 0 100p 10p 10p 10n 20n ]
+let enable_high = v(VDD)[0]
+alter @venable[pulse] = [ $&enable_high 0 200p 20p 20p 10n 20n ]
+alter vphi dc = $&enable_high
+alter vphib dc = 0
+tran 1p 5n 0 5p
+meas tran off_supply avg i(vdd) from=4n to=5n
+meas tran outp_off_v avg v(OUTP) from=4n to=5n
+meas tran outn_off_v avg v(OUTN) from=4n to=5n
+meas tran off_rail avg v(VDD) from=4n to=5n
+let off_supply_ua = -off_supply * 1e6
+let off_output_drop_mv = (off_rail - min(outp_off_v, outn_off_v)) * 1e3
+print off_supply_ua outp_off_v outn_off_v off_output_drop_mv
+wrdata off_out.dat v(OUTP) v(OUTN) v(xoutput.drainp) i(vdd)
 .endc
 
 .end
