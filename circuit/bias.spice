@@ -43,8 +43,9 @@ xsink NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.7
 xsinkinput VBPI NBIAS VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * BIAS DIODE
-* the input tails mirror VBPI at 200 uA in 2 um by 0.2 um fingers
-xdiodeinput VBPI VBPI VDD VDD sg13_lv_pmos w=16u l=0.2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* the input tails mirror VBPI at 200 uA in 8 um by 0.2 um fingers, the tails' own (finding 24); the
+* drain takes the inner diffusion
+xdiodeinput VBPI VBPI VDD VDD sg13_lv_pmos w=16u l=0.2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * DECOUPLING
 * to VDD, so supply steps reach gate and source alike

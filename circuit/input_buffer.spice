@@ -10,9 +10,12 @@ xtermn CENTRE INN VSS rppd w=6u l=0.88u
 xcentre CENTRE VSS cap_cmim w=20u l=20u
 
 * HALF TAILS
-* 380 fingers of VBPI's 2 um by 0.2 um, 8.7 mA each at 0.31 V source-drain (11 uA/um, gm/ID 7)
-xtailp SOURCEP VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
-xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
+* 95 fingers of VBPI's 8 um by 0.2 um, 8.7 mA each at 0.31 V source-drain (11 uA/um, gm/ID 7).
+* The tails and the bias diode share one finger width, because PSP scales the threshold with it
+* (design review finding 24), and 760 : 16 um sets the ratio. With an odd count the 96 diffusions
+* alternate, so drain and source take 48 each, one of them outer, and neither an extra one.
+xtailp SOURCEP VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p pd=804.4u ps=804.4u
+xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p pd=804.4u ps=804.4u
 
 * DEGENERATION
 * 42 ohm sets the gain to 0.7, where HD3 reaches -52 dBc

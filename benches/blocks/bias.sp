@@ -13,7 +13,7 @@ xbias VDD 0 VDD IBIAS VBPI bias
 vreplica REPLICA 0 {vdd}
 einput DRAININPUT 0 VBPI 0 1
 vsenseinput SENSEINPUT DRAININPUT 0
-xreplicainput SENSEINPUT VBPI REPLICA REPLICA sg13_lv_pmos w=16u l=0.2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xreplicainput SENSEINPUT VBPI REPLICA REPLICA sg13_lv_pmos w=16u l=0.2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * POWER-DOWN AND WAKE-UP
 * A second bias on its own supply, so that its current is the block's alone. ENABLE is low for the
@@ -47,7 +47,7 @@ xinput VDDINPUT 0 INP INN VBPIDOWN BUFP BUFN input_buffer
 vreplicadown REPLICADOWN 0 {vdd}
 einputdown DRAINDOWN 0 VBPIDOWN 0 1
 vsensedown SENSEDOWN DRAINDOWN 0
-xreplicadown SENSEDOWN VBPIDOWN REPLICADOWN REPLICADOWN sg13_lv_pmos w=16u l=0.2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xreplicadown SENSEDOWN VBPIDOWN REPLICADOWN REPLICADOWN sg13_lv_pmos w=16u l=0.2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 .control
 save v(VDD) v(VBPI) v(xbias.NBIAS) v(xbias.REFERENCE) i(vsupply) i(vsenseinput)
