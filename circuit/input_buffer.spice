@@ -37,7 +37,16 @@ xpairn BUFP INN SOURCEN SOURCEN sg13_lv_pmos w=320u l=0.13u ng=64 ad=60.8p as=62
 xloadp BUFP VSS VSS rppd w=20u l=1.9u
 xloadn BUFN VSS VSS rppd w=20u l=1.9u
 
-* ESTIMATED WIRE LOADS
+* ESTIMATED WELL AND WIRE LOADS
+* The models carry no n-well to substrate junction, and each half of the pair sits in its own well
+* on its source node (design review finding 20). 64 fingers in one row at the kit's 0.51 um
+* contacted poly pitch are 32.94 um by 5 um of active. NW.c's 0.31 um enclosure and an n+ body tie
+* along the side away from the gate contacts (0.25 um past the endcaps, 0.30 um wide, 0.24 um
+* enclosed) make a well of 33.56 um by 6.10 um: 205 um2 with 79 um of edge. The kit's isolation-box
+* well diode gives 42 fF at the sources' 0.84 V at typ_1p20V_27C (8.8 fF area, 29.4 fF edge,
+* 4.2 fF corner), 39 to 44 fF over the corners and their 0.78 to 0.88 V.
+xwellp SOURCEP VSS cparasitic c=42f
+xwelln SOURCEN VSS cparasitic c=42f
 * buffer outputs, 40 um of Metal2 to the sampler
 xwirebufp BUFP VSS cparasitic c=10f
 xwirebufn BUFN VSS cparasitic c=10f
