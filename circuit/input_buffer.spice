@@ -10,15 +10,18 @@ xtermn CENTRE INN VSS rppd w=6u l=0.88u
 xcentre CENTRE VSS cap_cmim w=20u l=20u
 
 * HALF TAILS
-* 380 fingers of VBPI's 2 um by 0.2 um, 8.7 mA each at 0.31 V source-drain (11 uA/um, gm/ID 7)
-xtailp SOURCEP VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
-xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=380 ad=144.4p as=145p pd=904.4u ps=909u
+* 95 fingers of VBPI's 8 um by 0.2 um, 8.7 mA each at 0.31 V source-drain (11 uA/um, gm/ID 7).
+* The tails and the bias diode share one finger width, because PSP scales the threshold with it
+* (design review finding 24), and 760 : 16 um sets the ratio. With an odd count the 96 diffusions
+* alternate, so drain and source take 48 each, one of them outer, and neither an extra one.
+xtailp SOURCEP VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p pd=804.4u ps=804.4u
+xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p pd=804.4u ps=804.4u
 
 * DEGENERATION
 * 42 ohm sets the gain to 0.7, where HD3 reaches -52 dBc
 xdegeneration SOURCEP SOURCEN VSS rppd w=10u l=1.33u
-* 0.66 pF sets the track bandwidth to 8.0 GHz at slow_1p08V_85C on the schematic (7.86 GHz with the
-* sampler core extracted) for 0.6 dB of SFDR. Each further
+* 0.66 pF sets the track bandwidth to 8.34 GHz at slow_1p08V_85C on the schematic (7.92 GHz with the
+* sampler core extracted, the pair's wells included) for 0.6 dB of SFDR. Each further
 * 0.1 pF adds about 0.25 GHz and peaks the response at typical by about 0.25 dB.
 xbypass SOURCEP SOURCEN cap_cmim w=21u l=21u
 
@@ -34,7 +37,16 @@ xpairn BUFP INN SOURCEN SOURCEN sg13_lv_pmos w=320u l=0.13u ng=64 ad=60.8p as=62
 xloadp BUFP VSS VSS rppd w=20u l=1.9u
 xloadn BUFN VSS VSS rppd w=20u l=1.9u
 
-* ESTIMATED WIRE LOADS
+* ESTIMATED WELL AND WIRE LOADS
+* The models carry no n-well to substrate junction, and each half of the pair sits in its own well
+* on its source node (design review finding 20). 64 fingers in one row at the kit's 0.51 um
+* contacted poly pitch are 32.94 um by 5 um of active. NW.c's 0.31 um enclosure and an n+ body tie
+* along the side away from the gate contacts (0.25 um past the endcaps, 0.30 um wide, 0.24 um
+* enclosed) make a well of 33.56 um by 6.10 um: 205 um2 with 79 um of edge. The kit's isolation-box
+* well diode gives 42 fF at the sources' 0.84 V at typ_1p20V_27C (8.8 fF area, 29.4 fF edge,
+* 4.2 fF corner), 39 to 44 fF over the corners and their 0.78 to 0.88 V.
+xwellp SOURCEP VSS cparasitic c=42f
+xwelln SOURCEN VSS cparasitic c=42f
 * buffer outputs, 40 um of Metal2 to the sampler
 xwirebufp BUFP VSS cparasitic c=10f
 xwirebufn BUFN VSS cparasitic c=10f
