@@ -33,20 +33,22 @@ xdut vdd 0 enable inp inn clk ibias outp outn track_hold
 
 .control
 save vsupply#branch xdut.holdp xdut.holdn outp outn ibias
-tran 1p 5n 0 5p
+tran 1p 5.1n 0 5p
 
 * SUPPLY CURRENT
-* averaged over 2 ns once the transient has run 3 ns, in uA
+* In uA, averaged from 3 ns over two input periods (2.065 ns), a whole number of clock edges too,
+* so that the displacement current of the moving input and clock through the junctions to VDD
+* averages out. Over 2 ns exactly it leaves up to -0.7 uA at slow_1p08V_m40C.
 let supply = -i(vsupply) * 1e6
-meas tran powerdown_current_ua avg supply from=3n to=5n
+meas tran powerdown_current_ua avg supply from=3n to=5.064516n
 
 * LEVELS
 * the hold nodes sit on the buffer outputs at VSS, and the outputs at VDD
-meas tran holdp_max max v(xdut.holdp) from=3n to=5n
-meas tran holdn_max max v(xdut.holdn) from=3n to=5n
-meas tran outp_min min v(outp) from=3n to=5n
-meas tran outn_min min v(outn) from=3n to=5n
-meas tran ibias_pin_v avg v(ibias) from=3n to=5n
+meas tran holdp_max max v(xdut.holdp) from=3n to=5.064516n
+meas tran holdn_max max v(xdut.holdn) from=3n to=5.064516n
+meas tran outp_min min v(outp) from=3n to=5.064516n
+meas tran outn_min min v(outn) from=3n to=5.064516n
+meas tran ibias_pin_v avg v(ibias) from=3n to=5.064516n
 let hold_max_v = (holdp_max + holdn_max + abs(holdp_max - holdn_max)) / 2
 let output_min_v = (outp_min + outn_min - abs(outp_min - outn_min)) / 2
 print hold_max_v output_min_v
