@@ -72,6 +72,13 @@ def input_buffer(folder):
         frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
     if abs(gain / parameters["drive_d1"] - 1) > 0.02:
         raise MeasureError(f"pair gain {gain:.4f} in AC against {parameters['drive_d1']:.4f} in DC")
+
+    # output impedance of one side, sampler in hold
+    frequency, (impedance,) = waveform.read_complex(folder / "output_impedance.dat", 1)
+    parameters["buffer_r"], parameters["buffer_tau"], parameters["buffer_zero"] = fit.pole_zero(
+        frequency, impedance, POLE_BAND)
+    if not parameters["buffer_r"] > 0:
+        raise MeasureError(f"buffer output resistance {parameters['buffer_r']:.3g} ohm is not positive")
     return parameters
 
 

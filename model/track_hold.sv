@@ -29,6 +29,12 @@ module track_hold #(
   parameter real COMMON_C2 = -0.00707,
   parameter real COMMON_C4 = 0.00062,
 
+  // BUFFER OUTPUT
+  // one side's output impedance with the sampler in hold, R (1 + s tz) / (1 + s tp)
+  parameter real BUFFER_R = 26.78,
+  parameter real BUFFER_TAU = 11.13e-12,
+  parameter real BUFFER_ZERO = 1.30e-12,
+
   // SAMPLER
   // polynomials in the hold node's offset from HOLD_CENTRE
   parameter real HOLD_CENTRE = 0.24420,
@@ -77,6 +83,9 @@ module track_hold #(
   real gate, gate_lag, source, drive, load, load_lag, common;
   real bufp, bufn, bufp_last, bufn_last;
   real holdp, holdn, outp_lag, outn_lag;
+  real linearp, linearn;                      // hold nodes of the linear sampler that the load fit saw
+  real excessp, excessn;                      // sampler current beyond that sampler's, last step
+  real sagp_lag, sagn_lag;
   logic phi_last;
 
   // PAIR
@@ -120,6 +129,12 @@ module track_hold #(
     bufn = COMMON_C0;
     holdp = COMMON_C0;
     holdn = COMMON_C0;
+    linearp = COMMON_C0;
+    linearn = COMMON_C0;
+    excessp = 0.0;
+    excessn = 0.0;
+    sagp_lag = 0.0;
+    sagn_lag = 0.0;
     outp_lag = 0.0;
     outn_lag = 0.0;
     outp = cubic(COMMON_C0, OUTPUT_O0, OUTPUT_O1, OUTPUT_O2, OUTPUT_O3);
@@ -128,7 +143,7 @@ module track_hold #(
   end
 
   always #1 begin
-    real gate_next, u, rate, decay, hold_static;
+    real gate_next, u, rate, decay, hold_static, linear_next, hold_next;
 
     // INPUT NETWORK
     // pole and zero, as a direct part and a lagged part like the load below
@@ -152,20 +167,40 @@ module track_hold #(
     load_lag = load_lag + ((1.0 - LOAD_ZERO / LOAD_TAU) * drive - load_lag) * settle(LOAD_TAU);
     load = LOAD_ZERO / LOAD_TAU * drive + load_lag;
     common = COMMON_C0 + gate * gate * (COMMON_C2 + gate * gate * COMMON_C4);
+
+    // BUFFER OUTPUT
+    // The load was fitted with the sampler always in track, which the model takes as its linear
+    // part (SWITCH_G0, TRACK_C0). Whatever current the sampler draws beyond that, its nonlinear
+    // part in track, the kickback at each track start and nothing at all in hold, sags the output
+    // through the buffer's own impedance. The current is the last step's.
+    sagp_lag = sagp_lag + ((1.0 - BUFFER_ZERO / BUFFER_TAU) * BUFFER_R * excessp - sagp_lag) * settle(BUFFER_TAU);
+    sagn_lag = sagn_lag + ((1.0 - BUFFER_ZERO / BUFFER_TAU) * BUFFER_R * excessn - sagn_lag) * settle(BUFFER_TAU);
     bufp_last = bufp;
     bufn_last = bufn;
-    bufp = common + load / 2;
-    bufn = common - load / 2;
+    bufp = common + load / 2 - (BUFFER_ZERO / BUFFER_TAU * BUFFER_R * excessp + sagp_lag);
+    bufn = common - load / 2 - (BUFFER_ZERO / BUFFER_TAU * BUFFER_R * excessn + sagn_lag);
+
+    // linear sampler, driven by the fitted output
+    linear_next = linearp + (common + load / 2 - linearp) * settle(TRACK_C0 / SWITCH_G0);
+    excessp = -TRACK_C0 * (linear_next - linearp) / STEP;
+    linearp = linear_next;
+    linear_next = linearn + (common - load / 2 - linearn) * settle(TRACK_C0 / SWITCH_G0);
+    excessn = -TRACK_C0 * (linear_next - linearn) / STEP;
+    linearn = linear_next;
 
     // SAMPLER
     // C(v) dv/dt = G(m) (buf - v) in track, with the switch's conductance taken at the channel's
     // mid-point m = (buf + v) / 2, as for a triode channel whose ends differ. In hold the couplings
     // and leakage move the node.
     if (phi) begin
-      holdp = holdp + (bufp - holdp) * (1.0 - $exp(-STEP * cubic((bufp + holdp) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
-                                                   / cubic(holdp, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
-      holdn = holdn + (bufn - holdn) * (1.0 - $exp(-STEP * cubic((bufn + holdn) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
-                                                   / cubic(holdn, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
+      hold_next = holdp + (bufp - holdp) * (1.0 - $exp(-STEP * cubic((bufp + holdp) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+                                                       / cubic(holdp, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
+      excessp = excessp + cubic(holdp, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3) * (hold_next - holdp) / STEP;
+      holdp = hold_next;
+      hold_next = holdn + (bufn - holdn) * (1.0 - $exp(-STEP * cubic((bufn + holdn) / 2, SWITCH_G0, SWITCH_G1, SWITCH_G2, SWITCH_G3)
+                                                       / cubic(holdn, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3)));
+      excessn = excessn + cubic(holdn, TRACK_C0, TRACK_C1, TRACK_C2, TRACK_C3) * (hold_next - holdn) / STEP;
+      holdn = hold_next;
     end else begin
       if (phi_last) begin
         holdp = holdp + cubic(holdp, HOLDP_PEDESTAL0, HOLDP_PEDESTAL1, HOLDP_PEDESTAL2, HOLDP_PEDESTAL3);

@@ -88,6 +88,7 @@ class InputBufferTest(unittest.TestCase):
     drive = (1.33, -2.6, 0.0, 0.0)
     degeneration = (0.68, -0.03, 0.0)
     tau_z, tau_g, tau_in, tau_load, zero_load = 32e-12, 4e-12, 9e-12, 17e-12, -1.2e-12
+    resistance, tau_output, zero_output = 29.0, 12e-12, 1.4e-12
 
     def pair(self, u):
         return sum(c * u ** p for c, p in zip(self.drive, (1, 3, 5, 7)))
@@ -117,6 +118,8 @@ class InputBufferTest(unittest.TestCase):
         node_ac = pins_ac * (t1 + s * self.tau_g) / (1 + t1 + s * (self.tau_z + self.tau_g))
         output_ac = self.drive[0] * (pins_ac - node_ac) * (1 + s * self.zero_load) / (1 + s * self.tau_load)
         write_complex(folder / "input_ac.dat", frequency, [pins_ac, node_ac, output_ac])
+        impedance = self.resistance * (1 + s * self.zero_output) / (1 + s * self.tau_output)
+        write_complex(folder / "output_impedance.dat", frequency, [impedance])
 
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
@@ -136,6 +139,18 @@ class InputBufferTest(unittest.TestCase):
         self.assertAlmostEqual(found["input_tau"] * 1e12, 9.0, delta=0.01)
         self.assertAlmostEqual(found["load_tau"] * 1e12, 17.0, delta=0.01)
         self.assertAlmostEqual(found["load_zero"] * 1e12, -1.2, delta=0.01)
+        self.assertAlmostEqual(found["buffer_r"], 29.0, delta=0.01)
+        self.assertAlmostEqual(found["buffer_tau"] * 1e12, 12.0, delta=0.01)
+        self.assertAlmostEqual(found["buffer_zero"] * 1e12, 1.4, delta=0.01)
+
+    def test_missing_or_negative_output_impedance_fails(self):
+        (self.folder / "output_impedance.dat").unlink()
+        with self.assertRaises(MeasureError):
+            blocks.input_buffer(self.folder)
+        self.resistance = -29.0
+        self.write(self.folder)
+        with self.assertRaises(MeasureError):
+            blocks.input_buffer(self.folder)
 
     def test_joined_sources_leave_no_source_node(self):
         self.degeneration = (0.0, 0.0, 0.0)
@@ -295,6 +310,7 @@ class ModelTest(unittest.TestCase):
         "drive_d1": 0.7, "drive_d3": 0.0, "drive_d5": 0.0, "drive_d7": 0.0,
         "degeneration_q1": 0.0, "degeneration_q3": 0.0, "degeneration_q5": 0.0, "tau_z": 0.0, "tau_g": 0.0,
         "load_tau": 1e-15, "load_zero": 0.0, "common_c0": 0.25, "common_c2": 0.0, "common_c4": 0.0,
+        "buffer_r": 0.0, "buffer_tau": 1e-12, "buffer_zero": 0.0,
         "hold_centre": 0.25, "switch_g0": 1.0, "switch_g1": 0.0, "switch_g2": 0.0, "switch_g3": 0.0,
         "track_c0": 100e-15, "track_c1": 0.0, "track_c2": 0.0, "track_c3": 0.0,
         "hold_c0": 100e-15, "hold_c1": 0.0, "hold_c2": 0.0, "hold_c3": 0.0,
@@ -330,6 +346,18 @@ class ModelTest(unittest.TestCase):
         parameters = dict(self.linear, holdp_pedestal1=0.1, holdn_pedestal1=0.1)
         figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
         self.assertAlmostEqual(figures["amplitude_v"], 0.07 * 1.1, delta=2e-4)
+
+    def test_buffer_impedance_leaves_a_linear_sampler_nearly_alone(self):
+        # the load fit already holds a linear sampler's loading, so only the kickback at each
+        # track start is left, and it has all but settled 100 ps later
+        sampler = dict(self.linear, switch_g0=0.04, track_c0=300e-15, hold_c0=300e-15)
+        omega = 2 * math.pi * 31 / 128 * 4e9
+        expected = 0.07 / math.hypot(1, omega * 300e-15 / 0.04)
+        for resistance, tolerance in ((0.0, 1e-5), (29.0, 0.003)):
+            parameters = dict(sampler, buffer_r=resistance, buffer_tau=12e-12, buffer_zero=1.4e-12)
+            figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
+            self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=tolerance)
+            self.assertGreater(figures["sfdr_dbc"], 90)
 
     def test_incoherent_tone_and_bad_parameter_fail(self):
         with self.assertRaises(MeasureError):

@@ -20,7 +20,12 @@ xinput VDD 0 INP INN VBPI BUFP BUFN input_buffer
 
 * SAMPLER IN TRACK AND ITS LOAD
 vphi PHI 0 {vdd}
-vphib PHIB 0 0
+ephib PHIB 0 VDD PHI 1
+
+* OUTPUT PROBE
+* differential test current into the buffer outputs, off but for the impedance run
+iprobep 0 BUFP dc 0 ac 0
+iproben BUFN 0 dc 0 ac 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
 xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
@@ -39,5 +44,16 @@ wrdata input_dc.dat v(SOURCEP) - v(SOURCEN) v(INP) - v(INN) v(xinput.SOURCEP) - 
 * unit differential source, at zero input
 ac dec 40 100meg 40g
 wrdata input_ac.dat v(INP) - v(INN) v(xinput.SOURCEP) - v(xinput.SOURCEN) v(BUFP) - v(BUFN)
+destroy all
+
+* OUTPUT IMPEDANCE
+* half an ampere into BUFP and out of BUFN with the source quiet and the sampler in hold, so the
+* differential output voltage is one side's impedance
+alter vsourcep ac = 0
+alter iprobep ac = 0.5
+alter iproben ac = 0.5
+alter vphi dc = 0
+ac dec 40 100meg 40g
+wrdata output_impedance.dat v(BUFP) - v(BUFN)
 .endc
 .end
