@@ -253,6 +253,115 @@ signoff/tha.toml`` with the sampler core extracted, unless it names another run.
        ``signoff run``). In a ``signoff sim`` of the faulted copy the transistors gave 37.55 dBc,
        0.84 dB from the model.
 
+Review of the model landing and of the power-down plan
+-------------------------------------------------------
+
+The landed design was reviewed again before the power-down mode was added, together with the plan
+for the power-down mode and for drawing the other four blocks. The last column gives what the
+power-down step measures. Row figures come from ``signoff run signoff/tha.toml`` with the sampler
+core extracted and the other blocks as schematics, block figures from ``signoff sim`` of each block
+bench at every corner, as ``make blocks`` runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Power-down step
+   * - 19. The bias copy turns fully on in power-down
+     - With only the reference diode opened, the running IBIAS sink pulls the pin to about 0 V,
+       the copy's gate gets full drive and the VBPI leg pulls against the pull-up. A block_bias
+       variant built that way drew 1.36 mA at typ_1p20V_27C, with NBIAS at 0.80 V.
+     - high
+     - One 80 um PMOS switch in the joined source of the reference diode and its copy, a 1 um
+       NMOS clamp on NBIAS, a 2 um PMOS pull-up on VBPI and the block's own inverter
+       (bias-enable.md). The powerdown and wake benches draw IBIAS through a bench NMOS mirror.
+     - rows powerdown_current and wake_up at every corner, block_bias (switch_drop_mv,
+       down_supply_na, vbpi_leg_ua)
+     - Power-down current 1.05 to 4.86 uA against 20 uA, wake-up 13.8 to 21.4 ns against
+       100 ns. The switch drops 4.0 to 7.0 mV at 200 uA (worst at slow_1p08V_85C), and the leg
+       with ENABLE high moves by -0.2 to -0.4 % together with finding 24. The bias alone draws
+       0.12 nA to 0.33 uA in power-down.
+   * - 20. Wells on signal nodes carry no capacitance
+     - Each input pair half's n-well sits on its source node with no junction in the PSP cards or
+       in Magic's extraction, and the followers' estimate would be lost on extraction.
+     - medium
+     - Each pair half's source node carries 42 fF to VSS, from a drawn well of 205 um2 and 79 um
+       of edge with the kit's isolation-box well diode at 0.84 V (input_buffer-pair-wells.md).
+       The followers keep their 17 fF. The drawn blocks must carry both from the drawn wells.
+     - track row, block_input_buffer (source_to_buf_bandwidth_ghz, peaking_db, hold HD3)
+     - The estimate acts as a little more bypass across the degeneration. Track bandwidth at
+       slow_1p08V_85C rose from 7.872 to 7.922 GHz with it alone, peaking at typical from 0.376
+       to 0.429 dB, and hold HD3 moved by 0.08 dB or less.
+   * - 21. The bias block's own row can't be read once extracted
+     - The VBPI leg runs between two of the block's own devices, and extracted devices can't be
+       probed.
+     - medium
+     - A replica tail finger group on VBPI in the bench, read at a port.
+     - signoff/bias.toml, with the drawn bias
+     - Not yet built. It concerns the drawn bias, which is the next step.
+   * - 22. The footers cost the output pole
+     - A 50 ohm footer degenerates the follower's drain and lifts its drain junction off VSS, and
+       the output pole falls 5 to 10 %.
+     - medium
+     - NMOS footers of 96 um in 8 um fingers, 6.3 to 8.7 ohm over the corners. 80 um gave
+       10.5 ohm at slow_1p08V_85C (output_buffer-footer-width.md).
+     - block_output_buffer (bandwidth_ghz, footer_ohm), track row
+     - Output bandwidth 15.76 GHz at slow_1p08V_85C against 16.07 GHz before (1.6 to 2.4 % lower
+       at every corner). The output buffer draws 0.5 nA to 0.67 uA with ENABLE low and its hold
+       nodes at VSS, with both outputs at VDD.
+   * - 23. Extracted fingers multiply the run time
+     - With every finger of the input buffer's tails and pair as its own instance, the sfdr bench
+       at slow_1p08V_m40C took 1,118 s against 58 s.
+     - high
+     - Merge parallel fingers in Magic's netlist before simulation.
+     - sfdr bench time and CI time, with the drawn blocks
+     - Not yet built. It concerns the drawn blocks. The tails now have 95 fingers a side instead
+       of 380 (finding 24), so there are fewer fingers to draw and merge.
+   * - 24. Tails and bias diode in one finger width
+     - PSP scales the threshold with one finger's width, so tails and diode in different finger
+       widths carry about 6 % more current than the ratio says.
+     - low
+     - Tails and diode both in 8 um fingers (95 a tail, 2 for the diode), keeping 760 : 16
+       (input_buffer-finger-width.md). They had shared a 2 um finger, which would have left 760
+       fingers to draw.
+     - block_input_buffer (input_supply_ma, hold_common_v) at every corner
+     - Input buffer current 17.22 mA at typical against 17.32 mA, 12.79 to 20.75 mA over the
+       corners. Hold common mode 0.196 to 0.267 V. Tail source-drain at slow_1p08V_m40C
+       0.153 V (0.151 V before).
+   * - 25. The model is anchored at 1.97 GHz at typical only
+     - ``make records`` runs the model up to 1.97 GHz at slow_1p08V_m40C, where no transistor run
+       checked it. Run at every corner, the model read 2.40 dB low there.
+     - medium
+     - The model bench runs the transistors at 63/128 at every corner, and the project's row
+       model_nyquist_agreement holds the difference to 2 dB. The model takes the switch's
+       conductance at the channel's mid-point and carries the input buffer's output impedance
+       for the sampler's current beyond its linear load (model-nyquist-slow-corner.md).
+     - model bench at every corner (rows model_nyquist_agreement, model_agreement)
+     - 0.01, 1.52, 1.02 and 0.53 dB at typical, slow_1p08V_m40C, slow_1p08V_85C and
+       fast_1p32V_85C. The model still reads low at the slow corners. At 0.97 GHz the model is
+       within 0.19 to 0.57 dB.
+   * - 26. PHI swings beyond the rails
+     - PHI peaks about 0.12 V above VDD and dips about 0.1 V below VSS at slow_1p08V_m40C
+       through the last stage's gate-drain coupling, and no bench printed it.
+     - low
+     - block_clock_driver prints PHI's and PHIB's peak above VDD and dip below VSS over whole
+       periods, and the datasheet states them. The NOR input stage was checked against them.
+     - block_clock_driver (phi_above_vdd_v, phi_below_vss_v, phib_above_vdd_v,
+       phib_below_vss_v), wake bench
+     - PHI 0.065 to 0.121 V above VDD and 0.042 to 0.101 V below VSS, each within 1 mV of the
+       driver before the NOR. PHIB 0.052 to 0.086 V above and 0.010 to 0.052 V below, up to
+       16 mV further than before at slow_1p08V_m40C, because CLKB now falls faster and PHIB
+       reaches VSS (clock_driver-nor-pull-down.md).
+
+What held up: the power-down states. With ENABLE low PHI stays at VDD, PHIB at VSS, the hold nodes
+within 2.3 mV of VSS (powerdown bench) and the outputs within 0.4 mV of VDD. The wake-up came in
+below the plan's 30 to 35 ns, because the VBPI leg slews the tails' gates faster than estimated.
+
 Changes after the review
 ------------------------
 
@@ -292,6 +401,24 @@ Changes after the review
        slow_1p08V_m40C), with the followers near cut-off. The bench now holds a sampled value and
        reads the 2 GHz tone of the output over 16 periods.
      - hold row, measure tests (isolation job)
+   * - ENABLE port, with power-down devices in the bias, the clock driver and the output buffer
+     - A channel of an interleaved ADC is switched off while its lane is idle (findings 19 and
+       22). Every bench ties ENABLE to VDD, and every row holds there.
+     - rows powerdown_current and wake_up, fault shorted_footer, every earlier row
+   * - The clock driver's input inverter became a NOR of CLK and the complement of ENABLE
+     - PHI is held high and PHIB low in power-down, so no hold node floats and nothing in the
+       driver toggles. CLKB rises 2 to 4 ps faster than before, and CLK's load went from 58 to
+       88 fF at typical (clock_driver-nor-pull-down.md).
+     - block_clock_driver at every corner
+   * - The noise estimate no longer adds kT/C to the track-mode integral
+     - The integral already holds the switches' kT/C on the hold nodes. The bench now prints the
+       kT/C of each hold node's own capacitance (274 to 301 fF) as its share, 17 to 18 % of the
+       estimate's power, and the old sum's over-count, 22 to 23 % (noise-double-count.md).
+     - noise bench in ``make blocks``, measure tests
+   * - The powerdown bench averages over two input periods from 3 ns
+     - 2 ns holds 1.94 periods of the input, whose displacement current through the tails' drain
+       junctions then left -0.66 uA at slow_1p08V_m40C (powerdown-current-window.md).
+     - row powerdown_current
 
 Budgets not met
 ---------------
@@ -299,9 +426,18 @@ Budgets not met
 - Output buffer gain is 0.69 at typical against 0.8. It scales the held amplitude and no row
   bounds it.
 - Each hold node is about 275 fF against at most 220 fF, because the follower adds 63 fF.
-- The input buffer's own HD3 is -51.35 dBc at typical against its -52 dBc budget, since the
+- The input buffer's own HD3 is -51.27 dBc at typical against its -52 dBc budget, since the
   bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
 - The low hold node is 0.092 V against 0.1 V at one crossed corner, ss MOS with bcs passives at
   1.08 V and -40 C, where droop is negligible (crossed-corners.md, ``make crossed``).
-- Input tail headroom at slow_1p08V_m40C is 0.151 V against 0.15 V, met by 1 mV and only because
+- Input tail headroom at slow_1p08V_m40C is 0.153 V against 0.15 V, met by 3 mV and only because
   the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).
+- PHIB goes up to 16 mV further beyond the rails than before the NOR stage, 0.038 V below VSS at
+  slow_1p08V_m40C (block_clock_driver). A 12 um NOR pull-down would keep it, but leaves PHIB 45 to
+  79 mV short of VSS at the slow corners.
+- In power-down CLK still kicks CLKB to about 0.14 V below VSS through the NOR's CLK devices, which
+  the 2 um pull-down does not hold (wake bench, powerdown_below_vss_v). Nothing follows it, because
+  the next stage's threshold is far above.
+- ENABLE is not timed against CLK. When it rises during a hold phase at fast_1p32V_85C, the first
+  PHI low phase lasts 33 ps (clock_driver-wake-first-edge.md). It falls within the wake-up time,
+  long before the held samples settle.

@@ -16,4 +16,4 @@ The inverter's NMOS is 16 um. At slow_1p08V_m40C the first PHI fall now comes 15
 
 ## Asynchronous ENABLE
 
-ENABLE is not timed against CLK. If DISABLE falls while CLK is low, CLKB rises at once and the first hold phase is cut short. In block_clock_driver at fast_1p32V_85C, with ENABLE rising 15 ps into a hold phase, PHI was low for 33 ps and the first PHIB pulse peaked at 0.68 V. At the other corners the same ENABLE edge ended after CLK rose, and the driver waited for the next CLK fall. The short pulse falls within the wake-up time of 30 to 100 ns set by the bias, so no sample taken from it is used. Retiming ENABLE on CLK inside the driver would remove it, at the cost of a latch.
+ENABLE is not timed against CLK. If DISABLE falls while CLK is low, CLKB rises at once and the first hold phase is cut short. In block_clock_driver at fast_1p32V_85C, with ENABLE rising 15 ps into a hold phase, PHI was low for 33 ps and the first PHIB pulse peaked at 0.68 V. At the other corners the same ENABLE edge ended after CLK rose, and the driver waited for the next CLK fall. The short pulse falls within the wake-up time, 13.8 to 21.4 ns in the wake bench, long before the held samples settle. Retiming ENABLE on CLK inside the driver would remove it, at the cost of a latch.
