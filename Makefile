@@ -105,6 +105,7 @@ figures: layout
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	signoff sim signoff/tha.toml track
 	signoff sim signoff/tha.toml sfdr --corner $(TYPICAL)
+	signoff sim signoff/tha.toml wake --corner slow_1p08V_m40C
 	$(PYTHON) doc/figures.py
 
 clean:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet: the held-sample spectrum and the track response from the benches' run folders, hold isolation against frequency and the model's records from doc/records, and the drawn sampler core from its GDS."""
+"""Plots for the datasheet: the held-sample spectrum, the track response and the wake-up from the benches' run folders, hold isolation against frequency and the model's records from doc/records, and the drawn sampler core from its GDS."""
 
 import argparse
 import csv
@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import post, sampling, waveform  # noqa: E402
+from measure import post, sampling, wake, waveform  # noqa: E402
 
 CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_85C")
 TYPICAL = "typ_1p20V_27C"
@@ -62,6 +62,30 @@ def track_plot(runs, out):
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(out / "track_response.png", dpi=90)
+
+
+def wake_plot(runs, out, corner="slow_1p08V_m40C"):
+    folder = runs / "tha.sim.wake" / "spec" / "wake" / corner
+    time, (enable, clock, output) = waveform.read(folder / "wake.dat", 3)
+    vdd = enable.max()
+    found, settled, start, stop = wake.wake_up(time, enable, clock, output, vdd, post.SAMPLE_DELAY,
+                                               post.WAKE_BAND, post.WAKE_SPAN)
+    edges = sampling.falling_crossings(time, clock, vdd / 2)
+    instants = edges[(edges > start) & (edges + post.SAMPLE_DELAY <= stop)] + post.SAMPLE_DELAY
+    samples = numpy.interp(instants, time, output)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot((instants - start) * 1e9, (samples - settled) * 1e3, ".", markersize=2)
+    axes.axhspan(-post.WAKE_BAND * 1e3, post.WAKE_BAND * 1e3, color="grey", alpha=0.3)
+    axes.axvline(found * 1e9, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_yscale("symlog", linthresh=2)
+    axes.set_ylim(-150, 10)
+    axes.set_xlabel("time after ENABLE rises (ns)")
+    axes.set_ylabel("held sample less the last (mV)")
+    axes.set_title(f"wake-up at three quarters of full scale, {corner}, {found * 1e9:.1f} ns to 1 mV (wake bench)",
+                   fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "wake_up.png", dpi=90)
 
 
 def read_isolation(record):
@@ -239,6 +263,7 @@ def main():
     read_isolation(pathlib.Path(arguments.isolation))
     spectrum_plot(pathlib.Path(arguments.runs), out)
     track_plot(pathlib.Path(arguments.runs), out)
+    wake_plot(pathlib.Path(arguments.runs), out)
     isolation_plot(pathlib.Path(arguments.isolation), out)
     layout_plot(pathlib.Path(arguments.gds), out)
 

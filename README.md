@@ -45,9 +45,10 @@ The planted faults of the same run are caught. On the extracted core, crossed_du
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)
+![wake-up](doc/figures/wake_up.png)
 ![sampler core](doc/figures/sampler_layout.png)
 
-The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C and of the track bench at every corner, both with the extracted core, from build/gds/sampler.gds, and from the records in doc/records/. The datasheet shows the rest: hold isolation against frequency, and the model's spectrum and SFDR against frequency and amplitude.
+The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C, of the track bench at every corner and of the wake bench at slow_1p08V_m40C, all with the extracted core, from build/gds/sampler.gds, and from the records in doc/records/. The datasheet shows the rest: hold isolation against frequency, and the model's spectrum and SFDR against frequency and amplitude.
 
 ## Use
 

@@ -173,17 +173,17 @@ These come from the model bench of the `signoff run` above. The pedestal is read
 
 `make records` runs the model bench at every corner, and then the model alone, at typical and at the corner with the lowest transistor SFDR. The records are written to doc/records/.
 
-All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.77 dBc). Every point ran, and none failed.
+All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted), run on a clean clone at commit 1fb656f. Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.66 dBc). Every point ran, and none failed.
 
 | Record | typ_1p20V_27C | slow_1p08V_m40C | File |
 |---|---|---|---|
-| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.80 | 46.25 | model_spectrum.csv, model_sfdr_frequency.csv |
-| SFDR at 31 MHz, 0 dBFS (dBc) | 52.25 | 48.41 | model_sfdr_frequency.csv |
-| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.81 | 43.75 | model_sfdr_frequency.csv |
-| SFDR at 0.97 GHz, -6 dBFS (dBc) | 63.08 | 58.62 | model_sfdr_amplitude.csv |
-| SFDR at 0.97 GHz, -20 dBFS (dBc) | 91.18 | 86.74 | model_sfdr_amplitude.csv |
+| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.66 | 46.08 | model_spectrum.csv, model_sfdr_frequency.csv |
+| SFDR at 31 MHz, 0 dBFS (dBc) | 52.20 | 48.23 | model_sfdr_frequency.csv |
+| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.92 | 44.52 | model_sfdr_frequency.csv |
+| SFDR at 0.97 GHz, -6 dBFS (dBc) | 62.94 | 58.45 | model_sfdr_amplitude.csv |
+| SFDR at 0.97 GHz, -20 dBFS (dBc) | 91.03 | 86.57 | model_sfdr_amplitude.csv |
 
-The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.4 dB (typical) to 4.7 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. The 4096-sample record's next spurs are HD5 at -92.8 dBc and HD2 at -103.9 dBc at typical.
+The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.3 dB (typical) to 3.7 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. At 1.97 GHz the transistors give 48.91 and 46.04 dBc (model bench), so the record's top point at slow_1p08V_m40C is 1.5 dB pessimistic. The 4096-sample record's next spurs are HD5 at -93.0 dBc and HD2 at -104.4 dBc at typical.
 
 ## Plots
 
@@ -194,6 +194,10 @@ Track-mode response from the pins' source to the outputs at every corner (track 
 ![hold isolation against frequency](figures/isolation_frequency.png)
 
 Hold-mode isolation against input frequency at three corners (`make isolation_sweep`, doc/records/isolation_frequency.csv, sampler core extracted). The row's own figures at 2 GHz are the hollow squares. The scatter follows the level that the one hold edge catches, not the frequency (doc/notes/hold-isolation-frequency.md).
+
+![wake-up](figures/wake_up.png)
+
+Held samples after ENABLE rises, less the last one before it falls, at slow_1p08V_m40C (wake bench of `make figures`, sampler core extracted). The grey band is the 1 mV of the wake-up figure, and the dashed line its time.
 
 ![held-sample spectrum](figures/sfdr_typical.png)
 
