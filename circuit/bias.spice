@@ -2,16 +2,11 @@
 
 .subckt bias VDD VSS ENABLE IBIAS VBPI
 
-* ENABLE
-* ENABLE low powers the channel down while the chip's sink keeps drawing IBIAS from the pin. The
-* switch opens the reference diode and its copy together, so the sink pulls the pin to VSS with the
-* copy's source open; the clamp holds NBIAS at VSS and the pull-up holds VBPI at VDD, so the mirror
-* and the input tails carry no current. Opening the reference alone would leave the copy fully on
-* with its gate at VSS (design review finding 19): 1.4 mA at typ_1p20V_27C in block_bias.
-* All at L = 0.13 um. Single fingers share the outer diffusions; with even counts the drain takes
-* the inner ones.
-* 1 um and 2.4 um: ENABLEB drives about 0.15 pF of switch gate in a few hundred ps, against the
-* 20 to 26 ns that VBPI takes to settle on wake-up
+* POWER-DOWN
+* The chip's sink keeps drawing IBIAS from the pin in power-down, so the switch opens the reference
+* and its copy together. Opening the reference alone leaves the copy fully on with its gate at VSS,
+* 1.4 mA at typ_1p20V_27C in block_bias (design review finding 19).
+* 1 um and 2.4 um drive the switch's 0.15 pF in a few hundred ps, against 20 to 26 ns of wake-up
 xenablen ENABLEB ENABLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xenablep ENABLEB ENABLE VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 * The switch carries the reference and the copy, about 200 uA, and its drop comes off the copy's

@@ -20,9 +20,9 @@ xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p
 * DEGENERATION
 * 42 ohm sets the gain to 0.7, where HD3 reaches -52 dBc
 xdegeneration SOURCEP SOURCEN VSS rppd w=10u l=1.33u
-* 0.66 pF sets the track bandwidth to 8.34 GHz at slow_1p08V_85C on the schematic (7.92 GHz with the
-* sampler core extracted, the pair's wells included) for 0.6 dB of SFDR. Each further
-* 0.1 pF adds about 0.25 GHz and peaks the response at typical by about 0.25 dB.
+* 0.66 pF sets the track bandwidth to 7.88 GHz at slow_1p08V_85C with the sampler core extracted
+* (track bench) for 0.6 dB of SFDR. Each further 0.1 pF adds about 0.25 GHz and peaks the response
+* at typical by about 0.25 dB.
 xbypass SOURCEP SOURCEN cap_cmim w=21u l=21u
 
 * INPUT PAIR

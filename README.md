@@ -56,7 +56,7 @@ The main job builds the Python environment and the sampler's GDS, runs the row b
 
     make typical
 
-The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 8 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
+The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 12 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
 
     make test
 
