@@ -52,7 +52,7 @@ The plots are made by `make figures` (doc/figures.py) from runs of the sfdr benc
 
 ## Use
 
-The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 5 minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 8 minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
@@ -75,7 +75,7 @@ The model's long records (a 4096-sample spectrum at 0.97 GHz, and SFDR against f
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/tha.toml` judges every row at every corner, the mismatch run and the planted faults, and `signoff run signoff/sampler.toml` signs off the drawn core (KLayout DRC, Magic and netgen LVS, Magic extraction). Only its last line SIGNOFF PASS is signed off. It ends SIGNOFF OPEN while items stand in signoff/pending |
+| signoff | the project's sign-off. `signoff run signoff/tha.toml` judges every row at every corner, the mismatch run and the planted faults, and `signoff run signoff/sampler.toml` signs off the drawn core (KLayout DRC, Magic and netgen LVS, Magic extraction). Only its last line SIGNOFF PASS is signed off. It ends SIGNOFF OPEN while a failing item stands in signoff/pending. The pending list now holds only the four blocks that are not drawn yet |
 | ngspice 45 | every bench, through signoff |
 | IHP SG13G2 kit under $PDK_ROOT | devices, corners and layout rules |
 | Python 3.11 with numpy and gdstk, in build/venv | measurements and the model's parameter fit (measure/), sizing tables (sizing/) and the core's layout (layout/) |
