@@ -68,11 +68,9 @@ def wake_plot(runs, out, corner="slow_1p08V_m40C"):
     folder = runs / "tha.sim.wake" / "spec" / "wake" / corner
     time, (enable, clock, output) = waveform.read(folder / "wake.dat", 3)
     vdd = enable.max()
-    found, settled, start, stop = wake.wake_up(time, enable, clock, output, vdd, post.SAMPLE_DELAY,
-                                               post.WAKE_BAND, post.WAKE_SPAN)
-    edges = sampling.falling_crossings(time, clock, vdd / 2)
-    instants = edges[(edges > start) & (edges + post.SAMPLE_DELAY <= stop)] + post.SAMPLE_DELAY
-    samples = numpy.interp(instants, time, output)
+    found, instants, samples, start, _ = wake.wake_up(time, enable, clock, output, vdd, post.SAMPLE_DELAY,
+                                                      post.WAKE_BAND, post.WAKE_SPAN)
+    settled = samples[-1]
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot((instants - start) * 1e9, (samples - settled) * 1e3, ".", markersize=2)
     axes.axhspan(-post.WAKE_BAND * 1e3, post.WAKE_BAND * 1e3, color="grey", alpha=0.3)

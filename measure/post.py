@@ -216,11 +216,11 @@ def wake_figures(folder, vdd):
     """Wake-up time from the held samples, and how far any net of the IP goes beyond the rails."""
     folder = pathlib.Path(folder)
     time, (enable, clock, output) = waveform.read(folder / "wake.dat", 3)
-    wake_ns, settled, start, stop = wake.wake_up(time, enable, clock, output, vdd, SAMPLE_DELAY,
-                                                 WAKE_BAND, WAKE_SPAN)
+    wake_ns, _, samples, start, stop = wake.wake_up(time, enable, clock, output, vdd, SAMPLE_DELAY,
+                                                    WAKE_BAND, WAKE_SPAN)
     if stop >= time[-1]:
         raise MeasureError("wake.dat: ENABLE never falls again, so the entry into power-down is missing")
-    figures = {"wake_up_ns": wake_ns * 1e9, "wake_output_v": settled}
+    figures = {"wake_up_ns": wake_ns * 1e9, "wake_output_v": samples[-1]}
 
     vectors = raw.read(folder / "wake.raw")
     for label, (begin, end) in (("powerdown", (0, start)), ("wake", (start, stop)),

@@ -9,17 +9,6 @@ PINS = ("enable", "inp", "inn", "clk", "ibias", "outp", "outn")
 INSTANCE = "xdut."
 
 
-def rising_crossing(time, signal, level):
-    """The first time `signal` rises through `level`, linearly interpolated."""
-    above = signal > level
-    edges = numpy.nonzero(~above[:-1] & above[1:])[0]
-    if len(edges) == 0:
-        raise MeasureError(f"never rises through {level:.3g} V")
-    index = edges[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def settling(instants, samples, start, band, span):
     """Time from `start` to the first sample after which every sample stays within `band` of the last.
 
@@ -37,14 +26,17 @@ def settling(instants, samples, start, band, span):
 
 
 def wake_up(time, enable, clock, output, vdd, delay, band, span):
-    """Wake-up time and the settled output, from ENABLE, PHI and the differential output."""
-    start = rising_crossing(time, enable, vdd / 2)
+    """Wake-up time, the held samples with their instants, and ENABLE's rise and fall."""
+    rises = sampling.falling_crossings(time, -enable, -vdd / 2)
+    if len(rises) == 0:
+        raise MeasureError("ENABLE never rises")
+    start = rises[0]
     falls = sampling.falling_crossings(time, enable, vdd / 2)
     stop = falls[falls > start][0] if numpy.any(falls > start) else time[-1]
     edges = sampling.falling_crossings(time, clock, vdd / 2)
     instants = edges[(edges > start) & (edges + delay <= stop)] + delay
     samples = numpy.interp(instants, time, output)
-    return settling(instants, samples, start, band, span), samples[-1], start, stop
+    return settling(instants, samples, start, band, span), instants, samples, start, stop
 
 
 def is_net(name):

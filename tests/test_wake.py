@@ -71,12 +71,13 @@ class SettlingTest(unittest.TestCase):
 class WakeUpTest(unittest.TestCase):
     def test_from_the_enable_edge(self):
         time = numpy.arange(0, 60e-9, 1e-12)
-        found, settled, start, stop = wake.wake_up(time, enable(time, 2e-9, 55e-9), clock(time, 2.1e-9),
-                                                   settling_output(time, 2.5e-9, 4e-9), VDD, 100e-12,
-                                                   1e-3, 10e-9)
+        found, instants, samples, start, stop = wake.wake_up(
+            time, enable(time, 2e-9, 55e-9), clock(time, 2.1e-9), settling_output(time, 2.5e-9, 4e-9), VDD,
+            100e-12, 1e-3, 10e-9)
         self.assertAlmostEqual(start, 2.01e-9, delta=2e-12)
         self.assertAlmostEqual(stop, 55.01e-9, delta=2e-12)
-        self.assertAlmostEqual(settled, 0.07, delta=1e-4)
+        self.assertAlmostEqual(samples[-1], 0.07, delta=1e-4)
+        self.assertTrue(numpy.all(instants > start) and numpy.all(instants < stop))
         self.assertAlmostEqual(found, 0.5e-9 + 4e-9 * math.log(50), delta=PERIOD)
 
     def test_enable_that_only_falls_fails(self):
