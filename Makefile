@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := typ_1p20V_27C
 ROW_BENCHES := track hold sfdr droop powerdown wake model
 BLOCK_BENCHES := block_bias block_input_buffer block_clock_driver block_sampler block_sampler_feedthrough block_output_buffer noise
-LAYOUT := build/gds/sampler.gds
+DRAWN := sampler
 CROSSED_BENCHES := $(BLOCK_BENCHES) track hold sfdr droop
 ISOLATION_FREQUENCIES := 0.25e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,4e9
 ISOLATION_RECORD := doc/records/isolation_frequency.csv
@@ -87,11 +87,15 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# SAMPLER CORE LAYOUT
-layout: $(LAYOUT)
-
-$(LAYOUT): layout/sampler.py $(VENV)/ready
-	$(PYTHON) layout/sampler.py $@
+# DRAWN BLOCKS
+# Always remade whole, GDS, wiring figures, extraction and merged netlist together, because a
+# fault's build names only this target and a stale netlist would hide the fault.
+layout: $(VENV)/ready
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/merge.py $$cell || exit 1; \
+	done
 
 # SIZING TABLES
 tables: $(VENV)/ready

@@ -1,0 +1,158 @@
+import json
+import unittest.mock
+import pathlib
+import sys
+import tempfile
+import unittest
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+
+import kit  # noqa: E402
+
+
+class PathResistance(unittest.TestCase):
+    def test_known_stack(self):
+        # one cut of each level from Metal1 to TopMetal1: 4 x 20 + 4 ohm at maximum, 4 x 9 + 2.2 at target
+        stack = [kit.cuts(name, 1) for name in ("via1", "via2", "via3", "via4", "topvia1")]
+        self.assertAlmostEqual(kit.resistance(stack, "max"), 84.0)
+        self.assertAlmostEqual(kit.resistance(stack, "target"), 38.2)
+        self.assertAlmostEqual(kit.resistance(stack, "min"), 21.0)
+
+    def test_parallel_cuts_divide(self):
+        one = kit.resistance([kit.cuts("via1", 1)])
+        self.assertAlmostEqual(kit.resistance([kit.cuts("via1", 8)]), one / 8)
+        self.assertAlmostEqual(kit.resistance([kit.cuts("contact", 10)]), 2.2)
+
+    def test_squares(self):
+        # 10 um of 0.5 um Metal2 is 20 squares; two straps side by side halve it
+        self.assertAlmostEqual(kit.resistance([kit.wire("metal2", 10, 0.5)]), 2.06)
+        self.assertAlmostEqual(kit.resistance([kit.wire("metal2", 10, 0.5, parallel=2)]), 1.03)
+        self.assertAlmostEqual(kit.resistance([kit.wire("topmetal1", 20, 2)], "target"), 0.18)
+
+    def test_series_adds(self):
+        segments = [kit.cuts("via1", 4), kit.wire("metal1", 2, 1)]
+        self.assertAlmostEqual(kit.resistance(segments), 5.0 + 0.27)
+
+    def test_bad_segments_fail(self):
+        with self.assertRaises(kit.WiringError):
+            kit.cuts("via1", 0)
+        with self.assertRaises(kit.WiringError):
+            kit.cuts("metal1", 2)
+        with self.assertRaises(kit.WiringError):
+            kit.wire("via1", 2, 1)
+        with self.assertRaises(kit.WiringError):
+            kit.resistance([])
+        with self.assertRaises(kit.WiringError):
+            kit.resistance([kit.cuts("via1", 1)], "typical")
+
+
+class CurrentLimits(unittest.TestCase):
+    def test_narrow_and_wide(self):
+        self.assertAlmostEqual(kit.wire_current_limit("metal1", 0.16), 0.36)
+        self.assertAlmostEqual(kit.wire_current_limit("metal1", 2.0), 2.0)
+        self.assertAlmostEqual(kit.wire_current_limit("metal3", 0.3), 0.6)
+        self.assertAlmostEqual(kit.wire_current_limit("metal3", 1.0), 2.0)
+        self.assertAlmostEqual(kit.wire_current_limit("topmetal1", 2.0), 30.0)
+
+    def test_ratio(self):
+        # a follower's inner drain stripe: 0.62 mA on 0.16 um of Metal1 and one Via1
+        self.assertAlmostEqual(kit.current("stripe", "metal1", 0.62, width=0.16)["ratio"], 0.62 / 0.36)
+        self.assertAlmostEqual(kit.current("via", "via1", 0.62, count=2)["ratio"], 0.62 / 0.8)
+        with self.assertRaises(kit.WiringError):
+            kit.current("via", "via1", 0.62)
+        with self.assertRaises(kit.WiringError):
+            kit.wire_current_limit("metal2", 0.1)
+
+
+class Wells(unittest.TestCase):
+    def test_pair_well(self):
+        # 205 um2 and 79 um at 0.84 V: 8.8 fF area, 29.4 fF edge, 4.2 fF corner
+        self.assertAlmostEqual(kit.well_capacitance(205, 79, 0.84), 42.3, delta=0.1)
+
+    def test_falls_with_bias(self):
+        self.assertGreater(kit.well_capacitance(90, 39, 0.4), kit.well_capacitance(90, 39, 0.9))
+
+    def test_bad_well_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.well_capacitance(0, 10, 0.5)
+
+
+class Figures(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.paths = [kit.path("hold capacitor", "HOLDP", "cap_cmim", ["HOLDP", "VSS"],
+                               [kit.cuts("via2", 6), kit.cuts("topvia1", 2)], budget_ohm=2.0)]
+        self.currents = [kit.current("a", "metal2", 0.3, width=0.5), kit.current("b", "via1", 0.5, count=2)]
+
+    def write(self):
+        with unittest.mock.patch("builtins.print"):
+            return kit.write_figures("sampler", self.paths, self.currents, [kit.well("OUTP", 90, 39, 0.86)],
+                                     folder=self.folder)
+
+    def test_round_trip_and_worst(self):
+        self.write()
+        figures = kit.read_figures("sampler", folder=self.folder)
+        self.assertAlmostEqual(figures["current_ratio"], 0.625)
+        self.assertAlmostEqual(figures["paths"][0]["ohm_max"], 20 / 6 + 2)
+
+    def test_worst_in_either_order(self):
+        self.currents.reverse()
+        self.assertAlmostEqual(self.write()["current_ratio"], 0.625)
+
+    def test_missing_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("sampler", folder=self.folder)
+
+    def test_garbled_fails(self):
+        (self.folder / "sampler.json").write_text('{"cell": "sampler", "paths": [')
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("sampler", folder=self.folder)
+
+    def test_edited_figure_fails(self):
+        self.write()
+        file = self.folder / "sampler.json"
+        figures = json.loads(file.read_text())
+        figures["paths"][0]["ohm_max"] /= 2
+        file.write_text(json.dumps(figures))
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("sampler", folder=self.folder)
+
+    def test_other_cell_fails(self):
+        self.write()
+        (self.folder / "sampler.json").rename(self.folder / "output_buffer.json")
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("output_buffer", folder=self.folder)
+
+    def test_missing_key_fails(self):
+        self.write()
+        file = self.folder / "sampler.json"
+        figures = json.loads(file.read_text())
+        del figures["currents"]
+        file.write_text(json.dumps(figures))
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("sampler", folder=self.folder)
+
+
+class Drawing(unittest.TestCase):
+    def test_cut_array_counts(self):
+        cell = gdstk.Cell("test")
+        # 1.0 um holds two Via1 at 0.41 um pitch; a 3 x 3 array keeps the small spacing
+        self.assertEqual(kit.cut_array(cell, kit.VIA1, 0, 0, 1.0, 1.0), 4)
+        self.assertEqual(kit.cut_array(cell, kit.VIA1, 0, 0, 1.1, 1.1), 9)
+        # 2 um square: five rows, and four columns at the large array spacing
+        self.assertEqual(kit.cut_array(cell, kit.VIA1, 0, 0, 2.0, 2.0), 20)
+        with self.assertRaises(kit.WiringError):
+            kit.cut_array(cell, kit.VIA1, 0, 0, 0.1, 1.0)
+
+    def test_via_array_levels(self):
+        cell = gdstk.Cell("test")
+        counts = kit.via_array(cell, 0, 0, 1.1, 1.1, kit.METAL1, kit.METAL3)
+        self.assertEqual(counts, {"via1": 4, "via2": 4})
+        layers = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
+        self.assertEqual(layers, {kit.METAL1, kit.METAL2, kit.METAL3, kit.VIA1, kit.VIA2})
+
+
+if __name__ == "__main__":
+    unittest.main()
