@@ -326,10 +326,83 @@ def pcell(name, parameters, cell_name):
     return result
 
 
+# NETLISTS
+def subcircuit(text, cell):
+    """The lines of `cell`'s subcircuit in a SPICE netlist, continuations joined; a missing one fails."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    start = end = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            if start is not None:
+                raise WiringError(f"subcircuit {cell} is defined twice")
+            start = index
+        elif start is not None and end is None and words and words[0].lower() == ".ends":
+            end = index
+    if start is None or end is None:
+        raise WiringError(f"no subcircuit {cell} in the netlist")
+    return lines, start, end
+
+
+def instance(line):
+    """(name, nets, model) of an instance line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() != "x":
+        return None
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        return None
+    return words[0], positional[:-1], positional[-1]
+
+
+def selects(item, nets, model):
+    """Whether a path's device selector names this device: same model and nets in order, or a MOS
+    with drain and source exchanged."""
+    if model.lower() != item["model"].lower() or len(nets) != len(item["nets"]):
+        return False
+    if nets == item["nets"]:
+        return True
+    return len(nets) == 4 and [nets[2], nets[1], nets[0], nets[3]] == item["nets"]
+
+
+def path_devices(item, lines, start, end):
+    """Indices of the instance lines a path selects, and the terminal on its net in each; a path
+    whose device is missing, or whose net is on more than one terminal, fails."""
+    found = []
+    for index in range(start + 1, end):
+        parsed = instance(lines[index])
+        if parsed and selects(item, parsed[1], parsed[2]):
+            terminals = [position for position, net in enumerate(parsed[1]) if net == item["net"]]
+            if len(terminals) != 1:
+                raise WiringError(f"{item['name']}: {item['net']} is on {len(terminals)} terminals of {parsed[0]}")
+            found.append((index, terminals[0]))
+    if not found:
+        raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])}")
+    return found
+
+
 # REPORT
 def report(cell):
-    """Print a drawn block's wiring figures as 'name = value' for its own configuration."""
+    """Print a drawn block's wiring figures as 'name = value' for its own configuration.
+
+    Under signoff every path's device is first looked up in $SIGNOFF_NETLIST, so the figures
+    are known to be this circuit's.
+    """
     figures = read_figures(cell)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        try:
+            text = pathlib.Path(netlist).read_text()
+        except OSError as error:
+            raise WiringError(f"{netlist}: {error}") from None
+        lines, start, end = subcircuit(text, cell)
+        for item in figures["paths"]:
+            path_devices(item, lines, start, end)
     for item in figures["paths"]:
         key = re.sub(r"\W+", "_", item["name"].lower()).strip("_")
         print(f"path_{key}_ohm = {item['ohm_max']:.4f}")
