@@ -387,13 +387,13 @@ def path_devices(item, lines, start, end):
 
 
 # REPORT
-def report(cell):
+def report(cell, folder=FIGURES_FOLDER):
     """Print a drawn block's wiring figures as 'name = value' for its own configuration.
 
     Under signoff every path's device is first looked up in $SIGNOFF_NETLIST, so the figures
     are known to be this circuit's.
     """
-    figures = read_figures(cell)
+    figures = read_figures(cell, folder)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         try:

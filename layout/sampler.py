@@ -43,6 +43,7 @@ HOLD_Y = (10.2, 12.7)
 # GATES
 GATE_Y = -0.55
 PHI_Y = (-0.95, -0.2)  # Metal2, wide for the gate current
+PHI_FEED_W = 1.2
 PHIB_Y = -1.45  # Metal5
 
 # BUFFER TRUNKS
@@ -245,7 +246,7 @@ def clock_lines(top, halves):
     # PHI on Metal2 and PHIB on Metal5, each fed at the axis, so both halves see the same path
     reach = max(abs(half.gate_x(1)) for half in halves)
     box(top, METAL2, -reach - 0.15, PHI_Y[0], reach + 0.15, PHI_Y[1])
-    box(top, METAL2, -0.6, EDGE_Y, 0.6, PHI_Y[0])
+    box(top, METAL2, -PHI_FEED_W / 2, EDGE_Y, PHI_FEED_W / 2, PHI_Y[0])
     label(top, METAL2, "PHI", 0, EDGE_Y + 0.2)
     reach = max(abs(half.gate_x(0)) for half in halves)
     box(top, METAL5, -reach - 0.2, PHIB_Y - 0.2, reach + 0.2, PHIB_Y + 0.2)
@@ -287,12 +288,14 @@ def bottom_plate(top, halves):
 
 
 # WIRING FIGURES
-# Currents at fast_1p32V_85C, from the schematic in the sfdr deck at that corner with the tone at
-# 63/128 (1.97 GHz, full scale), clocked: the mean magnitude of each current over the record.
-SWITCH_MA = 0.55  # into each hold node through its switch, all of its load
-CAPACITOR_MA = 0.40  # into each hold capacitor
-PHI_MA = 1.10  # into the core's PHI pin, both switches' gates
-PHIB_MA = 0.35  # into the core's PHIB pin
+# Currents at fast_1p32V_85C from the schematic: the sfdr deck with the tone at 63/128 (1.97 GHz,
+# full scale), clocked, with zero-volt probes in the core's pins, in a switch and in a hold
+# capacitor. Every current here flows both ways, so each is taken as its mean magnitude from 4 to
+# 12 ns and held to the kit's average limits (the switch's RMS is 0.62 mA and its peak 2.4 mA).
+SWITCH_MA = 0.34  # into each hold node through its switch, with the channel charge at the edges
+CAPACITOR_MA = 0.10  # into each hold capacitor
+PHI_MA = 1.22  # into the core's PHI pin, both switches' gates
+PHIB_MA = 0.65  # into the core's PHIB pin, four charge dummy gates
 
 
 def figures(halves, trunk_ends, trunk_counts, return_counts):
@@ -366,7 +369,7 @@ def figures(halves, trunk_ends, trunk_counts, return_counts):
         kit.current("PHI gate contact", "contact", PHI_MA / phi_fingers, count=1),
         kit.current("PHI gate Via1", "via1", PHI_MA / phi_fingers, count=1),
         kit.current("PHI line", "metal2", PHI_MA / 2, width=PHI_Y[1] - PHI_Y[0]),
-        kit.current("PHI feed", "metal2", PHI_MA, width=1.2),
+        kit.current("PHI feed", "metal2", PHI_MA, width=PHI_FEED_W),
         kit.current("PHIB gate stack", "via1", PHIB_MA / 4, count=1),
         kit.current("PHIB line", "metal5", PHIB_MA / 2, width=0.4),
     ]

@@ -135,6 +135,71 @@ class Figures(unittest.TestCase):
             kit.read_figures("sampler", folder=self.folder)
 
 
+class Netlists(unittest.TestCase):
+    NETLIST = """* two cells
+.subckt other A B
+X1 A B cap_cmim l=1u w=1u
+.ends other
+.subckt sampler VSS PHI BUFP HOLDP
+X1 BUFP PHI HOLDP VSS sg13_lv_nmos w=10u
++ l=0.13u ad=1.9p
+X2 HOLDP PHI BUFP VSS sg13_lv_nmos w=10u l=0.13u
+X3 HOLDP PHI HOLDP VSS sg13_lv_nmos w=10u l=0.13u
+X4 HOLDP VSS cap_cmim l=8.1u w=8.1u
+Cw0 BUFP HOLDP 4e-15
+.ends sampler
+"""
+    SWITCH = ["BUFP", "PHI", "HOLDP", "VSS"]
+
+    def test_subcircuit_joins_continuations(self):
+        lines, start, end = kit.subcircuit(self.NETLIST, "sampler")
+        self.assertEqual(lines[start].split()[:2], [".subckt", "sampler"])
+        self.assertEqual(lines[end].split(), [".ends", "sampler"])
+        self.assertEqual(kit.instance(lines[start + 1]), ("X1", self.SWITCH, "sg13_lv_nmos"))
+        self.assertIsNone(kit.instance("Cw0 BUFP HOLDP 4e-15"))
+
+    def test_missing_or_twice_defined_subcircuit_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.subcircuit(self.NETLIST, "bias")
+        with self.assertRaises(kit.WiringError):
+            kit.subcircuit(self.NETLIST + self.NETLIST, "sampler")
+
+    def test_either_orientation_selected(self):
+        item = kit.path("switch", "HOLDP", "sg13_lv_nmos", self.SWITCH, [kit.cuts("via1", 1)])
+        found = kit.path_devices(item, *kit.subcircuit(self.NETLIST, "sampler"))
+        lines = kit.subcircuit(self.NETLIST, "sampler")[0]
+        self.assertEqual([(lines[index].split()[0], terminal) for index, terminal in found], [("X1", 2), ("X2", 0)])
+
+    def test_wrong_gate_or_model_not_selected(self):
+        self.assertFalse(kit.selects({"model": "sg13_lv_nmos", "nets": self.SWITCH},
+                                     ["PHI", "BUFP", "HOLDP", "VSS"], "sg13_lv_nmos"))
+        self.assertFalse(kit.selects({"model": "sg13_lv_pmos", "nets": self.SWITCH}, self.SWITCH, "sg13_lv_nmos"))
+
+    def test_missing_device_and_shared_terminal_fail(self):
+        parsed = kit.subcircuit(self.NETLIST, "sampler")
+        with self.assertRaises(kit.WiringError):
+            kit.path_devices(kit.path("n", "HOLDP", "cap_cmim", ["HOLDP", "PHI"], [kit.cuts("via1", 1)]), *parsed)
+        with self.assertRaises(kit.WiringError):
+            kit.path_devices(kit.path("charge", "HOLDP", "sg13_lv_nmos", ["HOLDP", "PHI", "HOLDP", "VSS"],
+                                      [kit.cuts("via1", 1)]), *parsed)
+
+    def test_report_checks_the_netlist(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        netlist = folder / "cells.spice"
+        netlist.write_text(self.NETLIST)
+        paths = [kit.path("switch hold", "HOLDP", "sg13_lv_nmos", self.SWITCH, [kit.cuts("via1", 4)])]
+        with unittest.mock.patch("builtins.print"):
+            kit.write_figures("sampler", paths, [kit.current("a", "via1", 0.2, count=1)], folder=folder)
+        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_NETLIST": str(netlist)}), \
+                unittest.mock.patch("builtins.print") as printed:
+            kit.report("sampler", folder)
+        self.assertEqual(printed.call_args_list[0].args[0], "path_switch_hold_ohm = 5.0000")
+        netlist.write_text(self.NETLIST.replace("X1 BUFP PHI HOLDP", "X1 BUFP VSS HOLDP").replace("X2 ", "* X2 "))
+        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_NETLIST": str(netlist)}), \
+                unittest.mock.patch("builtins.print"), self.assertRaises(kit.WiringError):
+            kit.report("sampler", folder)
+
+
 class Drawing(unittest.TestCase):
     def test_cut_array_counts(self):
         cell = gdstk.Cell("test")
