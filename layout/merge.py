@@ -1,0 +1,191 @@
+"""Merge the parallel fingers of Magic's extracted netlist back into one instance a device."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import kit
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+# the kit computes all four junctions from w and ng when as is at most 1e-50, so an area that is
+# truly zero is written as this
+NO_AREA = 1e-18
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise MergeError("continuation with nothing before it")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def instance(line):
+    """An X line as name, nets, model and parameters; anything else in it fails."""
+    tokens = line.split()
+    positional = []
+    parameters = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise MergeError(f"garbled parameter {token!r} in {line!r}")
+            parameters[key.lower()] = value
+        elif parameters:
+            raise MergeError(f"net after a parameter in {line!r}")
+        else:
+            positional.append(token)
+    if len(positional) < 2:
+        raise MergeError(f"no nets or model in {line!r}")
+    return {"name": tokens[0], "nets": positional[:-1], "model": positional[-1], "parameters": parameters}
+
+
+def parse(text):
+    """The one subcircuit of Magic's netlist: its header, its instances and its other lines in order."""
+    header = None
+    body = []
+    ended = False
+    for line in logical_lines(text):
+        if not line or line.startswith("*"):
+            continue
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            if header is not None:
+                raise MergeError("more than one subcircuit")
+            header = line
+        elif lower.startswith(".ends"):
+            if header is None or ended:
+                raise MergeError(".ends without its .subckt")
+            ended = True
+        elif header is None or ended:
+            raise MergeError(f"line outside the subcircuit: {line!r}")
+        elif line[0] in "Xx":
+            body.append(instance(line))
+        elif line[0] in "CcRr":
+            fields = line.split()
+            if len(fields) != 4:
+                raise MergeError(f"garbled element {line!r}")
+            number(fields[3])
+            body.append(line)
+        else:
+            raise MergeError(f"unknown line {line!r}")
+    if header is None or not ended:
+        raise MergeError("no complete subcircuit")
+    return header, body
+
+
+def group_key(device):
+    """Fingers in parallel: same model, gate, body, pair of diffusion nets and other parameters."""
+    drain, gate, source, body = device["nets"]
+    others = tuple(sorted((key, value) for key, value in device["parameters"].items()
+                          if key not in SUMMED and key != "ng"))
+    return device["model"], gate, body, frozenset((drain, source)), others
+
+
+def merge(devices):
+    """Each group of parallel MOS fingers as one instance; other devices stay as they are."""
+    merged = []
+    groups = {}
+    for device in devices:
+        if device["model"] not in MOS_MODELS:
+            merged.append(device)
+            continue
+        if len(device["nets"]) != 4:
+            raise MergeError(f"{device['name']}: a MOS needs four nets")
+        if number(device["parameters"].get("m", "1")) != 1:
+            raise MergeError(f"{device['name']}: m other than 1")
+        key = group_key(device)
+        if key not in groups:
+            first = {"name": device["name"], "nets": list(device["nets"]), "model": device["model"],
+                     "parameters": dict(device["parameters"]), "sums": dict.fromkeys(SUMMED, 0.0),
+                     "fingers": 0}
+            groups[key] = first
+            merged.append(first)
+        group = groups[key]
+        flipped = device["nets"][0] != group["nets"][0]
+        for name in SUMMED:
+            value = number(device["parameters"].get(name, "0"))
+            group["sums"][SWAPPED.get(name, name) if flipped else name] += value
+        group["fingers"] += int(number(device["parameters"].get("ng", "1")))
+    for device in merged:
+        if "sums" not in device:
+            continue
+        sums = device.pop("sums")
+        for name in SUMMED:
+            value = sums[name]
+            if name in ("ad", "as") and value <= 1e-50:
+                value = NO_AREA
+            device["parameters"][name] = f"{value:.6g}"
+        device["parameters"]["ng"] = str(device.pop("fingers"))
+    return merged
+
+
+def write(header, body, wells, cell):
+    """The merged subcircuit as text, every wire capacitor kept and each well added to VSS."""
+    ports = header.split()[2:]
+    if wells and "VSS" not in ports:
+        raise MergeError(f"{cell}: no VSS port for the wells")
+    devices = merge([item for item in body if isinstance(item, dict)])
+    lines = [f"* {cell}, extracted by Magic, parallel fingers merged by layout/merge.py", header]
+    for device in devices:
+        parameters = " ".join(f"{key}={value}" for key, value in device["parameters"].items())
+        lines.append(f"{device['name']} {' '.join(device['nets'])} {device['model']} {parameters}")
+    lines.extend(item for item in body if isinstance(item, str))
+    for index, well in enumerate(wells):
+        if well["net"] not in ports:
+            raise MergeError(f"{cell}: well on {well['net']}, which is not a port")
+        lines.append(f"* well to substrate, {well['area_um2']:.1f} um2 and {well['edge_um']:.1f} um drawn")
+        lines.append(f"Cwell{index} {well['net']} VSS {well['capacitance_ff'] * 1e-15:.6g}")
+    lines.append(f".ends {header.split()[1]}")
+    return "\n".join(lines) + "\n", len(devices)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("--extracted", type=pathlib.Path)
+    parser.add_argument("--figures", type=pathlib.Path, default=kit.FIGURES_FOLDER)
+    parser.add_argument("--output", type=pathlib.Path)
+    options = parser.parse_args(arguments)
+    extracted = options.extracted or ROOT / "build" / "extracted" / f"{options.cell}.spice"
+    output = options.output or ROOT / "build" / "merged" / f"{options.cell}.spice"
+    try:
+        header, body = parse(extracted.read_text())
+        if header.split()[1] != options.cell:
+            raise MergeError(f"{extracted}: subcircuit {header.split()[1]}, not {options.cell}")
+        figures = kit.read_figures(options.cell, folder=options.figures)
+        text, count = write(header, body, figures["wells"], options.cell)
+    except (OSError, MergeError, kit.WiringError) as error:
+        sys.exit(f"merge: {error}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    fingers = sum(1 for item in body if isinstance(item, dict))
+    print(f"merge: {options.cell}: {fingers} extracted devices into {count}, "
+          f"{len(figures['wells'])} wells, {output}")
+
+
+if __name__ == "__main__":
+    main()
