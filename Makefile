@@ -13,7 +13,7 @@ ISOLATION_RECORD := doc/records/isolation_frequency.csv
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test unit blocks signoff crossed isolation_sweep records layout tables figures clean
+.PHONY: typical test unit blocks signoff crossed isolation_sweep records layout tables figures layout_figures clean
 
 # MAIN JOB
 typical: layout
@@ -111,6 +111,11 @@ figures: layout
 	signoff sim signoff/tha.toml sfdr --corner $(TYPICAL)
 	signoff sim signoff/tha.toml wake --corner slow_1p08V_m40C
 	$(PYTHON) doc/figures.py
+
+# one plot a drawn block, from its GDS
+layout_figures: layout
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/figures.py --layouts
 
 clean:
 	rm -rf build

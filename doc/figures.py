@@ -127,24 +127,34 @@ def isolation_plot(record, out):
     figure.savefig(out / "isolation_frequency.png", dpi=90)
 
 
-# layer, colour and label of what the core plot shows, bottom up
+# layer, colour and label of what the layout plots show, bottom up
 LAYOUT_LAYERS = [
+    ((31, 0), "#17becf", "NWell"),
     ((1, 0), "#2ca02c", "Activ"),
     ((14, 0), "#bcbd22", "pSD"),
     ((5, 0), "#d62728", "GatPoly"),
+    ((128, 0), "#393b79", "PolyRes"),
     ((8, 0), "#1f77b4", "Metal1"),
     ((10, 0), "#9467bd", "Metal2"),
     ((30, 0), "#ff7f0e", "Metal3"),
+    ((50, 0), "#8c6d31", "Metal4"),
     ((67, 0), "#7f7f7f", "Metal5"),
     ((36, 0), "#8c564b", "MIM"),
     ((126, 0), "#e377c2", "TopMetal1"),
 ]
 
+# drawn block, its title, and the plot's size in inches
+LAYOUTS = [
+    ("sampler", "sampler core, layout/sampler.py (HOLDP half left, HOLDN half right)", (5.2, 5.6)),
+    ("input_buffer", "input buffer, layout/input_buffer.py", (7.5, 5.6)),
+    ("output_buffer", "output buffer, layout/output_buffer.py", (6.0, 5.0)),
+]
 
-def layout_plot(gds, out):
+
+def layout_plot(gds, title, size, out):
     library = gdstk.read_gds(str(gds))
     top = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(5.2, 5.6))
+    figure, axes = plt.subplots(figsize=size)
     for (layer, datatype), colour, name in LAYOUT_LAYERS:
         shapes = top.get_polygons(layer=layer, datatype=datatype)
         for polygon in shapes:
@@ -155,10 +165,19 @@ def layout_plot(gds, out):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("sampler core, layout/sampler.py (HOLDP half left, HOLDN half right)", fontsize=8)
+    axes.set_title(title, fontsize=8)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()
-    figure.savefig(out / "sampler_layout.png", dpi=110)
+    figure.savefig(out / f"{gds.stem}_layout.png", dpi=110)
+
+
+def layout_plots(folder, out):
+    """One plot a drawn block; a missing GDS fails, because make layout builds every one."""
+    for cell, title, size in LAYOUTS:
+        gds = folder / f"{cell}.gds"
+        if not gds.exists():
+            raise SystemExit(f"{gds} is missing: run make layout first")
+        layout_plot(gds, title, size, out)
 
 
 # MODEL RECORDS
@@ -248,12 +267,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "figures"))
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "sampler.gds"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--isolation", default=str(ROOT / "doc" / "records" / "isolation_frequency.csv"))
     parser.add_argument("--records", action="store_true", help="plot the model's records alone")
+    parser.add_argument("--layouts", action="store_true", help="plot the drawn blocks alone")
     arguments = parser.parse_args()
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    if arguments.layouts:
+        layout_plots(pathlib.Path(arguments.gds), out)
+        return
     records_plots(out)
     if arguments.records:
         return
@@ -263,7 +286,7 @@ def main():
     track_plot(pathlib.Path(arguments.runs), out)
     wake_plot(pathlib.Path(arguments.runs), out)
     isolation_plot(pathlib.Path(arguments.isolation), out)
-    layout_plot(pathlib.Path(arguments.gds), out)
+    layout_plots(pathlib.Path(arguments.gds), out)
 
 
 if __name__ == "__main__":
