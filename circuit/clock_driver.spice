@@ -55,8 +55,4 @@ xpphibone PHIBONE PHIBPASS VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3
 xnphib PHIB PHIBONE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 xpphib PHIB PHIBONE VDD VDD sg13_lv_pmos w=36u l=0.13u ng=8 ad=6.84p as=8.19p pd=39.04u ps=48.64u
 
-* ESTIMATED WIRE LOADS
-* about 30 um from the driver to the sampler's edge on each output
-xwirephi PHI VSS cparasitic c=6f
-xwirephib PHIB VSS cparasitic c=6f
 .ends clock_driver
