@@ -58,12 +58,14 @@ def insert_paths(text, cell, figures):
 
 
 def track_hold_blocks():
-    """The block names that track_hold instantiates."""
+    """The blocks that circuit/track_hold.spice includes, in order."""
     blocks = []
-    for line in model.track_hold_subcircuit().splitlines()[1:-1]:
-        parsed = kit.instance(line)
-        if parsed and parsed[2] not in blocks:
-            blocks.append(parsed[2])
+    for line in model.TRACK_HOLD.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            blocks.append(pathlib.Path(words[1]).stem)
+    if not blocks:
+        raise MeasureError(f"{model.TRACK_HOLD}: includes no block")
     return blocks
 
 
