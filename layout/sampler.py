@@ -5,11 +5,9 @@ import sys
 
 import gdstk
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-
-import kit  # noqa: E402
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, PSD,  # noqa: E402
-                 TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, VMIM, box, label)
+import kit
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, PSD, TOPMETAL1, VIA1,
+                 VIA2, VIA3, VIA4, VMIM, box, label)
 
 # DEVICE ROW
 # One row of ten 10 um fingers a half: charge dummy, four switch fingers, four feedthrough
@@ -230,16 +228,14 @@ def buffer_lines(top, halves):
         if carries:
             # stacked where the switch's current runs, clear of the gate bars
             kit.via_array(top, x0, bottom, x1, -0.8, METAL3, METAL4)
-    counts = {}
     for net, (y0, y1) in bands.items():
-        counts[net] = kit.via_array(top, PORT_X, y0, trunk_ends[net], y1, METAL3, METAL4)
+        kit.via_array(top, PORT_X, y0, trunk_ends[net], y1, METAL3, METAL4)
         label(top, METAL3, net, PORT_X + 0.2, (y0 + y1) / 2)
     if jumped:
         far = max(x1 for _, x1 in jumped)
         box(top, METAL4, trunk_ends["BUFP"] - 1.0, jumper[0], far, jumper[1])
         for x0, x1 in jumped:
             kit.cut_array(top, VIA3, x0 + 0.05, jumper[0] + 0.05, x1 - 0.05, jumper[1] - 0.05)
-    return trunk_ends, counts
 
 
 def clock_lines(top, halves):
@@ -298,7 +294,7 @@ PHI_MA = 1.22  # into the core's PHI pin, both switches' gates
 PHIB_MA = 0.65  # into the core's PHIB pin, four charge dummy gates
 
 
-def figures(halves, trunk_ends, trunk_counts, return_counts):
+def figures(halves, return_counts):
     paths, currents = [], []
     for half in halves:
         hold, buffer = half.hold, half.buffers["switch"]
@@ -370,6 +366,7 @@ def figures(halves, trunk_ends, trunk_counts, return_counts):
         kit.current("PHI gate Via1", "via1", PHI_MA / phi_fingers, count=1),
         kit.current("PHI line", "metal2", PHI_MA / 2, width=PHI_Y[1] - PHI_Y[0]),
         kit.current("PHI feed", "metal2", PHI_MA, width=PHI_FEED_W),
+        kit.current("PHIB gate contact", "contact", PHIB_MA / 4, count=1),
         kit.current("PHIB gate stack", "via1", PHIB_MA / 4, count=1),
         kit.current("PHIB line", "metal5", PHIB_MA / 2, width=0.4),
     ]
@@ -388,7 +385,7 @@ def main(path):
     for half in halves:
         half.draw(top, row, cap)
 
-    trunk_ends, trunk_counts = buffer_lines(top, halves)
+    buffer_lines(top, halves)
     clock_lines(top, halves)
     substrate_ring(top)
     return_counts = bottom_plate(top, halves)
@@ -396,7 +393,7 @@ def main(path):
     library.add(top, row, cap)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
-    paths, currents = figures(halves, trunk_ends, trunk_counts, return_counts)
+    paths, currents = figures(halves, return_counts)
     kit.write_figures("sampler", paths, currents)
 
 
