@@ -15,11 +15,15 @@ The core was drawn for its capacitances and its matching, and the cuts were plac
 - The buffer plates drop to two trunks below the rows, Metal3 and Metal4 stacked and 3 and 3.5 um wide. BUFP's trunk stops at the near switch, so the BUFN plates pass it, and the far BUFP plate is reached over a Metal4 jumper, which carries no signal current.
 - The layout script lists each path with its contacts, cuts and squares (a stripe that collects its current along its length counts a third of it), and kit.write_figures writes them with the currents to build/wiring/sampler.json. The wiring bench inserts them into the merged netlist at the kit's target figures.
 
-| Path, ohm at maximum (target) | Landed core | Mended core |
+| Path, ohm at the kit's maximum figures (target) | Landed core | Mended core |
 |---|---|---|
 | HOLDP and HOLDN capacitor | 64.0 (29.2) | 1.33 (0.65) |
-| HOLDP switch, hold side | 7.8 (3.9) | 1.79 (1.20) |
-| HOLDP switch, buffer side | 20.8 (9.6), line 1.7 more | 1.62 (1.01) |
-| HOLDN switch, buffer side | 21.1 (9.9), line 5.2 more | 1.91 (1.28) |
+| Each switch, hold side | 8.0 (4.1) | 1.79 (1.20) |
+| HOLDP switch, buffer side | 22.5 (11.1) | 1.62 (1.01) |
+| HOLDN switch, buffer side | 26.0 (14.1) | 1.91 (1.26) |
 
-The landed column is the mended core's accounting applied to the tests/faults/single_vias.patch drawing, with the old line's squares added. The first mend placed the two trunks 0.4 um apart and the plates 0.26 um apart, and Magic then gave 9.5 fF from BUFP to BUFN. The trunks moved to 1.2 um and the plates to 0.5 um, which left 5.2 fF.
+Both columns count the same items: contacts, the stripes' Metal1 where it carries current along its length, cuts, plates, trunks and lines. The difference between the two buffer sides fell from 3.5 to 0.30 ohm at maximum. tests/faults/single_vias.patch draws the cuts of the landed core back on today's lines and trunks.
+
+The first mend placed the two trunks 0.4 um apart and the plates 0.26 um apart, and Magic then gave 9.5 fF from BUFP to BUFN. The trunks moved to 1.2 um and the plates to 0.5 um, which left 5.2 fF.
+
+With the merged netlist of the mended core and the wires between blocks in track_hold.spice, `signoff sim signoff/tha.toml track` gives 7.57 GHz at slow_1p08V_85C, and the wiring bench 7.42 GHz. The wiring bench on the single_vias drawing gives 6.52 GHz there.
