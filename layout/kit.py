@@ -360,13 +360,18 @@ def instance(line):
     return words[0], positional[:-1], positional[-1]
 
 
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+
+
 def selects(item, nets, model):
-    """Whether a path's device selector names this device: same model and nets in order, or a MOS
-    with drain and source exchanged."""
+    """Whether a path's device selector names this device: same model and nets in order, or with
+    a MOS's drain and source or a resistor's two ends exchanged."""
     if model.lower() != item["model"].lower() or len(nets) != len(item["nets"]):
         return False
     if nets == item["nets"]:
         return True
+    if model.lower() in RESISTOR_MODELS:
+        return [nets[1], nets[0], *nets[2:]] == item["nets"]
     return len(nets) == 4 and [nets[2], nets[1], nets[0], nets[3]] == item["nets"]
 
 

@@ -170,6 +170,12 @@ Cw0 BUFP HOLDP 4e-15
         lines = kit.subcircuit(self.NETLIST, "sampler")[0]
         self.assertEqual([(lines[index].split()[0], terminal) for index, terminal in found], [("X1", 2), ("X2", 0)])
 
+    def test_resistor_ends_either_way(self):
+        item = {"model": "rppd", "nets": ["BUFP", "VDD", "VSS"]}
+        self.assertTrue(kit.selects(item, ["VDD", "BUFP", "VSS"], "rppd"))
+        self.assertFalse(kit.selects(item, ["VSS", "VDD", "BUFP"], "rppd"))
+        self.assertFalse(kit.selects({"model": "cap_cmim", "nets": ["HOLDP", "VSS"]}, ["VSS", "HOLDP"], "cap_cmim"))
+
     def test_wrong_gate_or_model_not_selected(self):
         self.assertFalse(kit.selects({"model": "sg13_lv_nmos", "nets": self.SWITCH},
                                      ["PHI", "BUFP", "HOLDP", "VSS"], "sg13_lv_nmos"))
