@@ -154,11 +154,18 @@ def write(header, body, wells, cell):
         parameters = " ".join(f"{key}={value}" for key, value in device["parameters"].items())
         lines.append(f"{device['name']} {' '.join(device['nets'])} {device['model']} {parameters}")
     lines.extend(item for item in body if isinstance(item, str))
+    # inner nets come out of signoff's extraction in lower case, so a well's net is matched
+    # without regard to case and written as the netlist spells it
+    spelling = {net.lower(): net for net in ports}
+    for item in body:
+        for net in item["nets"] if isinstance(item, dict) else item.split()[1:3]:
+            spelling.setdefault(net.lower(), net)
     for index, well in enumerate(wells):
-        if well["net"] not in ports:
-            raise MergeError(f"{cell}: well on {well['net']}, which is not a port")
+        net = spelling.get(well["net"].lower())
+        if net is None:
+            raise MergeError(f"{cell}: well on {well['net']}, which is not in the netlist")
         lines.append(f"* well to substrate, {well['area_um2']:.1f} um2 and {well['edge_um']:.1f} um drawn")
-        lines.append(f"Cwell{index} {well['net']} VSS {well['capacitance_ff'] * 1e-15:.6g}")
+        lines.append(f"Cwell{index} {net} VSS {well['capacitance_ff'] * 1e-15:.6g}")
     lines.append(f".ends {header.split()[1]}")
     return "\n".join(lines) + "\n", len(devices)
 

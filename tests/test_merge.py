@@ -83,7 +83,11 @@ class Merge(unittest.TestCase):
         self.assertAlmostEqual(float(lines[0][3]), 22.4e-15, delta=0.1e-15)
         self.assertAlmostEqual(float(lines[1][3]), 42.3e-15, delta=0.1e-15)
 
-    def test_well_off_the_ports_fails(self):
+    def test_well_on_an_inner_net(self):
+        text = self.run_merge("merge_fingers.spice", [kit.well("other", 90, 39, 0.86)])
+        self.assertIn("Cwell0 OTHER VSS", text)
+
+    def test_well_off_the_netlist_fails(self):
         with self.assertRaises(SystemExit):
             self.run_merge("merge_fingers.spice", [kit.well("NOWHERE", 90, 39, 0.86)])
 
