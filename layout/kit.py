@@ -77,6 +77,7 @@ OHMS = {
     "metal4": (0.073, 0.088, 0.103),
     "metal5": (0.073, 0.088, 0.103),
     "topmetal1": (0.015, 0.018, 0.021),
+    "poly": (6.2, 7.0, 7.8),  # salicided gate poly, the rsil figure
 }
 FIGURE_INDEX = {"min": 0, "target": 1, "max": 2}
 

@@ -31,6 +31,11 @@ class PathResistance(unittest.TestCase):
         self.assertAlmostEqual(kit.resistance([kit.wire("metal2", 10, 0.5, parallel=2)]), 1.03)
         self.assertAlmostEqual(kit.resistance([kit.wire("topmetal1", 20, 2)], "target"), 0.18)
 
+    def test_gate_poly(self):
+        # one 10 um finger of 0.13 um poly is 76.9 squares, 600 ohm at maximum
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)]), 600.0, delta=0.1)
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)], "min"), 476.9, delta=0.1)
+
     def test_series_adds(self):
         segments = [kit.cuts("via1", 4), kit.wire("metal1", 2, 1)]
         self.assertAlmostEqual(kit.resistance(segments), 5.0 + 0.27)
