@@ -251,7 +251,7 @@ def label(cell, metal, text, x, y):
 def cut_count(length, cut, big_array=False):
     size, space, large, _, _ = CUT_RULES[cut]
     pitch = size + (large if big_array else space)
-    return max(0, int(math.floor((length - size) / pitch + 1e-9)) + 1) if length >= size else 0
+    return max(0, int(math.floor((length - size) / pitch + 1e-9)) + 1) if length >= size - 1e-9 else 0
 
 
 def cut_array(cell, cut, x0, y0, x1, y1):

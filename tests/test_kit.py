@@ -151,6 +151,11 @@ class Drawing(unittest.TestCase):
         with self.assertRaises(kit.WiringError):
             kit.cut_array(cell, kit.VIA1, 0, 0, 0.1, 1.0)
 
+    def test_exact_fit_survives_rounding(self):
+        # a 0.29 um stripe less two 0.05 um enclosures leaves exactly one Via1, 0.18999... in floats
+        self.assertEqual(kit.cut_count(0.29 - 2 * 0.05, kit.VIA1), 1)
+        self.assertEqual(kit.cut_count(0.18, kit.VIA1), 0)
+
     def test_via_array_levels(self):
         cell = gdstk.Cell("test")
         counts = kit.via_array(cell, 0, 0, 1.1, 1.1, kit.METAL1, kit.METAL3)
