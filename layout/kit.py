@@ -328,9 +328,41 @@ def pcell(name, parameters, cell_name):
 
 
 # REPORT
-def report(cell):
+def netlist_devices(text):
+    """Each device line of a netlist as its model and the set of its nets, lower case."""
+    devices = set()
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        if not line[:1] in ("X", "x"):
+            continue
+        positional = [token for token in line.split()[1:] if "=" not in token]
+        if len(positional) < 2:
+            raise WiringError(f"garbled device line {line!r}")
+        devices.add((positional[-1].lower(), frozenset(net.lower() for net in positional[:-1])))
+    return devices
+
+
+def check_paths(figures, netlist):
+    """Every path must end at a device of the netlist, its model on its nets, or the wiring bench finds nothing."""
+    try:
+        devices = netlist_devices(pathlib.Path(netlist).read_text())
+    except OSError as error:
+        raise WiringError(f"{netlist}: {error}") from None
+    for item in figures["paths"]:
+        wanted = (item["model"].lower(), frozenset(net.lower() for net in item["nets"]))
+        if wanted not in devices:
+            raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])} in {netlist}")
+
+
+def report(cell, netlist):
     """Print a drawn block's wiring figures as 'name = value' for its own configuration."""
     figures = read_figures(cell)
+    check_paths(figures, netlist)
     for item in figures["paths"]:
         key = re.sub(r"\W+", "_", item["name"].lower()).strip("_")
         print(f"path_{key}_ohm = {item['ohm_max']:.4f}")
@@ -338,9 +370,9 @@ def report(cell):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] != "report":
-        sys.exit("usage: kit.py report CELL")
+    if len(sys.argv) != 4 or sys.argv[1] != "report":
+        sys.exit("usage: kit.py report CELL NETLIST")
     try:
-        report(sys.argv[2])
+        report(sys.argv[2], sys.argv[3])
     except WiringError as error:
         sys.exit(str(error))

@@ -140,6 +140,34 @@ class Figures(unittest.TestCase):
             kit.read_figures("sampler", folder=self.folder)
 
 
+class PathsOnDevices(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.figures = {"paths": [kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"],
+                                           [kit.cuts("via1", 4)])]}
+
+    def netlist(self, text):
+        path = self.folder / "cells.spice"
+        path.write_text(text)
+        return path
+
+    def test_device_found_in_any_order_and_case(self):
+        netlist = self.netlist(".subckt output_buffer VDD OUTP\nX0 OUTP HOLDP DRAINP outp sg13_lv_pmos w=96u\n"
+                               "+ l=0.13u ng=12\n.ends\n")
+        kit.check_paths(self.figures, netlist)
+
+    def test_missing_device_fails(self):
+        netlist = self.netlist("X0 drainp HOLDN OUTP OUTP sg13_lv_pmos w=96u\nX1 VDD OUTP VSS rppd l=4u\n")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, netlist)
+
+    def test_missing_or_garbled_netlist_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.folder / "none.spice")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.netlist("X0 w=1u\n"))
+
+
 class Drawing(unittest.TestCase):
     def test_cut_array_counts(self):
         cell = gdstk.Cell("test")
