@@ -23,9 +23,9 @@ xfootern DRAINN ENABLE VSS VSS sg13_lv_nmos w=96u l=0.13u ng=12 ad=18.24p as=20.
 * LOAD RESISTORS
 * rppd to VDD in place of a PMOS mirror leg. The leg is left with 0.10 V at the positive peak at
 * 1.08 V and -40 C, and its 110 fF of drain holds the output pole near 9 GHz. About 139 ohm sets
-* 2.26 mA at typical, and 8 um keeps the poly at 0.45 mA/um at fast_1p32V_85C. The drawn well and
-* the follower's stripe coupling took 4.9 um loads to 14.5 to 15 GHz at slow_1p08V_85C, so they
-* were shortened to 4.0 um (doc/notes/output_buffer-drawn-bandwidth.md).
+* 2.26 mA at typical, and 8 um keeps the poly at 0.45 mA/um at fast_1p32V_85C. With the drawn well
+* and the follower's stripe coupling, 4.4 um loads left the block at 14.99 GHz at slow_1p08V_85C
+* against its 15 GHz row, so the loads are 4.0 um (doc/notes/output_buffer-drawn-bandwidth.md).
 xloadp VDD OUTP VSS rppd w=8u l=4.0u b=0
 xloadn VDD OUTN VSS rppd w=8u l=4.0u b=0
 
