@@ -31,6 +31,11 @@ class PathResistance(unittest.TestCase):
         self.assertAlmostEqual(kit.resistance([kit.wire("metal2", 10, 0.5, parallel=2)]), 1.03)
         self.assertAlmostEqual(kit.resistance([kit.wire("topmetal1", 20, 2)], "target"), 0.18)
 
+    def test_gate_poly(self):
+        # one 10 um finger of 0.13 um poly is 76.9 squares, 600 ohm at maximum
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)]), 600.0, delta=0.1)
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)], "min"), 476.9, delta=0.1)
+
     def test_series_adds(self):
         segments = [kit.cuts("via1", 4), kit.wire("metal1", 2, 1)]
         self.assertAlmostEqual(kit.resistance(segments), 5.0 + 0.27)
@@ -135,6 +140,34 @@ class Figures(unittest.TestCase):
             kit.read_figures("sampler", folder=self.folder)
 
 
+class PathsOnDevices(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.figures = {"paths": [kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"],
+                                           [kit.cuts("via1", 4)])]}
+
+    def netlist(self, text):
+        path = self.folder / "cells.spice"
+        path.write_text(text)
+        return path
+
+    def test_device_found_in_any_order_and_case(self):
+        netlist = self.netlist(".subckt output_buffer VDD OUTP\nX0 OUTP HOLDP DRAINP outp sg13_lv_pmos w=96u\n"
+                               "+ l=0.13u ng=12\n.ends\n")
+        kit.check_paths(self.figures, netlist)
+
+    def test_missing_device_fails(self):
+        netlist = self.netlist("X0 drainp HOLDN OUTP OUTP sg13_lv_pmos w=96u\nX1 VDD OUTP VSS rppd l=4u\n")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, netlist)
+
+    def test_missing_or_garbled_netlist_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.folder / "none.spice")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.netlist("X0 w=1u\n"))
+
+
 class Drawing(unittest.TestCase):
     def test_cut_array_counts(self):
         cell = gdstk.Cell("test")
@@ -145,6 +178,11 @@ class Drawing(unittest.TestCase):
         self.assertEqual(kit.cut_array(cell, kit.VIA1, 0, 0, 2.0, 2.0), 20)
         with self.assertRaises(kit.WiringError):
             kit.cut_array(cell, kit.VIA1, 0, 0, 0.1, 1.0)
+
+    def test_exact_fit_survives_rounding(self):
+        # a 0.29 um stripe less two 0.05 um enclosures leaves exactly one Via1, 0.18999... in floats
+        self.assertEqual(kit.cut_count(0.29 - 2 * 0.05, kit.VIA1), 1)
+        self.assertEqual(kit.cut_count(0.18, kit.VIA1), 0)
 
     def test_via_array_levels(self):
         cell = gdstk.Cell("test")
