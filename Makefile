@@ -89,11 +89,12 @@ $(VENV)/ready: requirements.txt
 
 # DRAWN BLOCKS
 # Always remade whole, GDS, wiring figures, extraction and merged netlist together, because a
-# fault's build names only this target and a stale netlist would hide the fault.
+# fault's build names only this target and a stale netlist would hide the fault. The extraction
+# clears each configuration's merged netlist, so that signoff writes Magic's own.
 layout: $(VENV)/ready
 	@for cell in $(DRAWN); do \
 		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
-		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		signoff extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
 		$(PYTHON) layout/merge.py $$cell || exit 1; \
 	done
 

@@ -180,7 +180,12 @@ def main(arguments=None):
     extracted = options.extracted or ROOT / "build" / "extracted" / f"{options.cell}.spice"
     output = options.output or ROOT / "build" / "merged" / f"{options.cell}.spice"
     try:
-        header, body = parse(extracted.read_text())
+        text = extracted.read_text()
+        # a configuration whose cell has an extracted key hands that file back from signoff extract,
+        # and merging it again would add its wells twice
+        if not text.startswith(f"* {options.cell}, extracted by Magic\n"):
+            raise MergeError(f"{extracted}: not Magic's netlist of {options.cell}")
+        header, body = parse(text)
         if header.split()[1] != options.cell:
             raise MergeError(f"{extracted}: subcircuit {header.split()[1]}, not {options.cell}")
         figures = kit.read_figures(options.cell, folder=options.figures)

@@ -96,6 +96,13 @@ class Merge(unittest.TestCase):
             with self.subTest(case=case), self.assertRaises(SystemExit):
                 self.run_merge(case)
 
+    def test_merged_netlist_refused(self):
+        text = self.run_merge("merge_fingers.spice")
+        (self.folder / "again.spice").write_text(text)
+        with self.assertRaises(SystemExit), contextlib.redirect_stdout(io.StringIO()):
+            merge.main(["cell", "--extracted", str(self.folder / "again.spice"), "--figures", str(self.folder),
+                        "--output", str(self.folder / "twice.spice")])
+
     def test_missing_inputs_fail(self):
         with self.assertRaises(SystemExit):
             self.run_merge("no_such_netlist.spice")
