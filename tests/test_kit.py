@@ -31,6 +31,11 @@ class PathResistance(unittest.TestCase):
         self.assertAlmostEqual(kit.resistance([kit.wire("metal2", 10, 0.5, parallel=2)]), 1.03)
         self.assertAlmostEqual(kit.resistance([kit.wire("topmetal1", 20, 2)], "target"), 0.18)
 
+    def test_gate_poly(self):
+        # one 10 um finger of 0.13 um poly is 76.9 squares, 600 ohm at maximum
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)]), 600.0, delta=0.1)
+        self.assertAlmostEqual(kit.resistance([kit.wire("poly", 10, 0.13)], "min"), 476.9, delta=0.1)
+
     def test_series_adds(self):
         segments = [kit.cuts("via1", 4), kit.wire("metal1", 2, 1)]
         self.assertAlmostEqual(kit.resistance(segments), 5.0 + 0.27)
@@ -189,21 +194,37 @@ Cw0 BUFP HOLDP 4e-15
             kit.path_devices(kit.path("charge", "HOLDP", "sg13_lv_nmos", ["HOLDP", "PHI", "HOLDP", "VSS"],
                                       [kit.cuts("via1", 1)]), *parsed)
 
-    def test_report_checks_the_netlist(self):
-        folder = pathlib.Path(tempfile.mkdtemp())
-        netlist = folder / "cells.spice"
-        netlist.write_text(self.NETLIST)
-        paths = [kit.path("switch hold", "HOLDP", "sg13_lv_nmos", self.SWITCH, [kit.cuts("via1", 4)])]
-        with unittest.mock.patch("builtins.print"):
-            kit.write_figures("sampler", paths, [kit.current("a", "via1", 0.2, count=1)], folder=folder)
-        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_NETLIST": str(netlist)}), \
-                unittest.mock.patch("builtins.print") as printed:
-            kit.report("sampler", folder)
-        self.assertEqual(printed.call_args_list[0].args[0], "path_switch_hold_ohm = 5.0000")
-        netlist.write_text(self.NETLIST.replace("X1 BUFP PHI HOLDP", "X1 BUFP VSS HOLDP").replace("X2 ", "* X2 "))
-        with unittest.mock.patch.dict("os.environ", {"SIGNOFF_NETLIST": str(netlist)}), \
-                unittest.mock.patch("builtins.print"), self.assertRaises(kit.WiringError):
-            kit.report("sampler", folder)
+    def test_case_ignored(self):
+        item = {"model": "sg13_lv_pmos", "nets": ["drainp", "HOLDP", "OUTP", "OUTP"]}
+        self.assertTrue(kit.selects(item, ["OUTP", "holdp", "DRAINP", "outp"], "sg13_lv_pmos"))
+
+
+class PathsOnDevices(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.figures = {"paths": [kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"],
+                                           [kit.cuts("via1", 4)])]}
+
+    def netlist(self, text):
+        path = self.folder / "cells.spice"
+        path.write_text(text)
+        return path
+
+    def test_device_found_in_any_order_and_case(self):
+        netlist = self.netlist(".subckt output_buffer VDD OUTP\nX0 OUTP HOLDP DRAINP outp sg13_lv_pmos w=96u\n"
+                               "+ l=0.13u ng=12\n.ends\n")
+        kit.check_paths(self.figures, netlist)
+
+    def test_missing_device_fails(self):
+        netlist = self.netlist("X0 drainp HOLDN OUTP OUTP sg13_lv_pmos w=96u\nX1 VDD OUTP VSS rppd l=4u\n")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, netlist)
+
+    def test_missing_or_garbled_netlist_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.folder / "none.spice")
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures, self.netlist("X0 w=1u\n"))
 
 
 class Drawing(unittest.TestCase):
@@ -216,6 +237,11 @@ class Drawing(unittest.TestCase):
         self.assertEqual(kit.cut_array(cell, kit.VIA1, 0, 0, 2.0, 2.0), 20)
         with self.assertRaises(kit.WiringError):
             kit.cut_array(cell, kit.VIA1, 0, 0, 0.1, 1.0)
+
+    def test_exact_fit_survives_rounding(self):
+        # a 0.29 um stripe less two 0.05 um enclosures leaves exactly one Via1, 0.18999... in floats
+        self.assertEqual(kit.cut_count(0.29 - 2 * 0.05, kit.VIA1), 1)
+        self.assertEqual(kit.cut_count(0.18, kit.VIA1), 0)
 
     def test_via_array_levels(self):
         cell = gdstk.Cell("test")
