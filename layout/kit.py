@@ -362,6 +362,7 @@ def instance(line):
 
 
 RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 def selects(item, nets, model):
@@ -380,12 +381,16 @@ def selects(item, nets, model):
 
 def path_devices(item, lines, start, end):
     """Indices of the instance lines a path selects, and the terminal on its net in each; a path
-    whose device is missing, or whose net is on more than one terminal, fails."""
+    whose device is missing, or whose net is on more than one terminal other than a MOS body,
+    fails."""
     found = []
     for index in range(start + 1, end):
         parsed = instance(lines[index])
         if parsed and selects(item, parsed[1], parsed[2]):
             terminals = [position for position, net in enumerate(parsed[1]) if net.lower() == item["net"].lower()]
+            if len(terminals) > 1 and len(parsed[1]) == 4 and parsed[2].lower() in MOS_MODELS:
+                # a body tied to its source stays on the net; the path ends at the source
+                terminals = [position for position in terminals if position != 3]
             if len(terminals) != 1:
                 raise WiringError(f"{item['name']}: {item['net']} is on {len(terminals)} terminals of {parsed[0]}")
             found.append((index, terminals[0]))

@@ -194,6 +194,11 @@ Cw0 BUFP HOLDP 4e-15
             kit.path_devices(kit.path("charge", "HOLDP", "sg13_lv_nmos", ["HOLDP", "PHI", "HOLDP", "VSS"],
                                       [kit.cuts("via1", 1)]), *parsed)
 
+    def test_body_on_the_source_stays(self):
+        lines = [".subckt output_buffer OUTP", "X0 DRAINP HOLDP OUTP OUTP sg13_lv_pmos w=96u", ".ends"]
+        item = kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"], [kit.cuts("via1", 2)])
+        self.assertEqual(kit.path_devices(item, lines, 0, 2), [(1, 2)])
+
     def test_case_ignored(self):
         item = {"model": "sg13_lv_pmos", "nets": ["drainp", "HOLDP", "OUTP", "OUTP"]}
         self.assertTrue(kit.selects(item, ["OUTP", "holdp", "DRAINP", "outp"], "sg13_lv_pmos"))
