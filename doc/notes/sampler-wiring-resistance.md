@@ -22,8 +22,10 @@ The core was drawn for its capacitances and its matching, and the cuts were plac
 | HOLDP switch, buffer side | 22.5 (11.1) | 1.62 (1.01) |
 | HOLDN switch, buffer side | 26.0 (14.1) | 1.91 (1.26) |
 
-Both columns count the same items: contacts, the stripes' Metal1 where it carries current along its length, cuts, plates, trunks and lines. The difference between the two buffer sides fell from 3.5 to 0.30 ohm at maximum. tests/faults/single_vias.patch draws the cuts of the landed core back on today's lines and trunks.
+Both columns count the same items: contacts, the stripes' Metal1 where it carries current along its length, cuts, plates, trunks and lines. The difference between the two buffer sides fell from 3.5 to 0.30 ohm at maximum.
 
 The first mend placed the two trunks 0.4 um apart and the plates 0.26 um apart, and Magic then gave 9.5 fF from BUFP to BUFN. The trunks moved to 1.2 um and the plates to 0.5 um, which left 5.2 fF.
 
-With the merged netlist of the mended core and the wires between blocks in track_hold.spice, `signoff sim signoff/tha.toml track` gives 7.57 GHz at slow_1p08V_85C, and the wiring bench 7.42 GHz. The wiring bench on the single_vias drawing gives 6.52 GHz there.
+## Planted fault
+
+tests/faults/single_vias.patch draws the landed core's wiring back: its single cuts and its 0.36 um lines from the left edge. With the drawn output buffer in place, the single cuts alone left the wiring bench at 7.01 GHz at slow_1p08V_85C, above the row, so the fault carries the lines as well. It then gives 6.85 GHz there (`signoff sim signoff/tha.toml wiring` on the patched copy), against 7.95 GHz for the mended core and 8.10 GHz on the track row.
