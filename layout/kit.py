@@ -327,9 +327,52 @@ def pcell(name, parameters, cell_name):
 
 
 # REPORT
-def report(cell):
-    """Print a drawn block's wiring figures as 'name = value' for its own configuration."""
+def devices(netlist, cell):
+    """Model and nets of every device line in subcircuit `cell` of a SPICE netlist's text."""
+    found, inside, lines = [], False, []
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1:
+            inside = fields[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            positional = [field for field in fields[1:] if "=" not in field]
+            if len(positional) >= 2:
+                found.append((positional[-1], sorted(net.lower() for net in positional[:-1])))
+    return found
+
+
+def check_paths(figures, netlist):
+    """Every listed path must end at a device of its model on its nets in the netlist that is simulated."""
+    present = devices(netlist, figures["cell"])
+    if not present:
+        raise WiringError(f"the netlist holds no subcircuit {figures['cell']}")
+    for item in figures["paths"]:
+        wanted = (item["model"], sorted(net.lower() for net in item["nets"]))
+        if wanted not in present:
+            raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])} in the netlist")
+
+
+def report(cell, netlist=None):
+    """Print a drawn block's wiring figures as 'name = value' for its own configuration.
+
+    With a netlist (a command bench's $SIGNOFF_NETLIST), every path must end at one of its devices.
+    """
     figures = read_figures(cell)
+    if netlist is not None:
+        try:
+            check_paths(figures, pathlib.Path(netlist).read_text())
+        except OSError as error:
+            raise WiringError(f"{netlist}: {error}") from None
     for item in figures["paths"]:
         key = re.sub(r"\W+", "_", item["name"].lower()).strip("_")
         print(f"path_{key}_ohm = {item['ohm_max']:.4f}")
@@ -340,6 +383,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 3 or sys.argv[1] != "report":
         sys.exit("usage: kit.py report CELL")
     try:
-        report(sys.argv[2])
+        report(sys.argv[2], os.environ.get("SIGNOFF_NETLIST"))
     except WiringError as error:
         sys.exit(str(error))

@@ -135,6 +135,39 @@ class Figures(unittest.TestCase):
             kit.read_figures("sampler", folder=self.folder)
 
 
+class NetlistCheck(unittest.TestCase):
+    NETLIST = """* two cells
+.subckt other A B
+X1 A B VSS rppd w=1u l=1u
+.ends other
+.subckt sampler HOLDP BUFP PHI VSS
+X5 HOLDP PHI bufp VSS sg13_lv_nmos w=40u
++ l=0.13u ng=4
+X6 HOLDP VSS cap_cmim w=8.1u l=8.1u
+.ends sampler
+"""
+
+    def figures(self, nets, model="sg13_lv_nmos"):
+        return {"cell": "sampler", "paths": [kit.path("switch", nets[0], model, nets, [kit.cuts("via1", 2)])]}
+
+    def test_device_found_in_any_order_and_case(self):
+        kit.check_paths(self.figures(["BUFP", "PHI", "HOLDP", "VSS"]), self.NETLIST)
+        kit.check_paths(self.figures(["HOLDP", "VSS"], "cap_cmim"), self.NETLIST)
+
+    def test_wrong_nets_or_model_fail(self):
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures(["BUFN", "PHI", "HOLDP", "VSS"]), self.NETLIST)
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures(["BUFP", "PHI", "HOLDP", "VSS"], "sg13_lv_pmos"), self.NETLIST)
+        # a device of another subcircuit does not count
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures(["A", "B", "VSS"], "rppd"), self.NETLIST)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(kit.WiringError):
+            kit.check_paths(self.figures(["BUFP", "PHI", "HOLDP", "VSS"]), ".subckt other A\n.ends other\n")
+
+
 class Drawing(unittest.TestCase):
     def test_cut_array_counts(self):
         cell = gdstk.Cell("test")
