@@ -26,6 +26,10 @@ xdegeneration SOURCEP SOURCEN VSS rppd w=10u l=1.33u
 xbypass SOURCEP SOURCEN cap_cmim w=21u l=21u
 
 * INPUT PAIR
+* Each half sits in its own n-well on its source node. The models carry no well junction and LVS
+* refuses a drawn block's ideal capacitor, so the junction is not here: layout/input_buffer.py
+* computes it from the drawn well (235 um2, 83 um of edge, 44.5 fF at 0.89 V with the kit's
+* isolation-box well diode) and layout/merge.py adds it to the extracted netlist.
 * 27 uA/um, gm/ID 5.8 at L = 0.13 um: wider adds input and Miller capacitance faster than it
 * buys linearity, narrower takes the tails' headroom at slow_1p08V_m40C
 * INP drives BUFN, so the buffer does not invert
@@ -37,17 +41,4 @@ xpairn BUFP INN SOURCEN SOURCEN sg13_lv_pmos w=320u l=0.13u ng=64 ad=60.8p as=62
 xloadp BUFP VSS VSS rppd w=20u l=1.9u
 xloadn BUFN VSS VSS rppd w=20u l=1.9u
 
-* ESTIMATED WELL AND WIRE LOADS
-* The models carry no n-well to substrate junction, and each half of the pair sits in its own well
-* on its source node (design review finding 20). 64 fingers in one row at the kit's 0.51 um
-* contacted poly pitch are 32.94 um by 5 um of active. NW.c's 0.31 um enclosure and an n+ body tie
-* along the side away from the gate contacts (0.25 um past the endcaps, 0.30 um wide, 0.24 um
-* enclosed) make a well of 33.56 um by 6.10 um: 205 um2 with 79 um of edge. The kit's isolation-box
-* well diode gives 42 fF at the sources' 0.84 V at typ_1p20V_27C (8.8 fF area, 29.4 fF edge,
-* 4.2 fF corner), 39 to 44 fF over the corners and their 0.78 to 0.88 V.
-xwellp SOURCEP VSS cparasitic c=42f
-xwelln SOURCEN VSS cparasitic c=42f
-* buffer outputs, 40 um of Metal2 to the sampler
-xwirebufp BUFP VSS cparasitic c=10f
-xwirebufn BUFN VSS cparasitic c=10f
 .ends input_buffer

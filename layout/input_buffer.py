@@ -133,7 +133,7 @@ def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below):
         middle = (bar_inner + bar_outer) / 2
         box(cell, CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
     return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + width, "bar": (min(bar_inner, bar_outer),
-            max(bar_inner, bar_outer)), "contacts": contacts, "gates": len(real)}
+            max(bar_inner, bar_outer)), "bar_x": (low, high), "contacts": contacts, "gates": len(real)}
 
 
 def tie(cell, x0, x1, y0, y1, well):
@@ -249,7 +249,7 @@ def pair_half(top, side, gate_net, drain_net, source_net):
     # the bar is drawn across the real gates; it runs on past the row's outer end to its input
     bar = drawn["bar"]
     outer = x0 - 1.0 if side < 0 else x1 + 1.0
-    edge = x0 + 0.2 if side < 0 else x1 - 0.2
+    edge = drawn["bar_x"][0] + 0.2 if side < 0 else drawn["bar_x"][1] - 0.2
     box(top, METAL1, min(outer, edge), bar[0], max(outer, edge), bar[1])
     area = (well[2] - well[0]) * (well[3] - well[1])
     edge_length = 2 * (well[2] - well[0] + well[3] - well[1])
@@ -345,7 +345,7 @@ def tails(top):
     vbpi_x = x0 - 1.2
     for drawn in (lower, upper):
         low, high = drawn["bar"]
-        box(top, METAL1, vbpi_x - 0.2, low, x0 + 0.3, high)
+        box(top, METAL1, vbpi_x - 0.2, low, drawn["bar_x"][0] + 0.2, high)
         box(top, kit.VIA1, vbpi_x - 0.095, (low + high) / 2 - 0.095, vbpi_x + 0.095, (low + high) / 2 + 0.095)
     box(top, METAL2, vbpi_x - 0.2, lower["bar"][0], vbpi_x + 0.2, upper["bar"][1])
     kit.label(top, METAL2, "VBPI", vbpi_x, (lower["bar"][0] + upper["bar"][1]) / 2)
@@ -360,10 +360,11 @@ def tails(top):
             kit.cuts("topvia1", plate_cuts["topvia1"]), kit.cuts("via4", plate_cuts["via4"]),
             kit.cuts("via3", via["via3"] // 2), kit.cuts("via2", via["via2"] // 2),
             kit.cuts("via1", via["via1"] // 2), kit.cuts("contact", stripes * upper["contacts"])]
+    # paths spell each device's nets as the merged netlist does, the inner ones in lower case
     drop_mv = HALF_MA * kit.resistance(each)
     budget = 2.0 / HALF_MA
-    paths = [kit.path("tail SOURCEP supply", "VDD", "sg13_lv_pmos", ["SOURCEP", "VBPI", "VDD", "VDD"], each, budget),
-             kit.path("tail SOURCEN supply", "VDD", "sg13_lv_pmos", ["SOURCEN", "VBPI", "VDD", "VDD"], each, budget)]
+    paths = [kit.path("tail SOURCEP supply", "VDD", "sg13_lv_pmos", ["sourcep", "VBPI", "VDD", "VDD"], each, budget),
+             kit.path("tail SOURCEN supply", "VDD", "sg13_lv_pmos", ["sourcen", "VBPI", "VDD", "VDD"], each, budget)]
 
     stripe_ma = 2 * HALF_MA / row["fingers"]
     currents = [
@@ -410,12 +411,12 @@ def degeneration(top):
     trunk_cuts = kit.via_array(top, TRUNK[0], SHEET[0], TRUNK[1], SHEET[1], METAL4, TOPMETAL1)
 
     budget = 0.02 * size["ohm"]
-    nets = ["SOURCEP", "SOURCEN", "VSS"]
+    nets = ["sourcep", "sourcen", "VSS"]
     sheet_squares = (TRUNK[1] - right_pad[0]) / (SHEET[1] - SHEET[0])
     paths = [
-        kit.path("degeneration SOURCEP", "SOURCEP", "rppd", nets,
+        kit.path("degeneration SOURCEP", "sourcep", "rppd", nets,
                  stack_segments(left_cuts) + [kit.wire("topmetal1", TRUNK[0] + left_pad[2], high - low)], budget),
-        kit.path("degeneration SOURCEN", "SOURCEN", "rppd", nets,
+        kit.path("degeneration SOURCEN", "sourcen", "rppd", nets,
                  stack_segments(right_cuts) + [kit.wire("metal4", sheet_squares, 1.0)]
                  + stack_segments(trunk_cuts), budget),
     ]
@@ -507,7 +508,7 @@ def main(path):
         pad, cuts = pads[net]
         box(top, TOPMETAL1, pad[0], pad[1], pad[2], half["drain_band"][1])
         riser = kit.wire("topmetal1", half["drain_band"][1] - pad[1], pad[2] - pad[0])
-        nets = ["BUFP", "VSS", "VSS"] if net == "BUFP" else ["BUFN", "VSS", "VSS"]
+        nets = ["VSS", "BUFP", "VSS"] if net == "BUFP" else ["BUFN", "VSS", "VSS"]
         paths.append(kit.path(f"load {net}", net, "rppd", nets, stack_segments(cuts) + [riser], budget))
         shared = [kit.cuts(kind, count // 2) for kind, count in pads["VSS"][1].items()]
         paths.append(kit.path(f"load {net} VSS", "VSS", "rppd", nets, shared, budget))
@@ -533,11 +534,11 @@ def main(path):
         box(top, VIA1, x - 0.095, sum(bar) / 2 - 0.095, x + 0.095, sum(bar) / 2 + 0.095)
         box(top, METAL2, x - 0.2, route_y - 0.5, x + 0.2, sum(bar) / 2 + 0.2)
         box(top, METAL2, min(x, middle) - 0.2, route_y - 0.5, max(x, middle) + 0.2, route_y + 0.5)
-        nets = ["INP", "CENTRE", "VSS"] if net == "INP" else ["CENTRE", "INN", "VSS"]
+        nets = ["INP", "centre", "VSS"] if net == "INP" else ["centre", "INN", "VSS"]
         paths.append(kit.path(f"termination {net}", net, "rppd", nets,
                               [kit.wire("metal1", (pad[2] - pad[0]) / 2, pad[3] - pad[1])], budget))
         centre_pad = pads["CENTRE"][0]
-        paths.append(kit.path(f"termination {net} CENTRE", "CENTRE", "rppd", nets,
+        paths.append(kit.path(f"termination {net} CENTRE", "centre", "rppd", nets,
                               [kit.wire("metal1", (centre_pad[2] - centre_pad[0]) / 2, pad[3] - pad[1])], budget))
         currents.append(kit.current(f"termination {net} pad", "metal1", TERMINATION_MA, width=pad[3] - pad[1]))
 
