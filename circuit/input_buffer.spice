@@ -28,7 +28,7 @@ xbypass SOURCEP SOURCEN cap_cmim w=21u l=21u
 * INPUT PAIR
 * Each half sits in its own n-well on its source node. The models carry no well junction and LVS
 * refuses a drawn block's ideal capacitor, so the junction is not here: layout/input_buffer.py
-* computes it from the drawn well (235 um2, 83 um of edge, 44.5 fF at 0.89 V with the kit's
+* computes it from the drawn well (235 um2, 83 um of edge, 45 fF at 0.84 V with the kit's
 * isolation-box well diode) and layout/merge.py adds it to the extracted netlist.
 * 27 uA/um, gm/ID 5.8 at L = 0.13 um: wider adds input and Miller capacitance faster than it
 * buys linearity, narrower takes the tails' headroom at slow_1p08V_m40C

@@ -18,9 +18,9 @@ from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, N
 HALF_MA = 20.75 / 2
 TERMINATION_MA = 4.0
 DEGENERATION_MA = 4.6
-# typ_1p20V_27C, same bench: the tails' smallest source-drain voltage is 0.31 V, so the sources sit
-# near 0.89 V and the pair's wells are that far above the substrate
-SOURCE_VOLTS = 0.89
+# typ_1p20V_27C, operating point of the bandwidth bench (schematic and drawn block alike): the
+# sources, and with them the pair's wells, sit 0.84 V above the substrate
+SOURCE_VOLTS = 0.84
 
 # RESISTOR SIZES
 LOAD = {"w": 20.0, "l": 1.9, "ohm": 28.2}

@@ -28,10 +28,14 @@ xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 
 .control
-save v(SOURCEP) v(SOURCEN) v(BUFP) v(BUFN) vsupply#branch
+save v(SOURCEP) v(SOURCEN) v(BUFP) v(BUFN) v(xinput.SOURCEP) v(xinput.SOURCEN) vsupply#branch
+
+* OPERATING POINT
+* the source nodes' voltage is the pair's wells' reverse bias
 op
 let supply_ma = -i(vsupply) * 1e3
-print supply_ma
+let source_v = (v(xinput.SOURCEP) + v(xinput.SOURCEN)) / 2
+print supply_ma source_v
 
 * RESPONSE
 ac dec 100 100meg 60g
