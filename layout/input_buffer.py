@@ -229,7 +229,7 @@ def pair_half(top, side, gate_net, drain_net, source_net):
         else:
             band = drain_band
         via2 = column(top, VIA2, x, band[0] + 0.05, band[1] - 0.05)
-    drain_cuts = kit.via_array(top, x0, *drain_band[:1], x1, drain_band[1], METAL3, TOPMETAL1)
+    drain_cuts = kit.via_array(top, x0, drain_band[0], x1, drain_band[1], METAL3, TOPMETAL1)
     source_cuts = kit.via_array(top, x0, source_band[0], x1, source_band[1], METAL3, TOPMETAL1)
     stripe_ma = 2 * HALF_MA / row["fingers"]
     currents = [
@@ -323,12 +323,9 @@ def tails(top):
     # SUPPLY PLATES
     # Metal4, Metal5 and TopMetal1 over each row and its tie. A TopMetal1 bar over the middle of the
     # channel joins the two, because one plate over both rows would need slits (30 um at most).
-    plate_cuts = {"via4": 0, "topvia1": 0}
-    plates = []
-    for drawn, (y0, y1) in ((lower, (ties[0][0], lower["y1"])), (upper, (upper["y0"], ties[1][1]))):
-        counts = kit.via_array(top, x0, y0, x1, y1, METAL4, TOPMETAL1)
-        plate_cuts = counts
-        plates.append((y0, y1))
+    plates = [(ties[0][0], lower["y1"]), (upper["y0"], ties[1][1])]
+    for y0, y1 in plates:
+        plate_cuts = kit.via_array(top, x0, y0, x1, y1, METAL4, TOPMETAL1)  # the same for both rows
     box(top, TOPMETAL1, -SUPPLY_BAR / 2, lower["y1"], SUPPLY_BAR / 2, upper["y0"])
     kit.label(top, TOPMETAL1, "VDD", 0.0, (lower["y1"] + upper["y0"]) / 2)
 
