@@ -20,10 +20,11 @@ xtailn SOURCEN VBPI VDD VDD sg13_lv_pmos w=760u l=0.2u ng=95 ad=145.6p as=145.6p
 * DEGENERATION
 * 42 ohm sets the gain to 0.7, where HD3 reaches -52 dBc
 xdegeneration SOURCEP SOURCEN VSS rppd w=10u l=1.33u
-* 0.66 pF sets the track bandwidth to 7.88 GHz at slow_1p08V_85C with the sampler core extracted
-* (track bench) for 0.6 dB of SFDR. Each further 0.1 pF adds about 0.25 GHz and peaks the response
-* at typical by about 0.25 dB.
-xbypass SOURCEP SOURCEN cap_cmim w=21u l=21u
+* About 0.66 pF across the degeneration sets the track bandwidth for 0.6 dB of SFDR. The drawn wiring
+* adds about 0.2 pF of it (90 fF between the sources and 250 fF from each to VDD), so the cmim is
+* 18 um rather than the schematic's first 21 um. Each further 0.1 pF adds about 0.25 GHz and peaks
+* the response at typical by about 0.25 dB.
+xbypass SOURCEP SOURCEN cap_cmim w=18u l=18u
 
 * INPUT PAIR
 * Each half sits in its own n-well on its source node. The models carry no well junction and LVS
