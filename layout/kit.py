@@ -77,6 +77,7 @@ OHMS = {
     "metal4": (0.073, 0.088, 0.103),
     "metal5": (0.073, 0.088, 0.103),
     "topmetal1": (0.015, 0.018, 0.021),
+    "poly": (6.2, 7.0, 7.8),  # salicided gate poly, the rsil figure
 }
 FIGURE_INDEX = {"min": 0, "target": 1, "max": 2}
 
@@ -250,7 +251,7 @@ def label(cell, metal, text, x, y):
 def cut_count(length, cut, big_array=False):
     size, space, large, _, _ = CUT_RULES[cut]
     pitch = size + (large if big_array else space)
-    return max(0, int(math.floor((length - size) / pitch + 1e-9)) + 1) if length >= size else 0
+    return max(0, int(math.floor((length - size) / pitch + 1e-9)) + 1) if length >= size - 1e-9 else 0
 
 
 def cut_array(cell, cut, x0, y0, x1, y1):
@@ -327,52 +328,41 @@ def pcell(name, parameters, cell_name):
 
 
 # REPORT
-def devices(netlist, cell):
-    """Model and nets of every device line in subcircuit `cell` of a SPICE netlist's text."""
-    found, inside, lines = [], False, []
-    for raw in netlist.splitlines():
+def netlist_devices(text):
+    """Each device line of a netlist as its model and the set of its nets, lower case."""
+    devices = set()
+    lines = []
+    for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
     for line in lines:
-        fields = line.split()
-        if not fields:
+        if not line[:1] in ("X", "x"):
             continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1:
-            inside = fields[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "x":
-            positional = [field for field in fields[1:] if "=" not in field]
-            if len(positional) >= 2:
-                found.append((positional[-1], sorted(net.lower() for net in positional[:-1])))
-    return found
+        positional = [token for token in line.split()[1:] if "=" not in token]
+        if len(positional) < 2:
+            raise WiringError(f"garbled device line {line!r}")
+        devices.add((positional[-1].lower(), frozenset(net.lower() for net in positional[:-1])))
+    return devices
 
 
 def check_paths(figures, netlist):
-    """Every listed path must end at a device of its model on its nets in the netlist that is simulated."""
-    present = devices(netlist, figures["cell"])
-    if not present:
-        raise WiringError(f"the netlist holds no subcircuit {figures['cell']}")
+    """Every path must end at a device of the netlist, its model on its nets, or the wiring bench finds nothing."""
+    try:
+        devices = netlist_devices(pathlib.Path(netlist).read_text())
+    except OSError as error:
+        raise WiringError(f"{netlist}: {error}") from None
     for item in figures["paths"]:
-        wanted = (item["model"], sorted(net.lower() for net in item["nets"]))
-        if wanted not in present:
-            raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])} in the netlist")
+        wanted = (item["model"].lower(), frozenset(net.lower() for net in item["nets"]))
+        if wanted not in devices:
+            raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])} in {netlist}")
 
 
-def report(cell, netlist=None):
-    """Print a drawn block's wiring figures as 'name = value' for its own configuration.
-
-    With a netlist (a command bench's $SIGNOFF_NETLIST), every path must end at one of its devices.
-    """
+def report(cell, netlist):
+    """Print a drawn block's wiring figures as 'name = value' for its own configuration."""
     figures = read_figures(cell)
-    if netlist is not None:
-        try:
-            check_paths(figures, pathlib.Path(netlist).read_text())
-        except OSError as error:
-            raise WiringError(f"{netlist}: {error}") from None
+    check_paths(figures, netlist)
     for item in figures["paths"]:
         key = re.sub(r"\W+", "_", item["name"].lower()).strip("_")
         print(f"path_{key}_ohm = {item['ohm_max']:.4f}")
@@ -380,9 +370,9 @@ def report(cell, netlist=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3 or sys.argv[1] != "report":
-        sys.exit("usage: kit.py report CELL")
+    if len(sys.argv) != 4 or sys.argv[1] != "report":
+        sys.exit("usage: kit.py report CELL NETLIST")
     try:
-        report(sys.argv[2], os.environ.get("SIGNOFF_NETLIST"))
+        report(sys.argv[2], sys.argv[3])
     except WiringError as error:
         sys.exit(str(error))

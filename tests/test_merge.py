@@ -83,7 +83,11 @@ class Merge(unittest.TestCase):
         self.assertAlmostEqual(float(lines[0][3]), 22.4e-15, delta=0.1e-15)
         self.assertAlmostEqual(float(lines[1][3]), 42.3e-15, delta=0.1e-15)
 
-    def test_well_off_the_ports_fails(self):
+    def test_well_on_an_inner_net(self):
+        text = self.run_merge("merge_fingers.spice", [kit.well("other", 90, 39, 0.86)])
+        self.assertIn("Cwell0 OTHER VSS", text)
+
+    def test_well_off_the_netlist_fails(self):
         with self.assertRaises(SystemExit):
             self.run_merge("merge_fingers.spice", [kit.well("NOWHERE", 90, 39, 0.86)])
 
@@ -91,6 +95,13 @@ class Merge(unittest.TestCase):
         for case in ("merge_garbled.spice", "merge_unended.spice", "empty.dat", "garbled.dat"):
             with self.subTest(case=case), self.assertRaises(SystemExit):
                 self.run_merge(case)
+
+    def test_merged_netlist_refused(self):
+        text = self.run_merge("merge_fingers.spice")
+        (self.folder / "again.spice").write_text(text)
+        with self.assertRaises(SystemExit), contextlib.redirect_stdout(io.StringIO()):
+            merge.main(["cell", "--extracted", str(self.folder / "again.spice"), "--figures", str(self.folder),
+                        "--output", str(self.folder / "twice.spice")])
 
     def test_missing_inputs_fail(self):
         with self.assertRaises(SystemExit):

@@ -15,7 +15,6 @@ The schematic keeps no well estimate. layout/input_buffer.py measures each pair 
 
 The bias is the source nodes' operating point at typ_1p20V_27C in the bandwidth bench. The schematic's estimate was 42 fF for a well of 205 um2 and 79 um. The drawn one is larger because its body tie is a full 0.5 um strip and sits 0.75 um from the Activ, past the dummy gates' contacts.
 
-## Open points in the flow
+## Flow
 
-- merge.py accepts a well only on a port of the block. SOURCEP and SOURCEN are inner nets, which signoff's extraction spells sourcep and sourcen. The figures above were merged with a copy that also accepts an inner net, matched without regard to case.
-- `signoff extract` on a configuration whose cell has an `extracted` key writes that file in place of Magic's netlist, and fails while it is missing. signoff/input_buffer.toml therefore names the merged netlist through the variable `merged`, and `signoff extract -D merged= signoff/input_buffer.toml input_buffer` gives Magic's netlist for the merge.
+Two steps of the flow had to change for a well on an inner net. merge.py now accepts a well on any net of the netlist, matched without regard to case, because signoff's extraction spells SOURCEP and SOURCEN as sourcep and sourcen. And `signoff extract` on a configuration whose cell has an `extracted` key hands back that file rather than Magic's netlist, so signoff/input_buffer.toml names the merged netlist through the variable `merged`, which `make layout` clears when it extracts.
