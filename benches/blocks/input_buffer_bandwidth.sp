@@ -1,7 +1,7 @@
 Input buffer alone: bandwidth from the 50 ohm source to BUF, loaded by the sampler in track and the followers
 
 .include ../../circuit/bias.spice
-.include ../../circuit/output_buffer.spice
+.include ../../build/merged/output_buffer.spice
 .include ../../build/extracted/sampler.spice
 
 * SUPPLY AND REFERENCE
@@ -19,7 +19,7 @@ rsourcen SOURCEN INN 50
 xinput VDD 0 INP INN VBPI BUFP BUFN input_buffer
 
 * LOAD
-* the extracted core in track, its hold nodes on the followers and their 100 fF
+* the drawn core and followers, the core in track and the followers into 100 fF
 vphi PHI 0 {vdd}
 vphib PHIB 0 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
