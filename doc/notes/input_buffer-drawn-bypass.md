@@ -32,4 +32,4 @@ The bypass cmim goes from 21 um to 18 um (about 0.49 pF), in the schematic and t
 | sfdr.sfdr_dbc | slow_1p08V_m40C | 46.67 |
 | sfdr.sfdr_dbc | typ_1p20V_27C | 50.62 |
 
-The BUF wires to the sampler are not in these runs, because they move from the input buffer's schematic to circuit/track_hold.spice.
+These runs had the output buffer on its schematic. With it drawn as well, track gives 8.72 GHz at slow_1p08V_85C and 0.55 dB of peaking at typical, and sfdr 46.73 dBc at slow_1p08V_m40C. The BUF wires to the sampler are not in any of these runs, because they move from the input buffer's schematic to circuit/track_hold.spice.
