@@ -391,6 +391,9 @@ def path_devices(item, lines, start, end):
             if len(terminals) > 1 and len(parsed[1]) == 4 and parsed[2].lower() in MOS_MODELS:
                 # a body tied to its source stays on the net; the path ends at the source
                 terminals = [position for position in terminals if position != 3]
+            if len(terminals) > 1 and len(parsed[1]) == 3 and parsed[2].lower() in RESISTOR_MODELS:
+                # likewise a resistor's body on the net of one of its ends
+                terminals = [position for position in terminals if position != 2]
             if len(terminals) != 1:
                 raise WiringError(f"{item['name']}: {item['net']} is on {len(terminals)} terminals of {parsed[0]}")
             found.append((index, terminals[0]))

@@ -199,6 +199,13 @@ Cw0 BUFP HOLDP 4e-15
         item = kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"], [kit.cuts("via1", 2)])
         self.assertEqual(kit.path_devices(item, lines, 0, 2), [(1, 2)])
 
+    def test_resistor_body_on_an_end_stays(self):
+        lines = [".subckt input_buffer BUFN VSS", "X0 BUFN VSS VSS rppd w=20u l=1.9u", ".ends"]
+        low = kit.path("load VSS", "VSS", "rppd", ["BUFN", "VSS", "VSS"], [kit.cuts("via1", 2)])
+        high = kit.path("load", "BUFN", "rppd", ["BUFN", "VSS", "VSS"], [kit.cuts("via1", 2)])
+        self.assertEqual(kit.path_devices(low, lines, 0, 2), [(1, 1)])
+        self.assertEqual(kit.path_devices(high, lines, 0, 2), [(1, 0)])
+
     def test_case_ignored(self):
         item = {"model": "sg13_lv_pmos", "nets": ["drainp", "HOLDP", "OUTP", "OUTP"]}
         self.assertTrue(kit.selects(item, ["OUTP", "holdp", "DRAINP", "outp"], "sg13_lv_pmos"))
