@@ -52,7 +52,10 @@ LOAD_Y = -24.0
 TERMINATION_Y = -36.0
 CENTRE_SIDE = 20.0
 CENTRE_Y = -60.0
-HEAD_PAD = 3.3  # Metal1 beside a resistor head that carries its via array
+HEAD_PAD = 3.3  # Metal1 beside a load or termination head that carries its via array
+DEGENERATION_PAD = 7.7  # the same beside each degeneration head
+LOAD_PLANE = 10.4  # Metal2 to TopMetal1 outward from each load's outer head, over its dummy
+PLANE_GAP = 1.2  # between the BUF and VSS planes on Metal2 to Metal5
 
 
 # GEOMETRY HELPERS
@@ -177,23 +180,41 @@ def resistor(top, name, size, x, y, rotate):
     return device, heads
 
 
-def head_pad(top, head, outward, top_metal):
-    """Widen an upright head by HEAD_PAD on `outward` (-1 left, +1 right) and stack it to `top_metal`.
+def head_pad(top, head, outward, top_metal, reach=HEAD_PAD):
+    """Widen an upright head by `reach` on `outward` (-1 left, +1 right) and stack it to `top_metal`.
 
     Returns the pad's box and the via array's cut counts.
     """
     x0, y0, x1, y1 = head
     if outward < 0:
-        pad = (x0 - HEAD_PAD, y0, x1, y1)
+        pad = (x0 - reach, y0, x1, y1)
     else:
-        pad = (x0, y0, x1 + HEAD_PAD, y1)
+        pad = (x0, y0, x1 + reach, y1)
     box(top, METAL1, *pad)
     counts = kit.via_array(top, *pad, METAL1, top_metal)
     return pad, counts
 
 
-def stack_segments(counts):
-    return [kit.cuts(name, count) for name, count in counts.items()]
+def stack_segments(counts, share=1):
+    return [kit.cuts(name, count // share) for name, count in counts.items()]
+
+
+def spread(kind, pad, reach):
+    """A head's current running sideways into a pad fed along one edge, taken as a third of `reach`."""
+    return kit.wire(kind, reach / 3, pad[3] - pad[1])
+
+
+def head_paths(name, budget, heads):
+    """Both head paths of one resistor, each budgeted its drawn share of the resistor's `budget`.
+
+    `heads` holds each path's arguments to kit.path without the budget. Returns the paths and the
+    resistor's total for the printed summary.
+    """
+    drawn = [kit.resistance(head[-1]) for head in heads]
+    paths = [kit.path(*head, budget_ohm=budget * ohm / sum(drawn)) for head, ohm in zip(heads, drawn)]
+    total = {"name": name, "ohm_max": sum(item["ohm_max"] for item in paths),
+             "ohm_target": sum(item["ohm_target"] for item in paths), "budget_ohm": budget}
+    return paths, total
 
 
 # INPUT PAIR
@@ -390,8 +411,8 @@ def degeneration(top):
     """
     size = DEGENERATION
     _, heads = resistor(top, "degeneration", size, -size["l"] / 2, DEGENERATION_Y, rotate=True)
-    left_pad, left_cuts = head_pad(top, heads[0], -1, TOPMETAL1)
-    right_pad, right_cuts = head_pad(top, heads[1], 1, METAL4)
+    left_pad, left_cuts = head_pad(top, heads[0], -1, TOPMETAL1, DEGENERATION_PAD)
+    right_pad, right_cuts = head_pad(top, heads[1], 1, METAL4, DEGENERATION_PAD)
     bypass = kit.pcell("cmim", {"w": f"{BYPASS_SIDE}u", "l": f"{BYPASS_SIDE}u"}, "bypass")
     top.add(gdstk.Reference(bypass, (-BYPASS_SIDE / 2, BYPASS_Y)))
 
@@ -410,19 +431,21 @@ def degeneration(top):
     budget = 0.02 * size["ohm"]
     nets = ["sourcep", "sourcen", "VSS"]
     sheet_squares = (TRUNK[1] - right_pad[0]) / (SHEET[1] - SHEET[0])
-    paths = [
-        kit.path("degeneration SOURCEP", "sourcep", "rppd", nets,
-                 stack_segments(left_cuts) + [kit.wire("topmetal1", TRUNK[0] + left_pad[2], high - low)], budget),
-        kit.path("degeneration SOURCEN", "sourcen", "rppd", nets,
-                 stack_segments(right_cuts) + [kit.wire("metal4", sheet_squares, 1.0)]
-                 + stack_segments(trunk_cuts), budget),
-    ]
+    reach = DEGENERATION_PAD + heads[0][2] - heads[0][0]
+    paths, total = head_paths("degeneration", budget, [
+        ("degeneration SOURCEP", "sourcep", "rppd", nets,
+         stack_segments(left_cuts) + [spread("metal1", left_pad, reach),
+                                      kit.wire("topmetal1", TRUNK[0] + left_pad[2], high - low)]),
+        ("degeneration SOURCEN", "sourcen", "rppd", nets,
+         stack_segments(right_cuts) + [spread("metal1", right_pad, reach), kit.wire("metal4", sheet_squares, 1.0)]
+         + stack_segments(trunk_cuts)),
+    ])
     currents = [kit.current("degeneration SOURCEP feed", "topmetal1", DEGENERATION_MA, width=high - low),
                 kit.current("degeneration SOURCEN sheet", "metal4", DEGENERATION_MA, width=high - low)]
     for name, cuts in (("SOURCEP", left_cuts), ("SOURCEN", right_cuts), ("SOURCEN trunk", trunk_cuts)):
         for kind, count in cuts.items():
             currents.append(kit.current(f"degeneration {name} {kind}", kind, DEGENERATION_MA, count=count))
-    return paths, currents
+    return paths, currents, total
 
 
 def trunks(top, pair_source_band, buses):
@@ -436,12 +459,12 @@ def trunks(top, pair_source_band, buses):
 
 
 # LOADS AND TERMINATION
-def strips(top, name, size, y, inner_gap, inner_net, outer_nets, tie_y, top_metal):
+def strips(top, name, size, y, inner_gap, inner_net, outer_nets, tie_y, top_metal, inner_top):
     """Two rppd strips side by side about the axis and a dummy strip beyond each.
 
-    Each strip's inner head joins the other's on one Metal1 pad across the axis (`inner_net`); each
-    outer head gets its own pad. Dummies have both heads on the substrate tie below.
-    Returns the pads and their via counts.
+    Each strip's inner head joins the other's on one Metal1 pad across the axis (`inner_net`), stacked
+    to `inner_top`; each outer head gets its own pad, stacked to `top_metal`. Dummies have both heads
+    on the substrate tie below. Returns the pads and their via counts.
     """
     pads = {}
     length = size["l"]
@@ -461,7 +484,7 @@ def strips(top, name, size, y, inner_gap, inner_net, outer_nets, tie_y, top_meta
     x1 = max(head[2] for head in inner_heads)
     inner_pad = (x0, inner_heads[0][1], x1, inner_heads[0][3])
     box(top, METAL1, *inner_pad)
-    pads[inner_net] = (inner_pad, kit.via_array(top, *inner_pad, METAL1, TOPMETAL1))
+    pads[inner_net] = (inner_pad, kit.via_array(top, *inner_pad, METAL1, inner_top))
 
     # SUBSTRATE TIE
     span = max(head[2] for head in dummy_heads) + 0.5
@@ -490,36 +513,57 @@ def main(path):
     paths += tail["paths"]
     currents += tail["currents"]
     currents += trunks(top, left["source_band"], tail["buses"])
-    degeneration_paths, degeneration_currents = degeneration(top)
+    degeneration_paths, degeneration_currents, degeneration_total = degeneration(top)
     paths += degeneration_paths
     currents += degeneration_currents
 
     # LOADS
-    # VSS heads inside, BUF heads outside, each BUF pad rising on TopMetal1 into its drain band
+    # VSS heads inside, BUF heads outside. Above Via1 each BUF pad's plane runs on outward over the
+    # dummy, because the pad alone leaves too few cuts, and its TopMetal1 rises into the pair half's
+    # drain band. The VSS plane stays back from the BUF planes to keep their coupling low.
     load_tie = LOAD_Y - 2.0
-    pads, load_span = strips(top, "load", LOAD, LOAD_Y, 3.6, "VSS", ("BUFN", "BUFP"), load_tie, TOPMETAL1)
-    box(top, METAL1, pads["VSS"][0][0], load_tie, pads["VSS"][0][2], pads["VSS"][0][1])
+    pads, load_span = strips(top, "load", LOAD, LOAD_Y, 3.6, "VSS", ("BUFN", "BUFP"), load_tie, METAL2, METAL2)
+    vss_pad, vss_via1 = pads["VSS"]
+    box(top, METAL1, vss_pad[0], load_tie, vss_pad[2], vss_pad[1])
+    inner_edge = pads["BUFP"][0][0]  # the halves are mirror images
+    vss_half = inner_edge - PLANE_GAP
+    vss_top_half = inner_edge - kit.MIN_SPACE[TOPMETAL1] - 0.05
+    vss_lower = kit.via_array(top, -vss_half, vss_pad[1], vss_half, vss_pad[3], METAL2, METAL5)
+    vss_upper = kit.via_array(top, -vss_top_half, vss_pad[1], vss_top_half, vss_pad[3], METAL5, TOPMETAL1)
+    vss_cuts = {**vss_via1, **vss_lower, **vss_upper}
     kit.label(top, TOPMETAL1, "VSS", 0.0, LOAD_Y + LOAD["w"] / 2)
     budget = 0.02 * LOAD["ohm"]
-    for net, half in (("BUFN", left), ("BUFP", right)):
-        pad, cuts = pads[net]
-        box(top, TOPMETAL1, pad[0], pad[1], pad[2], half["drain_band"][1])
-        riser = kit.wire("topmetal1", half["drain_band"][1] - pad[1], pad[2] - pad[0])
+    totals = [degeneration_total]
+    for net, half, side in (("BUFN", left, -1), ("BUFP", right, 1)):
+        pad, via1 = pads[net]
+        inner = pad[2] if side < 0 else pad[0]
+        plane = (inner + side * LOAD_PLANE, pad[1], inner, pad[3])
+        upper = kit.via_array(top, *plane, METAL2, TOPMETAL1)
+        box(top, TOPMETAL1, plane[0], plane[1], plane[2], half["drain_band"][1])
+        width = abs(plane[2] - plane[0])
+        riser = kit.wire("topmetal1", half["drain_band"][1] - pad[1], width)
         nets = ["VSS", "BUFP", "VSS"] if net == "BUFP" else ["BUFN", "VSS", "VSS"]
-        paths.append(kit.path(f"load {net}", net, "rppd", nets, stack_segments(cuts) + [riser], budget))
-        shared = [kit.cuts(kind, count // 2) for kind, count in pads["VSS"][1].items()]
-        paths.append(kit.path(f"load {net} VSS", "VSS", "rppd", nets, shared, budget))
-        currents.append(kit.current(f"load {net} riser", "topmetal1", HALF_MA, width=pad[2] - pad[0]))
-        for kind, count in cuts.items():
+        load_paths, total = head_paths(f"load {net}", budget, [
+            (f"load {net}", net, "rppd", nets,
+             stack_segments(via1) + [spread("metal1", pad, pad[2] - pad[0]),
+                                     spread("metal2", plane, width - (pad[2] - pad[0]))]
+             + stack_segments(upper) + [riser]),
+            (f"load {net} VSS", "VSS", "rppd", nets,
+             stack_segments(vss_cuts, share=2) + [spread("metal1", vss_pad, (vss_pad[2] - vss_pad[0]) / 2)]),
+        ])
+        paths += load_paths
+        totals.append(total)
+        currents.append(kit.current(f"load {net} riser", "topmetal1", HALF_MA, width=width))
+        for kind, count in {**via1, **upper}.items():
             currents.append(kit.current(f"load {net} {kind}", kind, HALF_MA, count=count))
-    for kind, count in pads["VSS"][1].items():
+    for kind, count in vss_cuts.items():
         currents.append(kit.current(f"load VSS {kind}", kind, 2 * HALF_MA, count=count))
 
     # TERMINATION
     # CENTRE heads inside on one pad, INP and INN outside, each fed on Metal2 to its pair half's gates
     termination_tie = TERMINATION_Y - 2.0
     pads, termination_span = strips(top, "termination", TERMINATION, TERMINATION_Y, 2.0, "CENTRE",
-                                    ("INP", "INN"), termination_tie, METAL2)
+                                    ("INP", "INN"), termination_tie, METAL2, TOPMETAL1)
     budget = 0.02 * TERMINATION["ohm"]
     route_y = TERMINATION_Y + TERMINATION["w"] / 2
     for net, half in (("INP", left), ("INN", right)):
@@ -532,11 +576,14 @@ def main(path):
         box(top, METAL2, x - 0.2, route_y - 0.5, x + 0.2, sum(bar) / 2 + 0.2)
         box(top, METAL2, min(x, middle) - 0.2, route_y - 0.5, max(x, middle) + 0.2, route_y + 0.5)
         nets = ["INP", "centre", "VSS"] if net == "INP" else ["centre", "INN", "VSS"]
-        paths.append(kit.path(f"termination {net}", net, "rppd", nets,
-                              [kit.wire("metal1", (pad[2] - pad[0]) / 2, pad[3] - pad[1])], budget))
         centre_pad = pads["CENTRE"][0]
-        paths.append(kit.path(f"termination {net} CENTRE", "centre", "rppd", nets,
-                              [kit.wire("metal1", (centre_pad[2] - centre_pad[0]) / 2, pad[3] - pad[1])], budget))
+        termination_paths, total = head_paths(f"termination {net}", budget, [
+            (f"termination {net}", net, "rppd", nets, [kit.wire("metal1", (pad[2] - pad[0]) / 2, pad[3] - pad[1])]),
+            (f"termination {net} CENTRE", "centre", "rppd", nets,
+             [kit.wire("metal1", (centre_pad[2] - centre_pad[0]) / 2, pad[3] - pad[1])]),
+        ])
+        paths += termination_paths
+        totals.append(total)
         currents.append(kit.current(f"termination {net} pad", "metal1", TERMINATION_MA, width=pad[3] - pad[1]))
 
     # CENTRE TAP
@@ -556,8 +603,19 @@ def main(path):
     library.add(top, *top.dependencies(True))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
-    kit.write_figures("input_buffer", paths, currents, wells)
+    figures = kit.write_figures("input_buffer", paths, currents, wells)
+    for total in totals:
+        over = " OVER BUDGET" if total["ohm_max"] > total["budget_ohm"] else ""
+        print(f"input_buffer: {total['name']}, both heads: {total['ohm_max']:.3f} ohm at maximum, "
+              f"{total['ohm_target']:.3f} at target (budget {total['budget_ohm']:g}){over}")
     print(f"input_buffer: tails' supply drop {tail['drop_mv']:.3f} mV at fast_1p32V_85C")
+
+    # a build over any budget or current limit fails, so that no row runs on it
+    over = [total["name"] for total in totals if total["ohm_max"] > total["budget_ohm"]]
+    over += [item["name"] for item in figures["paths"]
+             if item["budget_ohm"] is not None and item["ohm_max"] > item["budget_ohm"] + 1e-12]
+    if over or figures["current_ratio"] > 1:
+        sys.exit(f"input_buffer: over budget: {', '.join(over) or 'current ratio'}")
 
 
 if __name__ == "__main__":
