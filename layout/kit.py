@@ -403,35 +403,16 @@ def path_devices(item, lines, start, end):
 
 
 # REPORT
-def netlist_devices(text):
-    """Each device line of a netlist as its model and the set of its nets, lower case."""
-    devices = set()
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        if not line[:1] in ("X", "x"):
-            continue
-        positional = [token for token in line.split()[1:] if "=" not in token]
-        if len(positional) < 2:
-            raise WiringError(f"garbled device line {line!r}")
-        devices.add((positional[-1].lower(), frozenset(net.lower() for net in positional[:-1])))
-    return devices
-
-
 def check_paths(figures, netlist):
-    """Every path must end at a device of the netlist, its model on its nets, or the wiring bench finds nothing."""
+    """Every path must end at a terminal of a device in the cell's subcircuit of the netlist, as
+    the wiring bench will look for it."""
     try:
-        devices = netlist_devices(pathlib.Path(netlist).read_text())
+        text = pathlib.Path(netlist).read_text()
     except OSError as error:
         raise WiringError(f"{netlist}: {error}") from None
+    lines, start, end = subcircuit(text, figures["cell"])
     for item in figures["paths"]:
-        wanted = (item["model"].lower(), frozenset(net.lower() for net in item["nets"]))
-        if wanted not in devices:
-            raise WiringError(f"{item['name']}: no {item['model']} on {' '.join(item['nets'])} in {netlist}")
+        path_devices(item, lines, start, end)
 
 
 def report(cell, netlist):

@@ -214,7 +214,8 @@ Cw0 BUFP HOLDP 4e-15
 class PathsOnDevices(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
-        self.figures = {"paths": [kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"],
+        self.figures = {"cell": "output_buffer",
+                        "paths": [kit.path("source", "OUTP", "sg13_lv_pmos", ["drainp", "HOLDP", "OUTP", "OUTP"],
                                            [kit.cuts("via1", 4)])]}
 
     def netlist(self, text):
@@ -228,7 +229,8 @@ class PathsOnDevices(unittest.TestCase):
         kit.check_paths(self.figures, netlist)
 
     def test_missing_device_fails(self):
-        netlist = self.netlist("X0 drainp HOLDN OUTP OUTP sg13_lv_pmos w=96u\nX1 VDD OUTP VSS rppd l=4u\n")
+        netlist = self.netlist(".subckt output_buffer VDD OUTP\nX0 drainp HOLDN OUTP OUTP sg13_lv_pmos w=96u\n"
+                               "X1 VDD OUTP VSS rppd l=4u\n.ends\n")
         with self.assertRaises(kit.WiringError):
             kit.check_paths(self.figures, netlist)
 
