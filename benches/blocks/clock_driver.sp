@@ -17,8 +17,17 @@ vbufp bufsourcep 0 dc 0.23
 vbufn bufsourcen 0 dc 0.23
 rbufp bufsourcep bufp 27
 rbufn bufsourcen bufn 27
-xclock vdd 0 enable clk phi phib clock_driver
+xclock vdd 0 enable clk phidriver phibdriver clock_driver
 xsampler 0 phi phib bufp bufn holdp holdn sampler
+
+* ROUTE TO THE CORE
+* the 30 um Metal3 wires of circuit/track_hold.spice, so PHI and PHIB are read at the core's end
+xwirephi phidriver phi Rparasitic r=0.825
+xwirephib phibdriver phib Rparasitic r=2.64
+xloadphidriver phidriver 0 cparasitic c=1.52f
+xloadphi phi 0 cparasitic c=1.52f
+xloadphibdriver phibdriver 0 cparasitic c=1.12f
+xloadphib phib 0 cparasitic c=1.12f
 
 .csparam supply={vdd}
 

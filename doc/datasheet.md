@@ -35,57 +35,94 @@ The four corners are those of signoff/tha.limits.toml. typ_1p20V_27C is tt at 1.
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/tha.toml`, which ended SIGNOFF PASS. In that run the sampler core is its extracted layout (Magic, capacitance only) and the other four blocks are schematics with junction areas and estimated wire loads. The model rows come from the model bench of the same run, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
+Every figure in this table comes from `signoff run signoff/tha.toml` in `make test` at commit cd79f16, which ended SIGNOFF PASS. In that run the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, with each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the run mixes both. The wiring row comes from the wiring bench of the same run, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench of the same run, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
 
 | Figure | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|---|
-| Track bandwidth (GHz) | at least 7 | 10.35 | 8.55 | 7.88 | 11.48 | track bench |
-| Gain, pins to outputs at 100 MHz (dB) | | -6.36 | -6.06 | -6.89 | -6.43 | track bench |
-| Peaking in track (dB) | | 0.26 | 0.11 | 0.04 | 0.17 | track bench |
-| Hold isolation at 2 GHz (dB) | at least 40 | 113.5 | 130.6 | 123.2 | 103.3 | hold bench |
-| Hold isolation under mismatch, mean - 3 sigma (dB) | at least 34 | | 93.7 | | | hold bench, 30 samples |
-| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 50.47 | 46.66 | 47.26 | 49.41 | sfdr bench |
-| Held amplitude (V, differential) | | 0.0962 | 0.1039 | 0.0934 | 0.0916 | sfdr bench |
-| Droop (mV/ns) | at most 1, fast corner | | | | 0.0051 | droop bench |
-| Power (mW) | at most 35, typical | 31.90 | 21.29 | 22.55 | 43.68 | sfdr bench |
-| Power-down supply current (uA) | at most 20 (project row) | 1.60 | 1.05 | 1.61 | 4.86 | powerdown bench |
-| Wake-up to 1 mV (ns) | at most 100 (project row) | 16.8 | 21.1 | 21.4 | 13.8 | wake bench |
-| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.66 | 46.09 | 47.05 | 49.91 | model bench, model |
-| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.19 | 0.57 | 0.20 | 0.49 | model bench |
-| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 48.92 | 44.52 | 46.00 | 48.61 | model bench, model |
-| Transistor SFDR at 1.97 GHz (dBc) | | 48.91 | 46.04 | 47.02 | 48.08 | model bench |
-| Model less transistor SFDR at 1.97 GHz, magnitude (dB) | at most 2 (project row) | 0.01 | 1.52 | 1.02 | 0.53 | model bench |
+| Track bandwidth (GHz) | at least 7 | 11.25 | 9.20 | 8.34 | 12.73 | track bench |
+| Track bandwidth with the drawn wiring resistance (GHz) | at least 7 (project row) | 11.08 | 9.10 | 8.18 | 12.47 | wiring bench |
+| Gain, pins to outputs at 100 MHz (dB) | | -6.71 | -6.45 | -7.32 | -6.74 | track bench |
+| Peaking in track (dB) | | 0.47 | 0.20 | 0.09 | 0.45 | track bench |
+| Hold isolation at 2 GHz (dB) | at least 40 | 80.45 | 80.97 | 80.97 | 79.70 | hold bench |
+| Hold isolation under mismatch, mean - 3 sigma (dB) | at least 34 | | 80.25 | | | hold bench, 30 samples |
+| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 50.60 | 46.73 | 47.46 | 49.61 | sfdr bench |
+| Held amplitude (V, differential) | | 0.0919 | 0.0985 | 0.0884 | 0.0880 | sfdr bench |
+| Droop (mV/ns) | at most 1, fast corner | | | | 0.0047 | droop bench |
+| Power (mW) | at most 35, typical | 32.26 | 21.42 | 22.69 | 44.47 | sfdr bench |
+| Power-down supply current (uA) | at most 20 (project row) | 1.61 | 1.05 | 1.59 | 4.95 | powerdown bench |
+| Wake-up to 1 mV (ns) | at most 100 (project row) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
+| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.45 | 46.05 | 47.00 | 49.63 | model bench, model |
+| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.15 | 0.68 | 0.46 | 0.02 | model bench |
+| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 48.63 | 44.38 | 45.85 | 48.20 | model bench, model |
+| Transistor SFDR at 1.97 GHz (dBc) | | 49.20 | 46.27 | 47.46 | 48.50 | model bench |
+| Model less transistor SFDR at 1.97 GHz, magnitude (dB) | at most 2 (project row) | 0.56 | 1.88 | 1.61 | 0.29 | model bench |
 
-SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. At 1.97 GHz the model reads low at the slow corners, by 1.5 dB at slow_1p08V_m40C (doc/notes/model-nyquist-slow-corner.md).
+SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. At 1.97 GHz the model reads low at the slow corners, by 1.9 dB at slow_1p08V_m40C, which is within 0.12 dB of its 2 dB row (doc/notes/model-nyquist-slow-corner.md).
 
-The sampler core alone is signed off by `signoff run signoff/sampler.toml`: zero DRC errors, an LVS match, and a hold isolation of at least 113.3 dB at every corner, driven through 28 ohm and loaded by the followers. Each hold node's extracted coupling to BUFP and to BUFN agrees within 0.018 fF. The sampler did not change in this step.
+The track bandwidth's margin at slow_1p08V_85C is 19 % without the wiring resistance and 17 % with it. Before the buffers were drawn it was 7.88 GHz (13 %) on the core's extraction with no resistance. The drawn blocks are faster than their schematics, because Magic's netlists carry the MOS cards' post-layout overlap (pre_layout=0) and the follower now presents 42 fF to each hold node against 63 fF on the schematic. Hold isolation fell from 103 to 131 dB to about 80 dB when the core's wiring was mended (see below).
+
+## Drawn blocks
+
+Each drawn block is built from its gdstk script by `make layout` and signed off alone by `signoff run signoff/BLOCK.toml` (zero DRC errors in the kit's KLayout deck, an LVS match, and the block's own rows). Every figure below comes from those runs in `make test` at commit cd79f16, on the merged extracted netlists, except where a row names the layout script. The wiring resistances are computed by each layout script from its own cuts and squares at the kit's maximum figures (process specification, sections 2.13 and 2.14), and the currents are each block's operating point at fast_1p32V_85C from its schematic, against the kit's limits (section 2.15).
+
+| Figure | sampler | input_buffer | output_buffer |
+|---|---|---|---|
+| Area (um2) | 799 | 10,185 | 479 |
+| Extracted wiring capacitance (fF) | 65.2 | 1,257 | 198 |
+| Extracted devices, merged | 22 into 8 | 337 into 20 | 50 into 6 |
+| Worst current ratio (at most 1, project row) | 0.54, a PHIB gate contact | 0.90, a pair stripe's Metal1 | 0.83, a follower stripe's Metal1 |
+| Own row | hold isolation 81.1 dB (at least 40) | bandwidth to BUF 12.87 GHz (at least 11) | bandwidth to OUT 15.93 GHz (at least 15) |
+
+The own rows at every corner:
+
+| Row | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
+|---|---|---|---|---|
+| sampler: hold isolation at 2 GHz, between 28 ohm sources and the followers (dB) | 81.17 | 81.37 | 81.46 | 81.11 |
+| input_buffer: bandwidth from the 50 ohm source to BUF, loaded by the core and followers (GHz) | 14.98 | 13.39 | 12.87 | 16.15 |
+| output_buffer: bandwidth from the hold node to OUT into 100 fF (GHz) | 22.26 | 17.04 | 15.93 | 28.61 |
+
+Path resistances at the kit's maximum figures (layout scripts, as `make layout` prints them):
+
+| Path | Resistance (ohm) | Budget (ohm) |
+|---|---|---|
+| Each hold capacitor to its hold node | 1.33 | 2 |
+| Each switch's hold path | 1.79 | 2 |
+| HOLDP switch's buffer path, HOLDN switch's buffer path | 1.62, 1.91 | 2 each, within 0.5 of each other |
+| Degeneration, both heads (42 ohm) | 0.69 | 0.84 |
+| Each input load, both heads (28.2 ohm) | 0.45 | 0.56 |
+| Each termination half, both heads (50 ohm) | 0.08 | 1.0 |
+| Each tail's supply plate (drop at fast_1p32V_85C) | 0.152 (1.58 mV) | 0.193 (2 mV) |
+| Each follower's drain through its footer to VSS | 0.54 | 1 |
+| Each output load, both heads (138.6 ohm) | 1.40 | 2.77 |
+
+The input pair's wells carry 45.0 fF each (235.1 um2 and 82.8 um of edge at 0.84 V) and the followers' wells 19.0 fF each (66.6 um2 and 32.7 um at 0.886 V), from the kit's isolation-box well diode. Magic extracts no well junction, so layout/merge.py adds them to the merged netlists. The core's hold nodes couple 6.173 and 6.153 fF to their own switch's buffer net and 6.137 and 6.140 fF to the other, a residual of +0.036 fF on HOLDP and +0.014 fF on HOLDN (core bench). Each hold node is 265.97 fF (HOLDP) and 265.96 fF (HOLDN) in track at typ_1p20V_27C (noise bench). Before this step the two read 286.94 and 285.33 fF, with 13.09 fF of extracted wire capacitance each against 19.87 fF now.
 
 ## Power-down
 
-The powerdown bench holds ENABLE low with CLK running at 4 GHz, a full-scale 0.97 GHz input, and IBIAS drawn by a bench NMOS mirror whose output leaves saturation once the channel lets go of the pin. It averages the supply current over two input periods (2.065 ns) after 3 ns of transient. The wake bench starts in power-down with a DC input at three quarters of full scale, raises ENABLE at 2 ns and lowers it again at 114 ns. Its wake-up time runs from ENABLE's rise to the first held sample after which every later one stays within 1 mV of the last before ENABLE falls, and the samples within 1 mV must span at least 10 ns or the run fails. Both come from the same `signoff run` as the results above.
+The powerdown bench holds ENABLE low with CLK running at 4 GHz, a full-scale 0.97 GHz input, and IBIAS drawn by a bench NMOS mirror whose output leaves saturation once the channel lets go of the pin. It averages the supply current over two input periods (2.065 ns) after 3 ns of transient. The wake bench starts in power-down with a DC input at three quarters of full scale, raises ENABLE at 2 ns and lowers it again at 114 ns. Its wake-up time runs from ENABLE's rise to the first held sample after which every later one stays within 1 mV of the last before ENABLE falls, and the samples within 1 mV must span at least 10 ns or the run fails. Both come from the same `signoff run` as the results above, with the three drawn blocks extracted.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down (uA) | 1.60 | 1.05 | 1.61 | 4.86 | powerdown bench |
-| Hold nodes in power-down, highest (mV) | 2.1 | 2.3 | 2.2 | 1.9 | powerdown bench |
-| Outputs in power-down, lowest (V) | 1.1997 | 1.0796 | 1.0797 | 1.3197 | powerdown bench |
-| Wake-up to 1 mV (ns) | 16.8 | 21.1 | 21.4 | 13.8 | wake bench |
-| Settled held output (mV, differential) | 71.7 | 76.6 | 69.1 | 68.8 | wake bench |
-| Hold nodes from 0 to 2 ns, largest magnitude (mV) | 15.0 | 15.9 | 14.8 | 14.1 | wake bench |
-| Any net above VDD in power-down (V) | 0.104 | 0.109 | 0.102 | 0.094 | wake bench |
+| Supply current in power-down (uA) | 1.61 | 1.05 | 1.59 | 4.95 | powerdown bench |
+| Hold nodes in power-down, highest (mV) | 1.5 | 1.6 | 1.6 | 1.3 | powerdown bench |
+| Outputs in power-down, lowest (V) | 1.1999 | 1.0799 | 1.0799 | 1.3199 | powerdown bench |
+| Wake-up to 1 mV (ns) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
+| Settled held output (mV, differential) | 68.4 | 72.6 | 65.4 | 65.9 | wake bench |
+| Hold nodes from 0 to 2 ns, largest magnitude (mV) | 6.4 | 6.9 | 6.4 | 6.0 | wake bench |
+| Any net above VDD in power-down (V) | 0.108 | 0.109 | 0.102 | 0.094 | wake bench |
 | Any net below VSS in power-down (V) | 0.145 | 0.144 | 0.148 | 0.151 | wake bench |
 | Any net above VDD from ENABLE's rise to its fall (V) | 0.129 | 0.144 | 0.129 | 0.100 | wake bench |
-| Any net below VSS from ENABLE's rise to its fall (V) | 0.180 | 0.142 | 0.142 | 0.219 | wake bench |
-| Any net above VDD after ENABLE falls (V) | 0.087 | 0.106 | 0.078 | 0.126 | wake bench |
-| Any net below VSS after ENABLE falls (V) | 0.145 | 0.184 | 0.156 | 0.151 | wake bench |
+| Any net below VSS from ENABLE's rise to its fall (V) | 0.124 | 0.121 | 0.113 | 0.153 | wake bench |
+| Any net above VDD after ENABLE falls (V) | 0.082 | 0.106 | 0.075 | 0.126 | wake bench |
+| Any net below VSS after ENABLE falls (V) | 0.145 | 0.144 | 0.148 | 0.151 | wake bench |
 
 The power-down current is leakage plus displacement current. In power-down the input pair's source nodes are held only by the pair's subthreshold conduction, follow the input through the pair's gates, and hang on VDD through the tails' drain junctions. They wander by a few mV with the beat of the input against the clock, which puts about 1 uA either way on a 2 ns average (doc/notes/powerdown-current-window.md). The blocks alone, from their block benches with ENABLE low, draw 0.12 nA (slow_1p08V_m40C) to 0.33 uA (fast_1p32V_85C) in the bias, 0.5 nA to 0.67 uA in the output buffer and leakage only in the clock driver.
 
-In power-down the nets beyond the rails are CLKB, which CLK kicks to about 0.14 V below VSS through the NOR's devices, and DISABLE, the driver's complement of ENABLE, about 0.1 V above VDD. After ENABLE rises they are PHI and PHIB in normal clocking (below) and the hold nodes, which the first hold edges push up to 0.22 V below VSS while the buffer outputs are still at VSS. The wake-up is set by VBPI, which the 200 uA leg pulls from VDD to its operating point across the tails' gates and the decoupling cmim. ENABLE is not timed against CLK. If it rises during a hold phase, the first PHI low phase can be short (33 ps at fast_1p32V_85C in block_clock_driver), which the wake-up time covers.
+In power-down the nets beyond the rails are CLKB, which CLK kicks to about 0.14 V below VSS through the NOR's devices, and DISABLE, the driver's complement of ENABLE, about 0.1 V above VDD. After ENABLE rises they are PHI and PHIB in normal clocking (below) and the hold nodes, which the first hold edges push below VSS while the buffer outputs are still at VSS. The wake-up is set by VBPI, which the 200 uA leg pulls from VDD to its operating point across the tails' gates and the decoupling cmim. ENABLE is not timed against CLK. If it rises during a hold phase, the first PHI low phase can be short (33 ps at fast_1p32V_85C in block_clock_driver), which the wake-up time covers.
 
 ## Input buffer operating point
 
-At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer, `signoff sim` at every corner as `make blocks` runs it, schematic blocks with the sampler core extracted).
+At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer at every corner, as `make blocks` ran it in `make test` at commit cd79f16, with the sampler core, the input buffer and the output buffer extracted). They are the same as on the schematic to the figures shown.
 
 | Corner | Input buffer current (mA) | Hold common mode (V) | Tail source-drain voltage, minimum (V) |
 |---|---|---|---|
@@ -96,48 +133,48 @@ At 1.08 V the input tails leave saturation, so the input buffer's current and th
 
 ## Clock edges
 
-These figures come from the clock driver's block bench (block_clock_driver, `signoff sim` at every corner, driving the extracted sampler core). The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
+These figures come from the clock driver's block bench (block_clock_driver, `signoff sim` at every corner at commit cd79f16 with the bench's route added, the driver's schematic driving the extracted sampler core through the 30 um PHI and PHIB wires of circuit/track_hold.spice). PHI and PHIB are read at the core's end of the route. The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| PHI fall, 10 to 90 % (ps) | 17.7 | 23.3 | 25.6 | 15.0 |
-| PHIB rise after PHI falls (ps) | 6.4 | 2.3 | 2.3 | 3.3 |
-| PHIB fall after PHI rises (ps) | 23.0 | 24.6 | 24.2 | 18.8 |
-| PHI above 0.9 V each period (ps) | 113.9 | 108.1 | 104.6 | 116.6 |
-| PHI above VDD (V) | 0.082 | 0.121 | 0.084 | 0.065 |
-| PHI below VSS (V) | 0.053 | 0.101 | 0.064 | 0.042 |
-| PHIB above VDD (V) | 0.071 | 0.086 | 0.060 | 0.052 |
-| PHIB below VSS (V) | 0.052 | 0.038 | 0.010 | 0.045 |
+| PHI fall, 10 to 90 % (ps) | 16.6 | 21.8 | 24.0 | 14.1 |
+| PHIB rise after PHI falls (ps) | 6.0 | 2.2 | 2.3 | 2.7 |
+| PHIB fall after PHI rises (ps) | 21.1 | 21.5 | 20.9 | 17.4 |
+| PHI above 0.9 V each period (ps) | 115.1 | 110.0 | 106.4 | 117.5 |
+| PHI above VDD (V) | 0.084 | 0.126 | 0.087 | 0.066 |
+| PHI below VSS (V) | 0.054 | 0.108 | 0.066 | 0.043 |
+| PHIB above VDD (V) | 0.073 | 0.094 | 0.065 | 0.053 |
+| PHIB below VSS (V) | 0.056 | 0.067 | 0.039 | 0.048 |
 | CLK's load (fF) | 88 | 82 | 82 | 94 |
-| Driver power (mW) | 6.07 | 4.48 | 4.40 | 7.83 |
+| Driver power (mW) | 5.87 | 4.32 | 4.24 | 7.60 |
 
-The PHI fall budget of 25 ps applies at slow_1p08V_m40C. With ENABLE low, PHI stays within 0.5 mV of VDD and PHIB within 1 mV of VSS while CLK runs.
+The PHI fall budget of 25 ps applies at slow_1p08V_m40C. It was 23.3 ps there when the driver carried its own 6 fF wire estimate and drove the core's first extraction, whose MOS cards still held the pre-layout overlap. With ENABLE low, PHI stays within 0.5 mV of VDD and PHIB within 1 mV of VSS while CLK runs.
 
 ## Power by block
 
-Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`signoff sim` of each block bench at every corner, schematic blocks with the sampler core extracted). The sum agrees with the sfdr bench's total within 0.5 mW at every corner. The sampler draws no supply current.
+Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks` in `make test` at commit cd79f16, with the three drawn blocks extracted, and the clock driver's bench with its route at commit cd79f16). The sampler draws no supply current. The output buffer draws more than before, because its loads were shortened to meet its own bandwidth row once drawn (doc/notes/output_buffer-drawn-bandwidth.md).
 
 | Block | typ_1p20V_27C (mW) | slow_1p08V_m40C (mW) | slow_1p08V_85C (mW) | fast_1p32V_85C (mW) |
 |---|---|---|---|---|
 | input_buffer | 20.67 | 13.82 | 14.93 | 27.39 |
-| clock_driver | 6.07 | 4.48 | 4.40 | 7.83 |
-| output_buffer | 4.79 | 2.29 | 2.65 | 8.32 |
+| clock_driver | 5.87 | 4.32 | 4.24 | 7.60 |
+| output_buffer | 5.43 | 2.58 | 2.97 | 9.50 |
 | bias | 0.48 | 0.40 | 0.40 | 0.56 |
-| Sum | 32.01 | 20.99 | 22.38 | 44.10 |
-| Whole channel, sfdr bench | 31.90 | 21.29 | 22.55 | 43.68 |
+| Sum | 32.45 | 21.12 | 22.54 | 45.05 |
+| Whole channel, sfdr bench | 32.26 | 21.42 | 22.69 | 44.47 |
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, `signoff sim signoff/tha.toml noise`, schematic blocks with the sampler core extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, as `make blocks` ran it in `make test` at commit cd79f16, with the three drawn blocks extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
 
 | Corner | Output noise in track (uV rms) | Estimate at the pins (uV rms) | Hold node capacitance (fF) | kT/C at the pins (uV rms) | kT/C share of the estimate's power | SNR at full scale (dB) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 277 | 576 | 287 | 243 | 17.8 % | 47.8 |
-| slow_1p08V_m40C | 236 | 473 | 299 | 196 | 17.2 % | 49.5 |
-| slow_1p08V_85C | 285 | 631 | 301 | 258 | 16.7 % | 47.0 |
-| fast_1p32V_85C | 315 | 660 | 276 | 281 | 18.2 % | 46.6 |
+| typ_1p20V_27C | 311 | 673 | 266 | 252 | 14.0 % | 46.4 |
+| slow_1p08V_m40C | 259 | 545 | 279 | 203 | 13.9 % | 48.3 |
+| slow_1p08V_85C | 323 | 750 | 281 | 266 | 12.6 % | 45.5 |
+| fast_1p32V_85C | 359 | 781 | 254 | 293 | 14.1 % | 45.2 |
 
-Earlier estimates added the kT/C of a 100 fF capacitor to the integral. That sum read 22 to 23 % high (708 uV at typical). The same bench checks that the kit's rppd makes thermal noise in .noise. A lone 20 um by 1.9 um rppd gives 1.000 times 4kTR at its own DC resistance at every corner, and the bench fails outside 0.8 to 1.25.
+Earlier estimates added the kT/C of a 100 fF capacitor to the integral. That sum reads 16 to 18 % high (789 uV at typical). The estimate rose from 576 to 673 uV at typical with the drawn blocks, because the track bandwidth that it integrates rose and the followers' gain fell (0.66 against 0.69). The same bench checks that the kit's rppd makes thermal noise in .noise. A lone 20 um by 1.9 um rppd gives 1.000 times 4kTR at its own DC resistance at every corner, and the bench fails outside 0.8 to 1.25.
 
 ## Model
 
@@ -157,15 +194,15 @@ Each block's harmonics keep their phase through the chain, so the three third ha
 | Parameter at the corner | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
 | Pair loop gain | 0.906 | 0.831 | 0.741 | 0.896 |
-| Source node time constant (ps) | 33.1 | 36.3 | 37.1 | 27.9 |
-| Gate-source time constant (ps) | 4.12 | 3.86 | 3.76 | 4.01 |
+| Source node time constant (ps) | 38.5 | 41.2 | 42.0 | 33.4 |
+| Gate-source time constant (ps) | 1.87 | 1.72 | 1.73 | 1.91 |
 | Buffer output impedance at DC (ohm) | 26.8 | 29.2 | 29.3 | 24.3 |
-| Its pole and zero (ps) | 11.1, 1.3 | 11.9, 1.4 | 11.8, 1.5 | 10.7, 1.5 |
+| Its pole and zero (ps) | 8.4, 2.0 | 9.3, 2.0 | 9.5, 1.8 | 7.8, 1.7 |
 | Hold common mode (V) | 0.243 | 0.197 | 0.213 | 0.267 |
 | Switch on-resistance at that level (ohm) | 23.0 | 30.5 | 34.4 | 20.5 |
-| Hold node capacitance in track (fF) | 283 | 296 | 298 | 272 |
-| Pedestal at that level (mV) | -1.0 | -12.4 | -12.3 | -4.8 |
-| Follower gain | 0.687 | 0.665 | 0.642 | 0.708 |
+| Hold node capacitance in track (fF) | 261 | 274 | 277 | 250 |
+| Pedestal at that level (mV) | 10.0 | 0.8 | -0.04 | 7.4 |
+| Follower gain | 0.659 | 0.636 | 0.611 | 0.683 |
 
 These come from the model bench of the `signoff run` above. The pedestal is read 100 ps after PHI falls, at the sfdr row's sample instant, and it is mostly common mode.
 
@@ -173,7 +210,7 @@ These come from the model bench of the `signoff run` above. The pedestal is read
 
 `make records` runs the model bench at every corner, and then the model alone, at typical and at the corner with the lowest transistor SFDR. The records are written to doc/records/.
 
-All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted), run on a clean clone at commit 1fb656f. Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.66 dBc). Every point ran, and none failed.
+All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted), run on a clean clone at commit 1fb656f. `make records` was not rerun after the input and output buffers were drawn, so these records still stand for the earlier circuit, whose model SFDR at 0.97 GHz was 50.66 dBc at typical against 50.45 dBc now (model bench above). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.66 dBc). Every point ran, and none failed.
 
 | Record | typ_1p20V_27C | slow_1p08V_m40C | File |
 |---|---|---|---|
@@ -215,14 +252,26 @@ Model SFDR against input frequency at full scale, and against amplitude at 0.97 
 
 ![sampler core](figures/sampler_layout.png)
 
-The sampler core as drawn by layout/sampler.py: each half is one row of ten 10 um fingers (charge dummy, four switch fingers, four feedthrough dummy fingers, charge dummy) sharing the hold diffusions, the halves are mirror images, and BUFP and BUFN run across both rows on Metal3.
+The sampler core as drawn by layout/sampler.py. Each half is one row of ten 10 um fingers (charge dummy, four switch fingers, four feedthrough dummy fingers, charge dummy) sharing the hold diffusions, and the halves are mirror images. The hold stripes rise into a bar, and one block of full cut arrays from Metal1 to TopMetal1 joins it to the capacitor's top plate. The buffer stripes carry Metal2 straps under Metal3 plates, which drop to the two stacked Metal3 and Metal4 trunks below the rows.
+
+![input buffer](figures/input_buffer_layout.png)
+
+The input buffer as drawn by layout/input_buffer.py. The two half tails are interdigitated in two rows of 8 um fingers in one VDD well at the top, under a TopMetal1 plate a row. The bypass cmim sits on the axis over the degeneration, the pair's halves are mirrored in their own wells with a shorted dummy at each row end, and the loads and termination halves are rppd strips with a dummy at each end. The centre-tap cmim is at the bottom.
+
+![output buffer](figures/output_buffer_layout.png)
+
+The output buffer as drawn by layout/output_buffer.py. Each follower sits in its own well on its output, over its own footer, so the drain stripes run straight down into the footer. The loads lie side by side above. The halves are mirror images about the axis.
+
+The three layout plots are made by `make layout_figures` (doc/figures.py) from the GDS that `make layout` builds.
 
 ## Known limitations
 
-- Track bandwidth is 7.88 GHz at slow_1p08V_85C, 13 % over the limit.
+- Track bandwidth is 8.34 GHz at slow_1p08V_85C, 19 % over the limit, and 8.18 GHz (17 %) with the drawn blocks' wiring resistance at the kit's target figures.
 - The input tails leave saturation at 1.08 V, so the input buffer's current and the hold common mode follow the corner (table above).
-- Hold isolation above 90 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.
-- The blocks other than the sampler core are not drawn, so their wire loads and well junctions are estimates.
-- At 1.97 GHz the model reads 1.0 to 1.5 dB low at the slow corners, within the 2 dB that the project holds it to. Its long records at slow_1p08V_m40C are pessimistic by about that much at the top of the band.
+- Hold isolation of about 80 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.
+- The clock driver and the bias are not drawn yet, so their wire loads are estimates, and the wires between blocks are estimates from the floorplan in circuit/track_hold.spice.
+- Extraction is capacitance only. Wiring resistance reaches only the wiring bench, which inserts each drawn block's computed path resistances. The follower's gate fingers (16.5 ohm at the kit's maximum figures, contacted at one end) are in it, and the switches' and the clock driver's gate resistance is in no netlist.
+- Magic gives the first finger of each charge dummy a source junction equal to the hold node's whole Metal1 (28.5 um2 against 5.3 um2 drawn). Every figure carries it, which costs about 0.4 GHz of track bandwidth at slow_1p08V_85C (doc/notes/sampler-charge-dummy-junctions.md).
+- At 1.97 GHz the model reads 1.6 to 1.9 dB low at the slow corners, within the 2 dB that the project holds it to. Its long records at slow_1p08V_m40C are pessimistic by about that much at the top of the band, and they were not rerun for the drawn buffers.
 - ENABLE is asynchronous to CLK, so the first PHI low phase after it rises can be short. The wake-up time covers it.
 - Other budgets that are not met are listed in doc/design_review.rst.
