@@ -32,6 +32,6 @@ xloadn VDD OUTN VSS rppd w=8u l=4.0u b=0
 * WELLS
 * Each follower's well sits on its output, and neither the models nor the extraction carry its
 * junction to the substrate. A drawn block's schematic can hold no wire load, so the junction is
-* computed from the drawn well in layout/output_buffer.py (71.3 um2 and 34.7 um of edge, 20.0 fF at
-* 0.865 V with the kit's isolation-box well diode) and added to the merged netlist on each output.
+* computed from the drawn well in layout/output_buffer.py (66.6 um2 and 32.7 um of edge, 19.0 fF at
+* 0.886 V with the kit's isolation-box well diode) and added to the merged netlist on each output.
 .ends output_buffer

@@ -362,6 +362,120 @@ What held up: the power-down states. With ENABLE low PHI stays at VDD, PHIB at V
 within 2.3 mV of VSS (powerdown bench) and the outputs within 0.4 mV of VDD. The wake-up came in
 below the plan's 30 to 35 ns, because the VBPI leg slews the tails' gates faster than estimated.
 
+Review of the power-down landing and of the drawn signal path
+-------------------------------------------------------------
+
+The power-down landing was reviewed again together with the plan for drawing the blocks, and the
+signal path was then drawn: the sampler core's wiring mended, and the input and output buffers
+drawn by layout/input_buffer.py and layout/output_buffer.py. The last column gives what this step
+measures. Row figures come from ``signoff run`` of signoff/tha.toml with the sampler core, the
+input buffer and the output buffer extracted (Magic, capacitance only, parallel fingers merged by
+layout/merge.py) and the clock driver and the bias as schematics, in ``make test`` at commit
+cd79f16. Each drawn block's own figures come from ``signoff run`` of its own configuration in the
+same ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Drawn signal path
+   * - 27. Capacitance-only extraction hides the wiring resistance
+     - The landed core joined each hold capacitor through one cut a level (64 ohm at the kit's
+       maximum figures) and each switch stripe through one via. With those in series a scratch run
+       gave 6.93 GHz of track bandwidth at slow_1p08V_85C against 7 GHz.
+     - high
+     - Via arrays on the hold stripes, the buffer stripes and the capacitor stacks, and buffer
+       plates that give both halves the same resistance (sampler-wiring-resistance.md). Each
+       layout script lists its paths and writes their resistance from its own cuts and squares.
+       The wiring bench inserts them at the kit's target figures as Rparasitic into a copy of the
+       extracted netlists and runs the track deck.
+     - row track_bandwidth_wiring at every corner, the core's path rows in signoff/sampler.toml,
+       fault single_vias
+     - Core paths at the maximum figures: each capacitor 1.33 ohm (64.0 landed), each switch's
+       hold path 1.79 ohm, its buffer path 1.62 and 1.91 ohm (0.30 ohm apart). Wiring bench
+       8.18, 9.10, 11.08 and 12.47 GHz at slow_1p08V_85C, slow_1p08V_m40C, typical and
+       fast_1p32V_85C, against 8.34 to 12.73 GHz without the resistance. single_vias is caught by
+       the core's capacitor path (64.0 against 2 ohm). On the wiring bench it now leaves 7.10 GHz
+       at slow_1p08V_85C, because the drawn buffers are faster than their schematics
+       (sampler-single-vias-fault.md).
+   * - 28. Signal-path straps exceed the kit's current limits
+     - A follower's inner drain stripe carries 0.62 mA on 0.16 um of Metal1 and one Via1, 1.7
+       times the kit's figure.
+     - medium
+     - Every strap and cut array sized from its current at fast_1p32V_85C. Each layout script
+       prints the worst ratio, and each drawn block's configuration holds it to at most 1. The
+       follower's stripes are stacked only on the half where their current leaves
+       (output_buffer-stripe-coupling.md).
+     - row current_ratio in signoff/sampler.toml, input_buffer.toml and output_buffer.toml
+     - 0.54 in the core (a PHIB gate contact), 0.90 in the input buffer (the pair's Metal1
+       stripe) and 0.83 in the output buffer (the Metal1-only half of a follower stripe). The
+       core's AC currents are taken as their mean magnitude. By RMS its switch would carry
+       0.62 mA and its worst ratio would be near 1.
+   * - 29. The well estimates must survive drawing
+     - Magic extracts no well junction, so the pair's and the followers' wells vanish from the
+       extracted netlists.
+     - medium
+     - Each layout script computes each well's junction from its drawn area, edge and the corner
+       term of the kit's isolation-box diode, and layout/merge.py adds it to the merged netlist as
+       a capacitor to VSS. The schematics hold no well estimate, because signoff's LVS refuses a
+       cparasitic in a drawn block's schematic (input_buffer-drawn-wells.md,
+       output_buffer-schematic-wells.md).
+     - LVS of each block, merge tests, the input and output buffers' own rows
+     - 45.0 fF on each pair source node (235.1 um2, 82.8 um, 0.84 V) against the estimate's
+       42 fF, and 19.0 fF on each output (66.6 um2, 32.7 um, 0.886 V). LVS matches in both blocks.
+   * - 30. No netlist carries PHI's gate and route resistance
+     - Each ohm between the driver and the core adds about 0.35 ps to PHI's fall.
+     - low
+     - The PHI route in circuit/track_hold.spice is 30 um of 3.2 um Metal3, 0.83 ohm at target and
+       0.97 ohm at the maximum figures. The driver's own row at the core's end of its route comes
+       with the drawn clock driver.
+     - the clock driver's own configuration, in the step that draws it
+     - Not yet built. PHI's fall at slow_1p08V_m40C is 21.8 ps at the core's end of the route in
+       block_clock_driver (``signoff sim`` at commit 3f52558), against 23.3 ps before.
+   * - 31. The tails' supply drop is a mirror error
+     - 17 mA through 0.2 to 0.5 ohm of supply strap drops 3 to 9 mV.
+     - low
+     - A TopMetal1 plate over each tail row, joined by a 20 um bar, with the drop printed by
+       layout/input_buffer.py (input_buffer-supply-plate.md).
+     - the layout script's figures now, block_input_buffer with the drawn bias in the next step
+     - 0.152 ohm a tail at the maximum figures, 1.58 mV at fast_1p32V_85C against 2 mV.
+   * - 32. The NOR stage widened the sample-instant spread
+     - 1.35 ps of sample-instant sigma would give a skew spur near -35 dBc between two channels.
+     - medium
+     - The channel's mismatch statistics as a recorded view, and the early stages sized for
+       matching.
+     - the channel statistics record, in the step after the drawn blocks
+     - Not yet built.
+
+Findings 20, 22 and 23 concerned the drawn blocks, and this step answers them:
+
+- The merged netlists hold 8 devices for the core's 22 extracted fingers, 20 for the input
+  buffer's 337 and 6 for the output buffer's 50, with every wire capacitor kept. The sfdr bench at
+  slow_1p08V_m40C took 60.2 s with the three blocks extracted and merged, against 60.8 s with only
+  the core extracted (``signoff sim`` alone on this machine).
+- The output buffer missed its own 15 GHz row once drawn (14.99 GHz at slow_1p08V_85C). Its loads
+  went from 4.9 to 4.0 um and its followers to 96 um in the footers' 8 um fingers
+  (output_buffer-drawn-bandwidth.md). It now gives 15.93 GHz there, and the footers are 6.4 to
+  8.7 ohm.
+- Magic's netlists carry pre_layout=0, which takes the MOS cards' allowance for overlap wiring out,
+  because extraction supplies the wiring. Each hold node sees 42 fF of follower input against
+  63 fF on the schematic. The drawn blocks are therefore faster than their schematics, and the
+  track bandwidth at slow_1p08V_85C rose from 7.88 to 8.34 GHz.
+- Magic gives the first finger of each charge dummy a source area equal to the hold node's whole
+  Metal1 (28.5 um2 and 159 um, against 5.3 um2 and 31 um drawn). The merge keeps it, so every
+  signed-off figure carries it. A scratch copy with the drawn values gave 0.4 GHz more track
+  bandwidth at slow_1p08V_85C (sampler-charge-dummy-junctions.md). The old 1.5 to 1.8 fF between
+  HOLDP and HOLDN came from the kit's automatic junction on the zero-area fingers, and the merge
+  removes it (265.97 and 265.96 fF at typical in the noise bench).
+- The mended core couples more between its buffer nets (5.2 fF from BUFP to BUFN), and both
+  residuals now have the same sign (+0.036 and +0.014 fF). Hold isolation fell from 103 to 131 dB
+  to 79.7 to 81.0 dB, still 40 dB above the row.
+
 Changes after the review
 ------------------------
 
@@ -419,13 +533,39 @@ Changes after the review
      - 2 ns holds 1.94 periods of the input, whose displacement current through the tails' drain
        junctions then left -0.66 uA at slow_1p08V_m40C (powerdown-current-window.md).
      - row powerdown_current
+   * - Sampler core's wiring mended with via arrays, plates and trunks
+     - Finding 27. The core's paths are within 2 ohm at the kit's maximum figures.
+     - signoff/sampler.toml (path rows, current_ratio, fault single_vias), row
+       track_bandwidth_wiring
+   * - Input and output buffers drawn, each signed off alone on its merged extraction
+     - The signal path is drawn before the clock driver and the bias. Their schematics lost their
+       estimated wire loads and well estimates, which LVS refuses in a drawn block's schematic.
+     - signoff/input_buffer.toml and output_buffer.toml, every row of tha.toml
+   * - Output buffer loads from 4.9 to 4.0 um, followers 96 um in twelve 8 um fingers
+     - The drawn block gave 14.99 GHz against its own 15 GHz row. Power at typical rose from 31.9
+       to 32.3 mW (output_buffer-drawn-bandwidth.md).
+     - signoff/output_buffer.toml, power row
+   * - Input buffer bypass cmim from 21 to 18 um square
+     - The drawn wiring adds about 0.2 pF across the degeneration, and 21 um peaked the track
+       response by 0.87 dB at typical (input_buffer-drawn-bypass.md).
+     - track and sfdr rows
+   * - Wires between blocks in circuit/track_hold.spice as Rparasitic and cparasitic
+     - They belong to no drawn cell. BUF 20 um, PHI and PHIB 30 um, HOLD 10 um and OUT 50 um of
+       Metal3, as the floorplan places the blocks. The clock driver lost its own PHI estimate.
+     - every row
+   * - layout/merge.py and ``make layout``
+     - Finding 23. Every drawn block is remade whole with its wiring figures, Magic's
+       extraction and the merged netlist, so a fault's build never leaves a stale netlist
+       (sampler-extract-before-merge.md).
+     - merge tests, every row, the faults' builds
 
 Budgets not met
 ---------------
 
-- Output buffer gain is 0.69 at typical against 0.8. It scales the held amplitude and no row
+- Output buffer gain is 0.66 at typical against 0.8. It scales the held amplitude and no row
   bounds it.
-- Each hold node is about 275 fF against at most 220 fF, because the follower adds 63 fF.
+- Each hold node is about 266 fF against at most 220 fF at typical (noise bench), because the
+  follower adds 42 fF and the charge dummies carry Magic's oversized junction.
 - The input buffer's own HD3 is -51.27 dBc at typical against its -52 dBc budget, since the
   bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
 - The low hold node is 0.092 V against 0.1 V at one crossed corner, ss MOS with bcs passives at

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet: the held-sample spectrum, the track response and the wake-up from the benches' run folders, hold isolation against frequency and the model's records from doc/records, and the drawn sampler core from its GDS."""
+"""Plots for the datasheet: the held-sample spectrum, the track response and the wake-up from the benches' run folders, hold isolation against frequency and the model's records from doc/records, and the drawn blocks from their GDS."""
 
 import argparse
 import csv
@@ -19,12 +19,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import post, sampling, wake, waveform  # noqa: E402
+from sweeps.corners import drawn_cells  # noqa: E402
 
 CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_85C")
 TYPICAL = "typ_1p20V_27C"
 RECORDS = ROOT / "doc" / "records"
 RECORD_FILES = ("model_spectrum.csv", "model_sfdr_frequency.csv", "model_sfdr_amplitude.csv")
 SFDR_LIMIT = 37
+EXTRACTED = ", ".join(drawn_cells()) + " extracted"
 
 
 def spectrum_plot(runs, out):
@@ -40,7 +42,7 @@ def spectrum_plot(runs, out):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dBc")
-    axes.set_title("held samples, 0.97 GHz full scale, typ_1p20V_27C, sampler core extracted (sfdr bench)", fontsize=8)
+    axes.set_title(f"held samples, 0.97 GHz full scale, typ_1p20V_27C, {EXTRACTED} (sfdr bench)", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "sfdr_typical.png", dpi=90)
@@ -57,7 +59,7 @@ def track_plot(runs, out):
     axes.set_ylim(-15, 3)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain from 100 MHz (dB)")
-    axes.set_title("track-mode response, sampler core extracted (track bench)", fontsize=8)
+    axes.set_title(f"track-mode response, {EXTRACTED} (track bench)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -119,7 +121,7 @@ def isolation_plot(record, out):
     axes.set_ylim(30, 140)
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("track over hold output (dB)")
-    axes.set_title("hold-mode isolation, drift fitted out, sampler core extracted (hold bench, make isolation_sweep)",
+    axes.set_title(f"hold-mode isolation, drift fitted out, {EXTRACTED} (hold bench, make isolation_sweep)",
                    fontsize=8)
     axes.legend(fontsize=6, loc="lower right")
     axes.grid(alpha=0.3, which="both")

@@ -1,3 +1,4 @@
+import pathlib
 import tomllib
 
 
@@ -5,3 +6,18 @@ def names(config):
     """The corner names of a signoff configuration or limits file, in its order."""
     with open(config, "rb") as handle:
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def drawn_cells(config="signoff/tha.toml"):
+    """The blocks that a configuration simulates from their extracted layouts."""
+    path = pathlib.Path(__file__).resolve().parent.parent / config
+    with open(path, "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+
+
+def drawn(config="signoff/tha.toml"):
+    """How a record's run simulated the blocks, for its header."""
+    cells = drawn_cells(config)
+    if not cells:
+        return "from the schematics"
+    return "with " + ", ".join(cells) + " extracted from their drawn layouts and the other blocks as schematics"

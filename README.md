@@ -1,6 +1,6 @@
 # dobber-track
 
-dobber-track is a 4 GS/s differential track-and-hold front end for one channel of a time-interleaved ADC, at transistor level on IHP SG13G2. It tracks the input while CLK is high and holds it on two 100 fF cap_cmim capacitors while CLK is low. Hold-mode feedthrough is cancelled differentially: each hold node carries an always-off NMOS, identical to its sampling switch, whose far end sits on the opposite buffer output, so the two drain-source couplings cancel. A half-width charge dummy on PHIB takes back the switch's channel charge at the hold edge. Every device is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). The sampler core is drawn by layout/sampler.py, and every row simulates its extracted netlist. ENABLE low powers the channel down while the clock, the input and the chip's bias sink keep running: the channel then draws at most 4.9 uA, and it wakes to within 1 mV in at most 21.4 ns.
+dobber-track is a 4 GS/s differential track-and-hold front end for one channel of a time-interleaved ADC, at transistor level on IHP SG13G2. It tracks the input while CLK is high and holds it on two 100 fF cap_cmim capacitors while CLK is low. Hold-mode feedthrough is cancelled differentially: each hold node carries an always-off NMOS, identical to its sampling switch, whose far end sits on the opposite buffer output, so the two drain-source couplings cancel. A half-width charge dummy on PHIB takes back the switch's channel charge at the hold edge. Every device is sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C). The signal path is drawn: the sampler core, the input buffer and the output buffer are each one gdstk script in layout/, signed off alone, and every row simulates their extracted netlists. The clock driver and the bias are still schematics. ENABLE low powers the channel down while the clock, the input and the chip's bias sink keep running: the channel then draws at most 4.9 uA, and it wakes to within 1 mV in at most 17.1 ns.
 
 ```
             +---------------+ BUFP  +----------------+ HOLDP +---------------+
@@ -20,43 +20,58 @@ dobber-track is a 4 GS/s differential track-and-hold front end for one channel o
 
 ## Results
 
-The figures below come from `signoff run signoff/tha.toml`, which ends SIGNOFF PASS. In it the sampler core is its extracted layout (Magic, capacitance only) and the other four blocks are schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. Each run's cells.spice opens with "sampler, extracted by Magic". The model rows come from the model bench of the same run, which fits the real-number model (model/track_hold.sv) to block simulations at each corner and runs it in Icarus beside the transistors' own sfdr deck. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner, the noise estimate, power by block and the model's long records.
+The figures below come from `signoff run signoff/tha.toml` in `make test` at commit cd79f16, which ends SIGNOFF PASS. In it the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are estimates in circuit/track_hold.spice. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. The wiring row comes from the wiring bench, which inserts each drawn block's wiring resistance, computed by its layout script, into a copy of the extracted netlists. The model rows come from the model bench of the same run, which fits the real-number model (model/track_hold.sv) to block simulations at each corner and runs it in Icarus beside the transistors' own sfdr deck. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner, the drawn blocks' wiring, the noise estimate, power by block and the model's long records.
 
 | Row | Limit | Worst | Where | Over the four corners |
 |---|---|---|---|---|
-| Track-mode bandwidth | at least 7 GHz | 7.88 GHz | slow_1p08V_85C | 7.88 to 11.48 GHz |
-| Hold-mode isolation at 2 GHz | at least 40 dB | 103.3 dB | fast_1p32V_85C | 103.3 to 130.6 dB |
-| Isolation under mismatch, mean - 3 sigma | at least 34 dB | 93.7 dB | slow_1p08V_m40C, 30 samples | |
-| SFDR at 0.97 GHz, typical | at least 40 dBc | 50.5 dBc | typ_1p20V_27C | |
-| SFDR at 0.97 GHz | at least 37 dBc | 46.7 dBc | slow_1p08V_m40C | 46.7 to 50.5 dBc |
+| Track-mode bandwidth | at least 7 GHz | 8.34 GHz | slow_1p08V_85C | 8.34 to 12.73 GHz |
+| Track-mode bandwidth with the drawn wiring resistance (project row) | at least 7 GHz | 8.18 GHz | slow_1p08V_85C | 8.18 to 12.47 GHz |
+| Hold-mode isolation at 2 GHz | at least 40 dB | 79.7 dB | fast_1p32V_85C | 79.7 to 81.0 dB |
+| Isolation under mismatch, mean - 3 sigma | at least 34 dB | 80.3 dB | slow_1p08V_m40C, 30 samples | |
+| SFDR at 0.97 GHz, typical | at least 40 dBc | 50.6 dBc | typ_1p20V_27C | |
+| SFDR at 0.97 GHz | at least 37 dBc | 46.7 dBc | slow_1p08V_m40C | 46.7 to 50.6 dBc |
 | Differential droop | at most 1 mV/ns | 0.005 mV/ns | fast_1p32V_85C | |
-| Power | at most 35 mW | 31.9 mW | typ_1p20V_27C | |
-| Model SFDR against transistors | at most 2 dB | 0.57 dB | slow_1p08V_m40C | 0.19 to 0.57 dB |
-| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 50.7 dBc | typ_1p20V_27C | |
-| Model SFDR against transistors at 1.97 GHz (project row) | at most 2 dB | 1.52 dB | slow_1p08V_m40C | 0.01 to 1.52 dB |
-| Supply current in power-down (project row) | at most 20 uA | 4.86 uA | fast_1p32V_85C | 1.05 to 4.86 uA |
-| Wake-up from power-down to 1 mV (project row) | at most 100 ns | 21.4 ns | slow_1p08V_85C | 13.8 to 21.4 ns |
-| SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 50.5 dBc | typ_1p20V_27C | |
-| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 48.9 dBc | typ_1p20V_27C | 0.01 dB from the transistors there |
+| Power | at most 35 mW | 32.3 mW | typ_1p20V_27C | |
+| Model SFDR against transistors | at most 2 dB | 0.68 dB | slow_1p08V_m40C | 0.02 to 0.68 dB |
+| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 50.4 dBc | typ_1p20V_27C | |
+| Model SFDR against transistors at 1.97 GHz (project row) | at most 2 dB | 1.88 dB | slow_1p08V_m40C | 0.29 to 1.88 dB |
+| Supply current in power-down (project row) | at most 20 uA | 4.95 uA | fast_1p32V_85C | 1.05 to 4.95 uA |
+| Wake-up from power-down to 1 mV (project row) | at most 100 ns | 17.1 ns | slow_1p08V_85C | 11.0 to 17.1 ns |
+| SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 50.6 dBc | typ_1p20V_27C | |
+| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 48.6 dBc | typ_1p20V_27C | 0.56 dB from the transistors there |
 
-The core is signed off alone by `signoff run signoff/sampler.toml`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own row, hold isolation at 2 GHz between 28 ohm sources and the followers, of 113.3 dB at worst (slow_1p08V_m40C) against at least 40 dB. Its bench prints each hold node's extracted coupling. HOLDP couples 4.354 fF to BUFP and 4.336 fF to BUFN, and HOLDN 4.333 fF to BUFN and 4.350 fF to BUFP, so the dummies leave +0.018 fF and -0.017 fF. One switch alone couples -36.3 dB at 2 GHz at typ_1p20V_27C (block_sampler_feedthrough). Device mismatch brings the isolation at slow_1p08V_m40C from 130.6 dB nominal to a mean of 111.3 dB and a sigma of 5.9 dB over 30 samples, and the kit's mismatch moves no extracted wire capacitor. Note that the isolation above 90 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
+The track bandwidth's margin at slow_1p08V_85C is 19 % without the wiring resistance and 17 % with it. The model's error at 1.97 GHz at slow_1p08V_m40C is within 0.12 dB of its 2 dB row.
 
-The planted faults of the same run are caught. On the extracted core, crossed_dummies brings hold isolation down to 30.1 dB and hold_route, a HOLDP wire laid along the BUFP line, to 36.6 dB. shorted_degeneration wires the input pair's second half to the first half's source, so the degeneration carries no current, and the model's own SFDR at typical falls to 36.6 dBc through its fitted parameters. shorted_footer wires one follower's drain straight to VSS without its footer, and the channel then draws 1.92 to 4.25 mA in power-down against 20 uA.
+### Drawn blocks
+
+Each drawn block is signed off alone by `signoff run signoff/BLOCK.toml` in the same `make test`: zero DRC errors in the kit's KLayout deck, an LVS match, and its own rows on its merged extraction, loaded as in its bench. Each layout script computes the resistance of its listed paths from its own cuts and squares at the kit's maximum figures, and the current of every strap and cut array at fast_1p32V_85C against the kit's limits.
+
+| Block | Area | Extracted wiring capacitance | Own row, worst corner (slow_1p08V_85C) | Worst current ratio (at most 1) | Paths at the kit's maximum figures |
+|---|---|---|---|---|---|
+| sampler | 799 um2 | 65.2 fF | hold isolation 81.1 dB (at least 40 dB, worst at fast_1p32V_85C) | 0.54 | each hold capacitor 1.33 ohm, each switch's hold path 1.79 ohm and buffer path 1.62 and 1.91 ohm (at most 2 ohm each, 0.5 ohm apart) |
+| input_buffer | 10,185 um2 | 1,257 fF | bandwidth to BUF 12.87 GHz (at least 11 GHz) | 0.90 | degeneration 0.69 ohm (2 %: 0.84), each load 0.45 ohm (0.56), each termination half 0.08 ohm (1.0), tails' supply drop 1.58 mV (2 mV) |
+| output_buffer | 479 um2 | 198 fF | bandwidth to OUT 15.93 GHz (at least 15 GHz) | 0.83 | each follower's drain through its footer 0.54 ohm (1 ohm), each load 1.40 ohm (2.77) |
+
+The core's hold nodes couple 6.173 fF (HOLDP) and 6.153 fF (HOLDN) to their own switch's buffer net and 6.137 and 6.140 fF to the other, so the dummies leave +0.036 and +0.014 fF. One switch alone couples -32.4 dB at 2 GHz at typ_1p20V_27C, and the dummies bring that to -80.4 dB (block_sampler_feedthrough). Note that the isolation of about 80 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
+
+The planted faults are caught in the same runs. On the extracted core, crossed_dummies brings hold isolation down to 26.2 dB and hold_route, HOLDP laid along the BUFP straps and plate, to 35.5 dB. shorted_degeneration wires the input pair's second half to the first half's source in the schematic and the drawn input buffer alike, and the model's own SFDR at typical falls to 36.6 dBc through its fitted parameters. shorted_footer wires one follower's drain straight to VSS without its footer, in the schematic and the drawn output buffer, and the channel then draws 2.2 to 4.9 mA in power-down against 20 uA. single_vias draws the core back with the single cuts that it first landed with, and the core's own path budgets fail (64.0 ohm from HOLDP to its capacitor against 2 ohm). With the buffers drawn, those single cuts leave the wiring bench at 7.10 GHz at slow_1p08V_85C, above the 7 GHz row, so that row alone would not catch them (doc/notes/sampler-single-vias-fault.md).
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)
 ![wake-up](doc/figures/wake_up.png)
 ![sampler core](doc/figures/sampler_layout.png)
+![input buffer](doc/figures/input_buffer_layout.png)
+![output buffer](doc/figures/output_buffer_layout.png)
 
-The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C, of the track bench at every corner and of the wake bench at slow_1p08V_m40C, all with the extracted core, from build/gds/sampler.gds, and from the records in doc/records/. The datasheet shows the rest: hold isolation against frequency, and the model's spectrum and SFDR against frequency and amplitude.
+The plots are made by `make figures` (doc/figures.py) from runs of the sfdr bench at typ_1p20V_27C, of the track bench at every corner and of the wake bench at slow_1p08V_m40C, all with the three drawn blocks extracted, from the GDS files in build/gds/, and from the records in doc/records/. The datasheet shows the rest: hold isolation against frequency, and the model's spectrum and SFDR against frequency and amplitude.
 
 ## Use
 
-The main job builds the Python environment and the sampler's GDS, runs the row benches (track, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 8 minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the drawn blocks (`make layout`: each block's GDS, its wiring figures, Magic's extraction and the merged netlist), runs the row benches (track, wiring, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about TYPICAL_MINUTES minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
-The tests build the same environment and GDS, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 12 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
+The tests build the same environment and drawn blocks, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about TEST_MINUTES minutes on this machine (8 cores) from a fresh clone, and the same in CI:
 
     make test
 
@@ -71,14 +86,18 @@ The model's long records (a 4096-sample spectrum at 0.97 GHz, and SFDR against f
     make records
     make isolation_sweep
 
+The layout plots come from the GDS alone:
+
+    make layout_figures
+
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off. `signoff run signoff/tha.toml` judges every row at every corner, the mismatch run and the planted faults, and `signoff run signoff/sampler.toml` signs off the drawn core (KLayout DRC, Magic and netgen LVS, Magic extraction). Only its last line SIGNOFF PASS is signed off. It ends SIGNOFF OPEN while a failing item stands in signoff/pending. The pending list now holds only the four blocks that are not drawn yet |
+| signoff | the project's sign-off. `signoff run signoff/tha.toml` judges every row at every corner, the mismatch run and the planted faults, and `signoff run signoff/BLOCK.toml` signs off each drawn block alone (KLayout DRC, Magic and netgen LVS, Magic extraction, the block's own rows). `signoff extract` writes Magic's netlist for the merge. Only its last line SIGNOFF PASS is signed off. It ends SIGNOFF OPEN while a failing item stands in signoff/pending. The pending list now holds only the clock driver and the bias, which are not drawn yet |
 | ngspice 45 | every bench, through signoff |
 | IHP SG13G2 kit under $PDK_ROOT | devices, corners and layout rules |
-| Python 3.11 with numpy and gdstk, in build/venv | measurements and the model's parameter fit (measure/), sizing tables (sizing/) and the core's layout (layout/) |
+| Python 3.11 with numpy, gdstk, klayout and psutil, in build/venv | measurements, the model's parameter fit and the wiring bench (measure/), sizing tables (sizing/), and the drawn blocks with the kit's PCells, drawn one at a time by KLayout's Python module, and the merge of Magic's netlists (layout/) |
 | Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the real-number model, from the model bench and `make records` |
 | matplotlib | the plots of the README and the datasheet only (doc/requirements.txt) |
 
@@ -100,12 +119,12 @@ A sample is the differential output 100 ps after PHI falls through half of VDD.
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and track_hold.spice, which connects them |
-| benches/ | the row benches (track, hold, sfdr, droop, powerdown, wake), the core's own bench (core), the noise estimate (noise), benches.toml, which lists the benches for signoff, in blocks/, the block benches, and in model/, the block decks that the model bench fits |
-| layout/ | sampler.py, the gdstk script that draws the sampler core into build/gds/sampler.gds |
-| measure/ | SFDR, sample instants, tone distortion, isolation, droop, noise, and wake-up and rail excursions (wake.py, with raw.py reading ngspice's binary raw files) from the benches' waveforms, and the model bench (model.py, blocks.py, fit.py) |
+| benches/ | the row benches (track, hold, sfdr, droop, powerdown, wake), the core's own bench (core), the noise estimate (noise), benches.toml, which lists the benches for signoff, in blocks/, the block benches and the buffers' own bandwidth benches, and in model/, the block decks that the model bench fits |
+| layout/ | one gdstk script a drawn block (sampler.py, input_buffer.py, output_buffer.py) into build/gds/BLOCK.gds and its wiring figures into build/wiring/BLOCK.json, kit.py with the kit's layers, rules, wiring figures and via arrays that the scripts share, and merge.py, which merges the parallel fingers of Magic's netlist into build/merged/BLOCK.spice and adds each drawn well |
+| measure/ | SFDR, sample instants, tone distortion, isolation, droop, noise, and wake-up and rail excursions (wake.py, with raw.py reading ngspice's binary raw files) from the benches' waveforms, the model bench (model.py, blocks.py, fit.py) and the wiring bench (wiring.py) |
 | model/ | track_hold.sv, the real-number model, and its testbench |
 | sizing/ | gm/ID and inverter delay tables with their generators |
-| signoff/ | the configurations (tha.toml for the whole front end, sampler.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (tha.toml for the whole front end, sampler.toml, input_buffer.toml and output_buffer.toml for the drawn blocks), the locked limits and the pending list |
 | sweeps/ | the sweeps run outside CI and their record generators: crossed corners (`make crossed`), hold isolation against frequency (`make isolation_sweep`) and the model's records (`make records`) |
-| tests/ | measurement tests, their inputs in cases/, planted faults in faults/ |
+| tests/ | tests of the measurements, the layout kit, the merge and the wiring bench, their inputs in cases/, planted faults in faults/ |
 | doc/ | the datasheet, design review table, design notes, figures and their generator, and records/ of the runs too long for CI |
