@@ -210,35 +210,35 @@ These come from the model bench of the `signoff run` above. The pedestal is read
 
 `make records` runs the model bench at every corner, and then the model alone, at typical and at the corner with the lowest transistor SFDR. The records are written to doc/records/.
 
-All figures below come from the model, with the parameters of the model bench run of `make records` (schematic blocks with the sampler core extracted), run on a clean clone at commit 1fb656f. `make records` was not rerun after the input and output buffers were drawn, so these records still stand for the earlier circuit, whose model SFDR at 0.97 GHz was 50.66 dBc at typical against 50.45 dBc now (model bench above). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.66 dBc). Every point ran, and none failed.
+All figures below come from the model, with the parameters of the model bench run of `make records` at commit d4ad862 (the input buffer, the sampler core and the output buffer extracted, the clock driver and the bias as schematics). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.73 dBc). Every point ran, and none failed.
 
 | Record | typ_1p20V_27C | slow_1p08V_m40C | File |
 |---|---|---|---|
-| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.66 | 46.08 | model_spectrum.csv, model_sfdr_frequency.csv |
-| SFDR at 31 MHz, 0 dBFS (dBc) | 52.20 | 48.23 | model_sfdr_frequency.csv |
-| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.92 | 44.52 | model_sfdr_frequency.csv |
-| SFDR at 0.97 GHz, -6 dBFS (dBc) | 62.94 | 58.45 | model_sfdr_amplitude.csv |
-| SFDR at 0.97 GHz, -20 dBFS (dBc) | 91.03 | 86.57 | model_sfdr_amplitude.csv |
+| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.45 | 46.04 | model_spectrum.csv, model_sfdr_frequency.csv |
+| SFDR at 31 MHz, 0 dBFS (dBc) | 52.04 | 48.13 | model_sfdr_frequency.csv |
+| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.63 | 44.38 | model_sfdr_frequency.csv |
+| SFDR at 0.97 GHz, -6 dBFS (dBc) | 62.73 | 58.41 | model_sfdr_amplitude.csv |
+| SFDR at 0.97 GHz, -20 dBFS (dBc) | 90.82 | 86.53 | model_sfdr_amplitude.csv |
 
-The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.3 dB (typical) to 3.7 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. At 1.97 GHz the transistors give 48.91 and 46.04 dBc (model bench), so the record's top point at slow_1p08V_m40C is 1.5 dB pessimistic. The 4096-sample record's next spurs are HD5 at -93.0 dBc and HD2 at -104.4 dBc at typical.
+The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.4 dB (typical) to 3.8 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. At 1.97 GHz the transistors give 49.20 and 46.27 dBc (model bench of the `signoff run` above), so the record's top point at slow_1p08V_m40C is 1.9 dB pessimistic. The 4096-sample record's next spurs are HD5 at -93.1 dBc and HD2 at -112.3 dBc at typical.
 
 ## Plots
 
 ![track response](figures/track_response.png)
 
-Track-mode response from the pins' source to the outputs at every corner (track bench of `make figures`, sampler core extracted).
+Track-mode response from the pins' source to the outputs at every corner (track bench of `make figures` at commit d4ad862, with the three drawn blocks extracted).
 
 ![hold isolation against frequency](figures/isolation_frequency.png)
 
-Hold-mode isolation against input frequency at three corners (`make isolation_sweep`, doc/records/isolation_frequency.csv, sampler core extracted). The row's own figures at 2 GHz are the hollow squares. The scatter follows the level that the one hold edge catches, not the frequency (doc/notes/hold-isolation-frequency.md).
+Hold-mode isolation against input frequency at three corners (`make isolation_sweep` at commit 3f52558, doc/records/isolation_frequency.csv, with the three drawn blocks extracted). The row's own figures at 2 GHz are the hollow squares. With the mended core the isolation is flat within about 1.5 dB from 0.25 to 4 GHz at every corner once the drift is fitted out (80.9 to 82.4 dB), as a fixed capacitive residual between the hold nodes and the buffer nets gives. Before the mend it sat between 103 and 131 dB and scattered with the level that the one hold edge caught (doc/notes/hold-isolation-frequency.md).
 
 ![wake-up](figures/wake_up.png)
 
-Held samples after ENABLE rises, less the last one before it falls, at slow_1p08V_m40C (wake bench of `make figures`, sampler core extracted). The grey band is the 1 mV of the wake-up figure, and the dashed line its time.
+Held samples after ENABLE rises, less the last one before it falls, at slow_1p08V_m40C (wake bench of `make figures` at commit d4ad862, with the three drawn blocks extracted). The grey band is the 1 mV of the wake-up figure, and the dashed line its time.
 
 ![held-sample spectrum](figures/sfdr_typical.png)
 
-Spectrum of the 128 held samples at 0.97 GHz full scale, typ_1p20V_27C (sfdr bench of `make figures`, sampler core extracted).
+Spectrum of the 128 held samples at 0.97 GHz full scale, typ_1p20V_27C (sfdr bench of `make figures` at commit d4ad862, with the three drawn blocks extracted).
 
 ![model spectrum](figures/model_spectrum.png)
 
@@ -272,6 +272,6 @@ The three layout plots are made by `make layout_figures` (doc/figures.py) from t
 - The clock driver and the bias are not drawn yet, so their wire loads are estimates, and the wires between blocks are estimates from the floorplan in circuit/track_hold.spice.
 - Extraction is capacitance only. Wiring resistance reaches only the wiring bench, which inserts each drawn block's computed path resistances. The follower's gate fingers (16.5 ohm at the kit's maximum figures, contacted at one end) are in it, and the switches' and the clock driver's gate resistance is in no netlist.
 - Magic gives the first finger of each charge dummy a source junction equal to the hold node's whole Metal1 (28.5 um2 against 5.3 um2 drawn). Every figure carries it, which costs about 0.4 GHz of track bandwidth at slow_1p08V_85C (doc/notes/sampler-charge-dummy-junctions.md).
-- At 1.97 GHz the model reads 1.6 to 1.9 dB low at the slow corners, within the 2 dB that the project holds it to. Its long records at slow_1p08V_m40C are pessimistic by about that much at the top of the band, and they were not rerun for the drawn buffers.
+- At 1.97 GHz the model reads 1.6 to 1.9 dB low at the slow corners, within the 2 dB that the project holds it to. Its long records at slow_1p08V_m40C are pessimistic by about that much at the top of the band.
 - ENABLE is asynchronous to CLK, so the first PHI low phase after it rises can be short. The wake-up time covers it.
 - Other budgets that are not met are listed in doc/design_review.rst.
