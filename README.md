@@ -67,11 +67,11 @@ The plots are made by `make figures` (doc/figures.py) from runs of the sfdr benc
 
 ## Use
 
-The main job builds the Python environment and the drawn blocks (`make layout`: each block's GDS, its wiring figures, Magic's extraction and the merged netlist), runs the row benches (track, wiring, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about TYPICAL_MINUTES minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the drawn blocks (`make layout`: each block's GDS, its wiring figures, Magic's extraction and the merged netlist), runs the row benches (track, wiring, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 10 minutes on this machine (8 cores) from a fresh clone:
 
     make typical
 
-The tests build the same environment and drawn blocks, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about TEST_MINUTES minutes on this machine (8 cores) from a fresh clone, and the same in CI:
+The tests build the same environment and drawn blocks, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 12 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
 
     make test
 
