@@ -42,7 +42,7 @@ def spectrum_plot(runs, out):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"held samples, 0.97 GHz full scale, typ_1p20V_27C, {EXTRACTED} (sfdr bench)", fontsize=8)
+    axes.set_title(f"held samples, 0.97 GHz full scale, typ_1p20V_27C (sfdr bench)\n{EXTRACTED}", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "sfdr_typical.png", dpi=90)
@@ -59,7 +59,7 @@ def track_plot(runs, out):
     axes.set_ylim(-15, 3)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain from 100 MHz (dB)")
-    axes.set_title(f"track-mode response, {EXTRACTED} (track bench)", fontsize=8)
+    axes.set_title(f"track-mode response (track bench)\n{EXTRACTED}", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -121,7 +121,7 @@ def isolation_plot(record, out):
     axes.set_ylim(30, 140)
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("track over hold output (dB)")
-    axes.set_title(f"hold-mode isolation, drift fitted out, {EXTRACTED} (hold bench, make isolation_sweep)",
+    axes.set_title(f"hold-mode isolation, drift fitted out (hold bench, make isolation_sweep)\n{EXTRACTED}",
                    fontsize=8)
     axes.legend(fontsize=6, loc="lower right")
     axes.grid(alpha=0.3, which="both")
