@@ -13,40 +13,31 @@ xclock VDD VSS ENABLE CLK PHI_DRIVER PHIB_DRIVER clock_driver
 xsampler VSS PHI PHIB BUFP BUFN HOLDP HOLDN sampler
 xoutput VDD VSS ENABLE HOLDP_FOLLOWER HOLDN_FOLLOWER OUTP_FOLLOWER OUTN_FOLLOWER output_buffer
 
-* WIRES BETWEEN BLOCKS
-* Metal3 at the floorplan's lengths, each as half its capacitance at either end of its
-* resistance. R is the kit's 88 mohm a square at target, and C is Magic's Metal3 figures for this
-* kit, 12.0 aF/um2 to the substrate and 31.4 aF/um along each edge. The net names of the blocks
-* that probes read (BUF, PHI and HOLD) stay at the sampler core's pins, and OUT at the next stage.
-* Widths against the mean current magnitude at fast_1p32V_85C (sfdr deck at 63/128 on the
-* schematic) and the 2 mA/um limit:
-*   BUF, 20 um  0.34 mA, 0.2 um would do; 2 um keeps it under 1 ohm beside the switch's 40
+* ESTIMATED WIRES BETWEEN BLOCKS
+* Metal3 at the floorplan's lengths. The net names that probes read (BUF, PHI and HOLD) stay at the
+* sampler core's pins, and OUT at the next stage. Widths against the mean current magnitude at
+* fast_1p32V_85C (sfdr deck at 63/128 on the schematic) and the 2 mA/um limit:
+*   BUF, 20 um  0.34 mA, 0.2 um would do; 2 um keeps it at 0.9 ohm against the switch's 23 ohm
 *   PHI, 30 um  1.22 mA, 0.6 um would do; 3.2 um for the 1 ohm route budget at the maximum figures
 *   PHIB, 30 um 0.65 mA, 0.33 um would do; 1 um
 *   HOLD, 10 um under 0.25 mA into the follower gates; 0.3 um, since only its capacitance counts
 *   OUT, 50 um  about 0.1 mA into the 100 fF load; 1 um, 4.4 ohm against that load
-xwirebufp BUFP_DRIVER BUFP Rparasitic r=0.88
-xwirebufn BUFN_DRIVER BUFN Rparasitic r=0.88
-xloadbufpdriver BUFP_DRIVER VSS cparasitic c=0.87f
-xloadbufp BUFP VSS cparasitic c=0.87f
-xloadbufndriver BUFN_DRIVER VSS cparasitic c=0.87f
-xloadbufn BUFN VSS cparasitic c=0.87f
-xwirephi PHI_DRIVER PHI Rparasitic r=0.825
-xwirephib PHIB_DRIVER PHIB Rparasitic r=2.64
-xloadphidriver PHI_DRIVER VSS cparasitic c=1.52f
-xloadphi PHI VSS cparasitic c=1.52f
-xloadphibdriver PHIB_DRIVER VSS cparasitic c=1.12f
-xloadphib PHIB VSS cparasitic c=1.12f
-xwireholdp HOLDP HOLDP_FOLLOWER Rparasitic r=2.93
-xwireholdn HOLDN HOLDN_FOLLOWER Rparasitic r=2.93
-xloadholdp HOLDP VSS cparasitic c=0.33f
-xloadholdpfollower HOLDP_FOLLOWER VSS cparasitic c=0.33f
-xloadholdn HOLDN VSS cparasitic c=0.33f
-xloadholdnfollower HOLDN_FOLLOWER VSS cparasitic c=0.33f
-xwireoutp OUTP_FOLLOWER OUTP Rparasitic r=4.4
-xwireoutn OUTN_FOLLOWER OUTN Rparasitic r=4.4
-xloadoutpfollower OUTP_FOLLOWER VSS cparasitic c=1.87f
-xloadoutp OUTP VSS cparasitic c=1.87f
-xloadoutnfollower OUTN_FOLLOWER VSS cparasitic c=1.87f
-xloadoutn OUTN VSS cparasitic c=1.87f
+xwirebufp BUFP_DRIVER BUFP VSS metal3_wire length=20 width=2
+xwirebufn BUFN_DRIVER BUFN VSS metal3_wire length=20 width=2
+xwirephi PHI_DRIVER PHI VSS metal3_wire length=30 width=3.2
+xwirephib PHIB_DRIVER PHIB VSS metal3_wire length=30 width=1
+xwireholdp HOLDP HOLDP_FOLLOWER VSS metal3_wire length=10 width=0.3
+xwireholdn HOLDN HOLDN_FOLLOWER VSS metal3_wire length=10 width=0.3
+xwireoutp OUTP_FOLLOWER OUTP VSS metal3_wire length=50 width=1
+xwireoutn OUTN_FOLLOWER OUTN VSS metal3_wire length=50 width=1
 .ends track_hold
+
+* ESTIMATED METAL3 WIRE
+* A pi of the kit's Rparasitic and cparasitic, with lengths and widths in um. R is the kit's
+* 88 mohm a square at target, and C is Magic's Metal3 figures for this kit, 12.0 aF/um2 to the
+* substrate and 31.4 aF/um along each edge, half at either end.
+.subckt metal3_wire DRIVER LOAD VSS length=1 width=1
+xresistance DRIVER LOAD Rparasitic r={0.088 * length / width}
+xdriver DRIVER VSS cparasitic c={(12.0e-18 * length * width + 2 * 31.4e-18 * length) / 2}
+xload LOAD VSS cparasitic c={(12.0e-18 * length * width + 2 * 31.4e-18 * length) / 2}
+.ends metal3_wire

@@ -29,12 +29,13 @@ ERROR_LINE = re.compile(r"^\s*error\b|\berror:|timestep too small|singular matri
 
 # SPICE
 def track_hold_subcircuit():
-    """The track_hold subcircuit from circuit/track_hold.spice, without the blocks it includes."""
+    """The subcircuits of circuit/track_hold.spice, track_hold and its wires, without the blocks it
+    includes."""
     text = TRACK_HOLD.read_text()
-    match = re.search(r"^\.subckt track_hold .*?^\.ends track_hold\s*$", text, re.MULTILINE | re.DOTALL)
-    if not match:
+    blocks = re.findall(r"^(\.subckt (\w+) .*?^\.ends \2)\s*$", text, re.MULTILINE | re.DOTALL)
+    if "track_hold" not in [name for _, name in blocks]:
         raise MeasureError(f"{TRACK_HOLD}: no track_hold subcircuit")
-    return match[0]
+    return "\n".join(block for block, _ in blocks)
 
 
 def compose(deck, header, netlist, parameters=None):

@@ -21,13 +21,9 @@ xclock vdd 0 enable clk phidriver phibdriver clock_driver
 xsampler 0 phi phib bufp bufn holdp holdn sampler
 
 * ROUTE TO THE CORE
-* the 30 um Metal3 wires of circuit/track_hold.spice, so PHI and PHIB are read at the core's end
-xwirephi phidriver phi Rparasitic r=0.825
-xwirephib phibdriver phib Rparasitic r=2.64
-xloadphidriver phidriver 0 cparasitic c=1.52f
-xloadphi phi 0 cparasitic c=1.52f
-xloadphibdriver phibdriver 0 cparasitic c=1.12f
-xloadphib phib 0 cparasitic c=1.12f
+* the wires of circuit/track_hold.spice, so PHI and PHIB are read at the core's end
+xwirephi phidriver phi 0 metal3_wire length=30 width=3.2
+xwirephib phibdriver phib 0 metal3_wire length=30 width=1
 
 .csparam supply={vdd}
 
