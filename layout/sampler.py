@@ -343,6 +343,25 @@ def figures(halves, return_counts):
             kit.wire("metal5", abs(half.at(ROW_LENGTH / 2)), CAP_SIDE + 1.2),
         ], budget_ohm=2))
 
+        # Clock paths end at the gate contacts. The fingers' own poly belongs to the device, and no
+        # netlist carries it (design review finding 30). Each feed from the core's edge carries both
+        # halves' charge, so it counts twice for either half.
+        switch_gates = [abs(half.gate_x(gate)) for gate in range(1, 5)]
+        paths.append(kit.path(f"{hold} switch gate", "PHI", switch[0], switch[1], [
+            kit.wire("metal2", 2 * (PHI_Y[0] - EDGE_Y), PHI_FEED_W),
+            kit.wire("metal2", sum(switch_gates) / len(switch_gates), PHI_Y[1] - PHI_Y[0]),
+            kit.cuts("via1", len(switch_gates)),
+            kit.cuts("poly_contact", len(switch_gates)),
+        ]))
+        charge_gates = [abs(half.gate_x(gate)) for gate in (0, 9)]
+        paths.append(kit.path(f"{hold} charge dummy gate", "PHIB", "sg13_lv_nmos", [hold, "PHIB", hold, "VSS"], [
+            kit.wire("metal5", 2 * (PHIB_Y - EDGE_Y), 0.4),
+            kit.wire("metal5", sum(charge_gates) / len(charge_gates), 0.4),
+            *[kit.cuts(level, len(charge_gates)) for level in ("via4", "via3", "via2", "via1")],
+            kit.wire("metal1", GATE_Y - PHIB_Y, 0.26, parallel=len(charge_gates)),
+            kit.cuts("poly_contact", len(charge_gates)),
+        ]))
+
         # CURRENTS
         # a stripe's contacts and cuts share its current evenly; the middle hold stripe takes half
         currents += [
