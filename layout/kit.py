@@ -328,14 +328,23 @@ def pcell(name, parameters, cell_name):
 
 
 # NETLISTS
-def subcircuit(text, cell):
-    """The lines of `cell`'s subcircuit in a SPICE netlist, continuations joined; a missing one fails."""
+def logical_lines(text):
+    """A SPICE netlist's lines with their '+' continuations joined; a continuation with nothing
+    before it fails."""
     lines = []
     for raw in text.splitlines():
-        if raw.startswith("+") and lines:
+        if raw.startswith("+"):
+            if not lines:
+                raise WiringError("continuation with nothing before it")
             lines[-1] += " " + raw[1:].strip()
         else:
             lines.append(raw.rstrip())
+    return lines
+
+
+def subcircuit(text, cell):
+    """The lines of `cell`'s subcircuit in a SPICE netlist, continuations joined; a missing one fails."""
+    lines = logical_lines(text)
     start = end = None
     for index, line in enumerate(lines):
         words = line.split()

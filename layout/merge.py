@@ -8,7 +8,6 @@ import sys
 import kit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # the kit computes all four junctions from w and ng when as is at most 1e-50, so an area that is
@@ -28,19 +27,6 @@ def number(text):
     if not match:
         raise MergeError(f"not a number: {text!r}")
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise MergeError("continuation with nothing before it")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
 
 
 def instance(line):
@@ -68,7 +54,7 @@ def parse(text):
     header = None
     body = []
     ended = False
-    for line in logical_lines(text):
+    for line in (line.strip() for line in kit.logical_lines(text)):
         if not line or line.startswith("*"):
             continue
         lower = line.lower()
@@ -110,7 +96,7 @@ def merge(devices):
     merged = []
     groups = {}
     for device in devices:
-        if device["model"] not in MOS_MODELS:
+        if device["model"] not in kit.MOS_MODELS:
             merged.append(device)
             continue
         if len(device["nets"]) != 4:
