@@ -2,7 +2,7 @@ Input buffer alone: bandwidth from the 50 ohm source to BUF, loaded by the sampl
 
 .include ../../circuit/bias.spice
 .include ../../build/merged/output_buffer.spice
-.include ../../build/extracted/sampler.spice
+.include ../../build/merged/sampler.spice
 
 * SUPPLY AND REFERENCE
 vsupply VDD 0 {vdd}
