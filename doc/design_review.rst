@@ -371,7 +371,7 @@ drawn by layout/input_buffer.py and layout/output_buffer.py. The last column giv
 measures. Row figures come from ``signoff run`` of signoff/tha.toml with the sampler core, the
 input buffer and the output buffer extracted (Magic, capacitance only, parallel fingers merged by
 layout/merge.py) and the clock driver and the bias as schematics, in ``make test`` at commit
-cd79f16. Each drawn block's own figures come from ``signoff run`` of its own configuration in the
+fceb845. Each drawn block's own figures come from ``signoff run`` of its own configuration in the
 same ``make test``.
 
 .. list-table::
@@ -398,9 +398,9 @@ same ``make test``.
        fault single_vias
      - Core paths at the maximum figures: each capacitor 1.33 ohm (64.0 landed), each switch's
        hold path 1.79 ohm, its buffer path 1.62 and 1.91 ohm (0.30 ohm apart). Wiring bench
-       8.18, 9.10, 11.08 and 12.47 GHz at slow_1p08V_85C, slow_1p08V_m40C, typical and
+       8.17, 9.09, 11.06 and 12.43 GHz at slow_1p08V_85C, slow_1p08V_m40C, typical and
        fast_1p32V_85C, against 8.34 to 12.73 GHz without the resistance. single_vias is caught by
-       the core's capacitor path (64.0 against 2 ohm). On the wiring bench it now leaves 7.10 GHz
+       the core's capacitor path (64.0 against 2 ohm). On the wiring bench it now leaves 7.06 GHz
        at slow_1p08V_85C, because the drawn buffers are faster than their schematics
        (sampler-single-vias-fault.md).
    * - 28. Signal-path straps exceed the kit's current limits
@@ -436,7 +436,11 @@ same ``make test``.
        with the drawn clock driver.
      - the clock driver's own configuration, in the step that draws it
      - Not yet built. PHI's fall at slow_1p08V_m40C is 21.8 ps at the core's end of the route in
-       block_clock_driver (``signoff sim`` at commit 3f52558), against 23.3 ps before.
+       block_clock_driver, against 23.3 ps before. Inside the core PHI still reaches each finger
+       through one poly contact and one Via1 (12.6 ohm a switch at the maximum figures), and PHIB
+       through a single Via1 to Via4 stack (56.7 ohm a charge dummy). Both are printed and
+       inserted by the wiring bench, which loses 0.016 GHz to them at slow_1p08V_85C
+       (sampler-clock-feeds.md).
    * - 31. The tails' supply drop is a mirror error
      - 17 mA through 0.2 to 0.5 ohm of supply strap drops 3 to 9 mV.
      - low
@@ -553,6 +557,10 @@ Changes after the review
      - They belong to no drawn cell. BUF 20 um, PHI and PHIB 30 um, HOLD 10 um and OUT 50 um of
        Metal3, as the floorplan places the blocks. The clock driver lost its own PHI estimate.
      - every row
+   * - Wires between blocks as one estimated Metal3 subcircuit in circuit/track_hold.spice
+     - block_clock_driver lost its route when the driver's wire estimate moved to the top level,
+       and now drives the core through the same wire (clock_driver-bench-route.md).
+     - block_clock_driver, every row
    * - layout/merge.py and ``make layout``
      - Finding 23. Every drawn block is remade whole with its wiring figures, Magic's
        extraction and the merged netlist, so a fault's build never leaves a stale netlist

@@ -20,12 +20,12 @@ dobber-track is a 4 GS/s differential track-and-hold front end for one channel o
 
 ## Results
 
-The figures below come from `signoff run signoff/tha.toml` in `make test` at commit cd79f16, which ends SIGNOFF PASS. In it the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are estimates in circuit/track_hold.spice. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. The wiring row comes from the wiring bench, which inserts each drawn block's wiring resistance, computed by its layout script, into a copy of the extracted netlists. The model rows come from the model bench of the same run, which fits the real-number model (model/track_hold.sv) to block simulations at each corner and runs it in Icarus beside the transistors' own sfdr deck. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner, the drawn blocks' wiring, the noise estimate, power by block and the model's long records.
+The figures below come from `signoff run signoff/tha.toml` in `make test` at commit fceb845, which ends SIGNOFF PASS. In it the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are estimates in circuit/track_hold.spice. signoff labels these rows "met on the schematic" and its values.csv says "schematic", because the run mixes both. The wiring row comes from the wiring bench, which inserts each drawn block's wiring resistance, computed by its layout script, into a copy of the extracted netlists. The model rows come from the model bench of the same run, which fits the real-number model (model/track_hold.sv) to block simulations at each corner and runs it in Icarus beside the transistors' own sfdr deck. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure at every corner, the drawn blocks' wiring, the noise estimate, power by block and the model's long records.
 
 | Row | Limit | Worst | Where | Over the four corners |
 |---|---|---|---|---|
 | Track-mode bandwidth | at least 7 GHz | 8.34 GHz | slow_1p08V_85C | 8.34 to 12.73 GHz |
-| Track-mode bandwidth with the drawn wiring resistance (project row) | at least 7 GHz | 8.18 GHz | slow_1p08V_85C | 8.18 to 12.47 GHz |
+| Track-mode bandwidth with the drawn wiring resistance (project row) | at least 7 GHz | 8.17 GHz | slow_1p08V_85C | 8.17 to 12.43 GHz |
 | Hold-mode isolation at 2 GHz | at least 40 dB | 79.7 dB | fast_1p32V_85C | 79.7 to 81.0 dB |
 | Isolation under mismatch, mean - 3 sigma | at least 34 dB | 80.3 dB | slow_1p08V_m40C, 30 samples | |
 | SFDR at 0.97 GHz, typical | at least 40 dBc | 50.6 dBc | typ_1p20V_27C | |
@@ -48,13 +48,13 @@ Each drawn block is signed off alone by `signoff run signoff/BLOCK.toml` in the 
 
 | Block | Area | Extracted wiring capacitance | Own row, worst corner (slow_1p08V_85C) | Worst current ratio (at most 1) | Paths at the kit's maximum figures |
 |---|---|---|---|---|---|
-| sampler | 799 um2 | 65.2 fF | hold isolation 81.1 dB (at least 40 dB, worst at fast_1p32V_85C) | 0.54 | each hold capacitor 1.33 ohm, each switch's hold path 1.79 ohm and buffer path 1.62 and 1.91 ohm (at most 2 ohm each, 0.5 ohm apart) |
-| input_buffer | 10,185 um2 | 1,257 fF | bandwidth to BUF 12.87 GHz (at least 11 GHz) | 0.90 | degeneration 0.69 ohm (2 %: 0.84), each load 0.45 ohm (0.56), each termination half 0.08 ohm (1.0), tails' supply drop 1.58 mV (2 mV) |
+| sampler | 799 um2 | 65.2 fF | hold isolation 81.1 dB (at least 40 dB, worst at fast_1p32V_85C) | 0.54 | each hold capacitor 1.33 ohm, each switch's hold path 1.79 ohm and buffer path 1.62 and 1.91 ohm (at most 2 ohm each, 0.5 ohm apart), each switch's PHI feed 12.6 ohm and each charge dummy's PHIB feed 56.7 ohm (no budget yet) |
+| input_buffer | 10,185 um2 | 1,257 fF | bandwidth to BUF 13.32 GHz (at least 11 GHz) | 0.90 | degeneration 0.69 ohm (2 %: 0.84), each load 0.45 ohm (0.56), each termination half 0.08 ohm (1.0), tails' supply drop 1.58 mV (2 mV) |
 | output_buffer | 479 um2 | 198 fF | bandwidth to OUT 15.93 GHz (at least 15 GHz) | 0.83 | each follower's drain through its footer 0.54 ohm (1 ohm), each load 1.40 ohm (2.77) |
 
 The core's hold nodes couple 6.173 fF (HOLDP) and 6.153 fF (HOLDN) to their own switch's buffer net and 6.137 and 6.140 fF to the other, so the dummies leave +0.036 and +0.014 fF. One switch alone couples -32.4 dB at 2 GHz at typ_1p20V_27C, and the dummies bring that to -80.4 dB (block_sampler_feedthrough). Note that the isolation of about 80 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
 
-The planted faults are caught in the same runs. On the extracted core, crossed_dummies brings hold isolation down to 26.2 dB and hold_route, HOLDP laid along the BUFP straps and plate, to 35.5 dB. shorted_degeneration wires the input pair's second half to the first half's source in the schematic and the drawn input buffer alike, and the model's own SFDR at typical falls to 36.6 dBc through its fitted parameters. shorted_footer wires one follower's drain straight to VSS without its footer, in the schematic and the drawn output buffer, and the channel then draws 2.2 to 4.9 mA in power-down against 20 uA. single_vias draws the core back with the single cuts that it first landed with, and the core's own path budgets fail (64.0 ohm from HOLDP to its capacitor against 2 ohm). With the buffers drawn, those single cuts leave the wiring bench at 7.10 GHz at slow_1p08V_85C, above the 7 GHz row, so that row alone would not catch them (doc/notes/sampler-single-vias-fault.md).
+The planted faults are caught in the same runs. On the extracted core, crossed_dummies brings hold isolation down to 26.2 dB and hold_route, HOLDP laid along the BUFP straps and plate, to 35.5 dB. shorted_degeneration wires the input pair's second half to the first half's source in the schematic and the drawn input buffer alike, and the model's own SFDR at typical falls to 36.6 dBc through its fitted parameters. shorted_footer wires one follower's drain straight to VSS without its footer, in the schematic and the drawn output buffer, and the channel then draws 2.2 to 4.9 mA in power-down against 20 uA. single_vias draws the core back with the single cuts that it first landed with, and the core's own path budgets fail (64.0 ohm from HOLDP to its capacitor against 2 ohm). With the buffers drawn, those single cuts leave the wiring bench at 7.06 GHz at slow_1p08V_85C, above the 7 GHz row, so that row alone would not catch them (doc/notes/sampler-single-vias-fault.md).
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)

@@ -35,12 +35,12 @@ The four corners are those of signoff/tha.limits.toml. typ_1p20V_27C is tt at 1.
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/tha.toml` in `make test` at commit cd79f16, which ended SIGNOFF PASS. In that run the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, with each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the run mixes both. The wiring row comes from the wiring bench of the same run, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench of the same run, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
+Every figure in this table comes from `signoff run signoff/tha.toml` in `make test` at commit fceb845, which ended SIGNOFF PASS. In that run the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, with each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the run mixes both. The wiring row comes from the wiring bench of the same run, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench of the same run, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
 
 | Figure | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|---|
 | Track bandwidth (GHz) | at least 7 | 11.25 | 9.20 | 8.34 | 12.73 | track bench |
-| Track bandwidth with the drawn wiring resistance (GHz) | at least 7 (project row) | 11.08 | 9.10 | 8.18 | 12.47 | wiring bench |
+| Track bandwidth with the drawn wiring resistance (GHz) | at least 7 (project row) | 11.06 | 9.09 | 8.17 | 12.43 | wiring bench |
 | Gain, pins to outputs at 100 MHz (dB) | | -6.71 | -6.45 | -7.32 | -6.74 | track bench |
 | Peaking in track (dB) | | 0.47 | 0.20 | 0.09 | 0.45 | track bench |
 | Hold isolation at 2 GHz (dB) | at least 40 | 80.45 | 80.97 | 80.97 | 79.70 | hold bench |
@@ -49,7 +49,7 @@ Every figure in this table comes from `signoff run signoff/tha.toml` in `make te
 | Held amplitude (V, differential) | | 0.0919 | 0.0985 | 0.0884 | 0.0880 | sfdr bench |
 | Droop (mV/ns) | at most 1, fast corner | | | | 0.0047 | droop bench |
 | Power (mW) | at most 35, typical | 32.26 | 21.42 | 22.69 | 44.47 | sfdr bench |
-| Power-down supply current (uA) | at most 20 (project row) | 1.61 | 1.05 | 1.59 | 4.95 | powerdown bench |
+| Power-down supply current (uA) | at most 20 (project row) | 1.62 | 1.05 | 1.67 | 4.95 | powerdown bench |
 | Wake-up to 1 mV (ns) | at most 100 (project row) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
 | Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.45 | 46.05 | 47.00 | 49.63 | model bench, model |
 | Model less transistor SFDR, magnitude (dB) | at most 2 | 0.15 | 0.68 | 0.46 | 0.02 | model bench |
@@ -63,7 +63,7 @@ The track bandwidth's margin at slow_1p08V_85C is 19 % without the wiring resist
 
 ## Drawn blocks
 
-Each drawn block is built from its gdstk script by `make layout` and signed off alone by `signoff run signoff/BLOCK.toml` (zero DRC errors in the kit's KLayout deck, an LVS match, and the block's own rows). Every figure below comes from those runs in `make test` at commit cd79f16, on the merged extracted netlists, except where a row names the layout script. The wiring resistances are computed by each layout script from its own cuts and squares at the kit's maximum figures (process specification, sections 2.13 and 2.14), and the currents are each block's operating point at fast_1p32V_85C from its schematic, against the kit's limits (section 2.15).
+Each drawn block is built from its gdstk script by `make layout` and signed off alone by `signoff run signoff/BLOCK.toml` (zero DRC errors in the kit's KLayout deck, an LVS match, and the block's own rows). Every figure below comes from those runs in `make test` at commit fceb845, on the merged extracted netlists, except where a row names the layout script. The wiring resistances are computed by each layout script from its own cuts and squares at the kit's maximum figures (process specification, sections 2.13 and 2.14), and the currents are each block's operating point at fast_1p32V_85C from its schematic, against the kit's limits (section 2.15).
 
 | Figure | sampler | input_buffer | output_buffer |
 |---|---|---|---|
@@ -71,14 +71,14 @@ Each drawn block is built from its gdstk script by `make layout` and signed off 
 | Extracted wiring capacitance (fF) | 65.2 | 1,257 | 198 |
 | Extracted devices, merged | 22 into 8 | 337 into 20 | 50 into 6 |
 | Worst current ratio (at most 1, project row) | 0.54, a PHIB gate contact | 0.90, a pair stripe's Metal1 | 0.83, a follower stripe's Metal1 |
-| Own row | hold isolation 81.1 dB (at least 40) | bandwidth to BUF 12.87 GHz (at least 11) | bandwidth to OUT 15.93 GHz (at least 15) |
+| Own row | hold isolation 81.1 dB (at least 40) | bandwidth to BUF 13.32 GHz (at least 11) | bandwidth to OUT 15.93 GHz (at least 15) |
 
 The own rows at every corner:
 
 | Row | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
 | sampler: hold isolation at 2 GHz, between 28 ohm sources and the followers (dB) | 81.17 | 81.37 | 81.46 | 81.11 |
-| input_buffer: bandwidth from the 50 ohm source to BUF, loaded by the core and followers (GHz) | 14.98 | 13.39 | 12.87 | 16.15 |
+| input_buffer: bandwidth from the 50 ohm source to BUF, loaded by the core and followers (GHz) | 15.52 | 13.85 | 13.32 | 16.74 |
 | output_buffer: bandwidth from the hold node to OUT into 100 fF (GHz) | 22.26 | 17.04 | 15.93 | 28.61 |
 
 Path resistances at the kit's maximum figures (layout scripts, as `make layout` prints them):
@@ -86,6 +86,8 @@ Path resistances at the kit's maximum figures (layout scripts, as `make layout` 
 | Path | Resistance (ohm) | Budget (ohm) |
 |---|---|---|
 | Each hold capacitor to its hold node | 1.33 | 2 |
+| Each switch's PHI feed, core edge to its gate contacts | 12.6 | none yet (finding 30) |
+| Each charge dummy's PHIB feed, core edge to its gate contacts | 56.7 | none yet (finding 30) |
 | Each switch's hold path | 1.79 | 2 |
 | HOLDP switch's buffer path, HOLDN switch's buffer path | 1.62, 1.91 | 2 each, within 0.5 of each other |
 | Degeneration, both heads (42 ohm) | 0.69 | 0.84 |
@@ -103,7 +105,7 @@ The powerdown bench holds ENABLE low with CLK running at 4 GHz, a full-scale 0.9
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down (uA) | 1.61 | 1.05 | 1.59 | 4.95 | powerdown bench |
+| Supply current in power-down (uA) | 1.62 | 1.05 | 1.67 | 4.95 | powerdown bench |
 | Hold nodes in power-down, highest (mV) | 1.5 | 1.6 | 1.6 | 1.3 | powerdown bench |
 | Outputs in power-down, lowest (V) | 1.1999 | 1.0799 | 1.0799 | 1.3199 | powerdown bench |
 | Wake-up to 1 mV (ns) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
@@ -122,7 +124,7 @@ In power-down the nets beyond the rails are CLKB, which CLK kicks to about 0.14 
 
 ## Input buffer operating point
 
-At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer at every corner, as `make blocks` ran it in `make test` at commit cd79f16, with the sampler core, the input buffer and the output buffer extracted). They are the same as on the schematic to the figures shown.
+At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer at every corner, as `make blocks` ran it in `make test` at commit fceb845, with the sampler core, the input buffer and the output buffer extracted). They are the same as on the schematic to the figures shown.
 
 | Corner | Input buffer current (mA) | Hold common mode (V) | Tail source-drain voltage, minimum (V) |
 |---|---|---|---|
@@ -133,7 +135,7 @@ At 1.08 V the input tails leave saturation, so the input buffer's current and th
 
 ## Clock edges
 
-These figures come from the clock driver's block bench (block_clock_driver, `signoff sim` at every corner at commit cd79f16 with the bench's route added, the driver's schematic driving the extracted sampler core through the 30 um PHI and PHIB wires of circuit/track_hold.spice). PHI and PHIB are read at the core's end of the route. The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
+These figures come from the clock driver's block bench (block_clock_driver, as `make blocks` ran it in `make test` at commit fceb845, the driver's schematic driving the extracted sampler core through the 30 um PHI and PHIB wires of circuit/track_hold.spice, doc/notes/clock_driver-bench-route.md). PHI and PHIB are read at the core's end of the route. The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
@@ -152,7 +154,7 @@ The PHI fall budget of 25 ps applies at slow_1p08V_m40C. It was 23.3 ps there wh
 
 ## Power by block
 
-Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks` in `make test` at commit cd79f16, with the three drawn blocks extracted, and the clock driver's bench with its route at commit cd79f16). The sampler draws no supply current. The output buffer draws more than before, because its loads were shortened to meet its own bandwidth row once drawn (doc/notes/output_buffer-drawn-bandwidth.md).
+Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks` in `make test` at commit fceb845, with the three drawn blocks extracted and the clock driver's bench driving the core through its route). The sampler draws no supply current. The output buffer draws more than before, because its loads were shortened to meet its own bandwidth row once drawn (doc/notes/output_buffer-drawn-bandwidth.md).
 
 | Block | typ_1p20V_27C (mW) | slow_1p08V_m40C (mW) | slow_1p08V_85C (mW) | fast_1p32V_85C (mW) |
 |---|---|---|---|---|
@@ -165,7 +167,7 @@ Each block runs from its own supply source in its block bench, clocked or driven
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, as `make blocks` ran it in `make test` at commit cd79f16, with the three drawn blocks extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, as `make blocks` ran it in `make test` at commit fceb845, with the three drawn blocks extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
 
 | Corner | Output noise in track (uV rms) | Estimate at the pins (uV rms) | Hold node capacitance (fF) | kT/C at the pins (uV rms) | kT/C share of the estimate's power | SNR at full scale (dB) |
 |---|---|---|---|---|---|---|
@@ -266,7 +268,8 @@ The three layout plots are made by `make layout_figures` (doc/figures.py) from t
 
 ## Known limitations
 
-- Track bandwidth is 8.34 GHz at slow_1p08V_85C, 19 % over the limit, and 8.18 GHz (17 %) with the drawn blocks' wiring resistance at the kit's target figures.
+- Track bandwidth is 8.34 GHz at slow_1p08V_85C, 19 % over the limit, and 8.17 GHz (17 %) with the drawn blocks' wiring resistance at the kit's target figures.
+- The core's clock feeds keep one cut a finger: 12.6 ohm from the core's edge to each switch's gates and 56.7 ohm to each charge dummy's at the kit's maximum figures (doc/notes/sampler-clock-feeds.md). They cost 0.016 GHz of track bandwidth with wiring at slow_1p08V_85C and are left for the clock driver's step.
 - The input tails leave saturation at 1.08 V, so the input buffer's current and the hold common mode follow the corner (table above).
 - Hold isolation of about 80 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.
 - The clock driver and the bias are not drawn yet, so their wire loads are estimates, and the wires between blocks are estimates from the floorplan in circuit/track_hold.spice.

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The planted fault draws the core with the wiring it first landed with: one cut a level between each hold node and its capacitor (29 ohm at target), one Via1 and one Via2 on each buffer stripe and 0.36 um Metal3 buffer lines fed from the left edge. With only the core drawn, the wiring bench gave 6.52 GHz with it at slow_1p08V_85C, against the 7 GHz row. With the output buffer drawn the same patch gave 7.01 GHz, and with the input buffer drawn too, 7.10 GHz (signoff sim of the wiring bench in a scratch copy with the patch applied). The intact design gives 8.21 GHz there.
+The planted fault draws the core with the wiring it first landed with: one cut a level between each hold node and its capacitor (29 ohm at target), one Via1 and one Via2 on each buffer stripe and 0.36 um Metal3 buffer lines fed from the left edge. With only the core drawn, the wiring bench gave 6.52 GHz with it at slow_1p08V_85C, against the 7 GHz row. With the output buffer drawn the same patch gave 7.01 GHz, and with the input buffer drawn too, 7.10 GHz (signoff sim of the wiring bench in a scratch copy with the patch applied). Once the core's clock feeds were inserted as well it gave 7.06 GHz, where the intact design gives 8.17 GHz.
 
 ## Cause
 
