@@ -91,11 +91,12 @@ $(VENV)/ready: requirements.txt
 # Always remade whole, GDS, wiring figures, extraction and merged netlist together, because a
 # fault's build names only this target and a stale netlist would hide the fault. The extraction
 # clears each configuration's merged netlist, so that signoff writes Magic's own.
+# A failed step prints an error line naming it, because signoff quotes a fault build's first error line.
 layout: $(VENV)/ready
 	@for cell in $(DRAWN); do \
-		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
-		signoff extract signoff/$$cell.toml $$cell -D merged= || exit 1; \
-		$(PYTHON) layout/merge.py $$cell || exit 1; \
+		$(PYTHON) layout/$$cell.py build/gds/$$cell.gds || { echo "layout error: layout/$$cell.py failed"; exit 1; }; \
+		signoff extract signoff/$$cell.toml $$cell -D merged= || { echo "layout error: extraction of $$cell failed"; exit 1; }; \
+		$(PYTHON) layout/merge.py $$cell || { echo "layout error: merge of $$cell failed"; exit 1; }; \
 	done
 
 # SIZING TABLES

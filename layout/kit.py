@@ -1,11 +1,14 @@
 """SG13G2 layers, rules and wiring figures, and the drawing helpers that every layout script shares."""
 
+import atexit
 import json
 import math
 import os
 import pathlib
 import re
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -302,6 +305,12 @@ def pcell(name, parameters, cell_name):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     import pya
+    if "sg13g2_pycell_lib" not in sys.modules:
+        # The kit's PyCell library writes each preprocessed module to NAME_pre.py in the temporary
+        # folder and removes it again, so two builds side by side (signoff's faults) remove each
+        # other's files. Each process takes a folder of its own.
+        tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
     layout = pya.Layout()

@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 import unittest.mock
 import pathlib
 import sys
@@ -263,6 +265,21 @@ class Drawing(unittest.TestCase):
         self.assertEqual(counts, {"via1": 4, "via2": 4})
         layers = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
         self.assertEqual(layers, {kit.METAL1, kit.METAL2, kit.METAL3, kit.VIA1, kit.VIA2})
+
+
+class KitPCells(unittest.TestCase):
+    def test_own_temporary_folder(self):
+        # the kit writes ntap1_code_pre.py to the temporary folder; a folder of that name stands in
+        # for another build's file, which would be removed under this one
+        with tempfile.TemporaryDirectory() as folder:
+            (pathlib.Path(folder) / "ntap1_code_pre.py").mkdir()
+            script = ("import sys; sys.path.insert(0, 'layout'); import kit; "
+                      "cell = kit.pcell('cmim', {'w': '5u', 'l': '5u'}, 'probe'); print(len(cell.polygons))")
+            done = subprocess.run([sys.executable, "-c", script], cwd=kit.ROOT, env=os.environ | {"TMPDIR": folder},
+                                  capture_output=True, text=True, timeout=120)
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            self.assertGreater(int(done.stdout.split()[-1]), 0)
+            self.assertEqual(sorted(path.name for path in pathlib.Path(folder).iterdir()), ["ntap1_code_pre.py"])
 
 
 if __name__ == "__main__":
