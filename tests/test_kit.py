@@ -271,9 +271,10 @@ class KitPCells(unittest.TestCase):
     def test_own_temporary_folder(self):
         # the kit writes ntap1_code_pre.py to the temporary folder; a folder of that name stands in
         # for another build's file, which would be removed under this one
-        with tempfile.TemporaryDirectory() as folder:
+        with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as build:
             (pathlib.Path(folder) / "ntap1_code_pre.py").mkdir()
-            script = ("import sys; sys.path.insert(0, 'layout'); import kit; "
+            script = ("import pathlib, sys; sys.path.insert(0, 'layout'); import kit; "
+                      f"kit.FIGURES_FOLDER = pathlib.Path({build!r}) / 'wiring'; "
                       "cell = kit.pcell('cmim', {'w': '5u', 'l': '5u'}, 'probe'); print(len(cell.polygons))")
             done = subprocess.run([sys.executable, "-c", script], cwd=kit.ROOT, env=os.environ | {"TMPDIR": folder},
                                   capture_output=True, text=True, timeout=120)
