@@ -126,6 +126,10 @@ def merge(devices):
                 value = NO_AREA
             device["parameters"][name] = f"{value:.6g}"
         device["parameters"]["ng"] = str(device.pop("fingers"))
+        # Magic writes pre_layout=0, which drops the cards' allowance for the gate's coupling to its
+        # own contacts and first metal. Magic puts back about a tenth of it, so the allowance is
+        # restored and Magic's gate couplings stay on top, about 10 % over.
+        device["parameters"]["pre_layout"] = "1"
     return merged
 
 
