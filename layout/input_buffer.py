@@ -86,7 +86,7 @@ def column(cell, cut, x, y0, y1, width=0.19):
     return count
 
 
-def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below):
+def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below, body):
     """PMOS fingers on one Activ strip: gates on a poly bar on one side, dummy gates tied on the other.
 
     Every gate whose net is not `bar_net` is a dummy, contacted on the far side and joined on Metal1
@@ -135,8 +135,12 @@ def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below):
         centre = gate_x(x0, row, index) + length / 2
         middle = (bar_inner + bar_outer) / 2
         box(cell, CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+    # the end diffusions run from the Activ ends to the first gates, the inner ones fill the pitch
+    lengths = [END] + [row["pitch"] - length] * (len(diffusions) - 2) + [END]
+    junctions = kit.row_junctions("sg13_lv_pmos", width, length, list(zip(diffusions, lengths)), gates, body)
     return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + width, "bar": (min(bar_inner, bar_outer),
-            max(bar_inner, bar_outer)), "bar_x": (low, high), "contacts": contacts, "gates": len(real)}
+            max(bar_inner, bar_outer)), "bar_x": (low, high), "contacts": contacts, "gates": len(real),
+            "junctions": junctions}
 
 
 def tie(cell, x0, x1, y0, y1, well):
@@ -227,7 +231,7 @@ def pair_half(top, side, gate_net, drain_net, source_net):
     length = row_length(row, len(gates))
     x0 = -PAIR_GAP - length if side < 0 else PAIR_GAP
     y0 = PAIR_Y
-    drawn = mos_row(top, x0, y0, row, gates, diffusions, gate_net, bar_below=True)
+    drawn = mos_row(top, x0, y0, row, gates, diffusions, gate_net, bar_below=True, body=source_net)
     x1, y1 = drawn["x1"], drawn["y1"]
 
     # BODY TIE AND WELL
@@ -276,7 +280,7 @@ def pair_half(top, side, gate_net, drain_net, source_net):
     edge_length = 2 * (well[2] - well[0] + well[3] - well[1])
     return {"x0": x0, "x1": x1, "drain_band": drain_band, "source_band": source_band, "bar": bar,
             "outer": outer, "well": kit.well(source_net, area, edge_length, SOURCE_VOLTS),
-            "currents": currents}
+            "currents": currents, "junctions": [drawn["junctions"]]}
 
 
 # HALF TAILS
@@ -305,8 +309,8 @@ def tails(top):
     lower_y = TAIL_Y
     channel = (lower_y + row["w"], lower_y + row["w"] + 2 * 0.8 + 2 * CHANNEL_BUS + 0.6)
     upper_y = channel[1]
-    lower = mos_row(top, x0, lower_y, row, lower_gates, lower_diffusions, "VBPI", bar_below=True)
-    upper = mos_row(top, x0, upper_y, row, upper_gates, upper_diffusions, "VBPI", bar_below=False)
+    lower = mos_row(top, x0, lower_y, row, lower_gates, lower_diffusions, "VBPI", bar_below=True, body="VDD")
+    upper = mos_row(top, x0, upper_y, row, upper_gates, upper_diffusions, "VBPI", bar_below=False, body="VDD")
     x1 = lower["x1"]
     buses = {"SOURCEP": (channel[1] - 0.8 - CHANNEL_BUS, channel[1] - 0.8),
              "SOURCEN": (channel[0] + 0.8, channel[0] + 0.8 + CHANNEL_BUS)}
@@ -399,7 +403,7 @@ def tails(top):
         kit.current("source bus SOURCEN", "metal3", HALF_MA, width=CHANNEL_BUS),
     ]
     return {"x0": x0, "x1": x1, "buses": buses, "drop_mv": drop_mv, "paths": paths, "currents": currents,
-            "bottom": ties[0][0]}
+            "bottom": ties[0][0], "junctions": [lower["junctions"], upper["junctions"]]}
 
 
 # DEGENERATION AND BYPASS
@@ -603,7 +607,12 @@ def main(path):
     library.add(top, *top.dependencies(True))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
-    figures = kit.write_figures("input_buffer", paths, currents, wells)
+    drawn = ({}, {})
+    for rows in (left["junctions"], right["junctions"], tail["junctions"]):
+        for row in rows:
+            kit.add_junctions(drawn, *row)
+    figures = kit.write_figures("input_buffer", paths, currents, wells, junctions=list(drawn[0].values()),
+                                diffusion=drawn[1])
     for total in totals:
         over = " OVER BUDGET" if total["ohm_max"] > total["budget_ohm"] else ""
         print(f"input_buffer: {total['name']}, both heads: {total['ohm_max']:.3f} ohm at maximum, "

@@ -186,13 +186,84 @@ def well(net, area_um2, edge_um, volts):
             "capacitance_ff": well_capacitance(area_um2, edge_um, volts)}
 
 
+# JUNCTIONS
+# A diffusion's area and its whole edge, gate edges included, as Magic and the schematics count
+# them. A diffusion between two gates is shared half and half by the fingers on either side.
+def row_junctions(model, finger_w, gate_l, stripes, gates, body):
+    """Drawn junctions of one Activ row: `stripes` is each diffusion's (net, length along the row)
+    in order and `gates` the gate net between each two of them.
+
+    Returns one entry a device (model, length, gate, body and pair of diffusion nets) and each net's
+    total.
+    """
+    if len(stripes) != len(gates) + 1 or not gates:
+        raise WiringError(f"a row of {len(gates)} gates needs {len(gates) + 1} diffusions, not {len(stripes)}")
+    devices, totals = {}, {}
+    for index, (net, length) in enumerate(stripes):
+        if length <= 0 or finger_w <= 0:
+            raise WiringError(f"bad diffusion {index} on {net}: {length} x {finger_w} um")
+        area, edge = length * finger_w, 2 * (length + finger_w)
+        total = totals.setdefault(net, {"area_um2": 0.0, "perimeter_um": 0.0})
+        total["area_um2"] += area
+        total["perimeter_um"] += edge
+        neighbours = [gate for gate in (index - 1, index) if 0 <= gate < len(gates)]
+        for gate in neighbours:
+            drain, source = stripes[gate][0], stripes[gate + 1][0]
+            key = (model, gates[gate], body, frozenset((drain, source)))
+            device = devices.setdefault(key, {"model": model, "nets": [drain, gates[gate], source, body],
+                                              "l": gate_l, "areas": {}, "edges": {}})
+            device["areas"][net] = device["areas"].get(net, 0.0) + area / len(neighbours)
+            device["edges"][net] = device["edges"].get(net, 0.0) + edge / len(neighbours)
+    return [junction(item["model"], item["l"], item["nets"], item["areas"], item["edges"])
+            for item in devices.values()], totals
+
+
+def junction(model, gate_l, nets, areas, edges):
+    """A device's drawn ad, as, pd and ps from its area and edge on each diffusion net; a device with
+    both diffusions on one net takes half of it on each side."""
+    drain, _, source, _ = nets
+    if drain == source:
+        ad = as_ = areas[drain] / 2
+        pd = ps = edges[drain] / 2
+    else:
+        ad, as_, pd, ps = areas[drain], areas[source], edges[drain], edges[source]
+    return {"model": model, "l_um": gate_l, "nets": list(nets), "ad_um2": ad, "as_um2": as_, "pd_um": pd,
+            "ps_um": ps}
+
+
+def add_junctions(collected, junctions, totals):
+    """Gather several rows' junctions into `collected` = (devices, totals); a device drawn in two
+    rows adds up."""
+    devices, sums = collected
+    for item in junctions:
+        key = (item["model"], item["l_um"], item["nets"][1], item["nets"][3],
+               frozenset((item["nets"][0], item["nets"][2])))
+        if key in devices:
+            known = devices[key]
+            flipped = known["nets"][0] != item["nets"][0]
+            for name, other in (("ad_um2", "as_um2"), ("as_um2", "ad_um2"), ("pd_um", "ps_um"), ("ps_um", "pd_um")):
+                known[other if flipped else name] += item[name]
+        else:
+            devices[key] = dict(item, nets=list(item["nets"]))
+    for net, total in totals.items():
+        known = sums.setdefault(net, {"area_um2": 0.0, "perimeter_um": 0.0})
+        known["area_um2"] += total["area_um2"]
+        known["perimeter_um"] += total["perimeter_um"]
+    return collected
+
+
 # FIGURES FILE
-def write_figures(cell, paths, currents, wells=(), folder=FIGURES_FOLDER):
-    """Write build/wiring/CELL.json and print every path and the worst current ratio."""
+def write_figures(cell, paths, currents, wells=(), folder=FIGURES_FOLDER, junctions=(), diffusion=None):
+    """Write build/wiring/CELL.json and print every path and the worst current ratio.
+
+    `junctions` holds each MOS's drawn junctions and `diffusion` each diffusion net's drawn total,
+    which layout/merge.py puts into the merged netlist and checks it against.
+    """
     if not currents:
         raise WiringError(f"{cell}: no strap or cut array listed")
     worst = max(currents, key=lambda item: item["ratio"])
     figures = {"cell": cell, "paths": list(paths), "currents": list(currents), "wells": list(wells),
+               "junctions": list(junctions), "diffusion": dict(diffusion or {}),
                "current_ratio": worst["ratio"]}
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,6 +307,14 @@ def read_figures(cell, folder=FIGURES_FOLDER):
         for item in figures["wells"]:
             if not item["capacitance_ff"] > 0 or not isinstance(item["net"], str):
                 raise WiringError(f"{file}: bad well")
+        for item in figures["junctions"]:
+            if item["model"] not in MOS_MODELS or len(item["nets"]) != 4 or not float(item["l_um"]) > 0:
+                raise WiringError(f"{file}: bad junction entry {item!r}")
+            if not all(float(item[name]) > 0 for name in ("ad_um2", "as_um2", "pd_um", "ps_um")):
+                raise WiringError(f"{file}: junction of {' '.join(item['nets'])} without area or edge")
+        for net, total in figures["diffusion"].items():
+            if not (float(total["area_um2"]) > 0 and float(total["perimeter_um"]) > 0):
+                raise WiringError(f"{file}: diffusion total of {net} without area or edge")
     except (KeyError, TypeError, ValueError) as error:
         raise WiringError(f"{file}: garbled ({error!r})") from None
     return figures

@@ -8,11 +8,11 @@ import sys
 import kit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SUMMED = ("w", "ad", "as", "pd", "ps")
+# Magic's junction areas are not kept (drawn_junctions), so of the fingers' sizes only w adds up
+JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-# the kit computes all four junctions from w and ng when as is at most 1e-50, so an area that is
-# truly zero is written as this
-NO_AREA = 1e-18
+# a diffusion net's junction total in the merged netlist against the drawing
+NODE_TOLERANCE = 0.05
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -87,7 +87,7 @@ def group_key(device):
     """Fingers in parallel: same model, gate, body, pair of diffusion nets and other parameters."""
     drain, gate, source, body = device["nets"]
     others = tuple(sorted((key, value) for key, value in device["parameters"].items()
-                          if key not in SUMMED and key != "ng"))
+                          if key not in JUNCTIONS and key not in ("w", "ng")))
     return device["model"], gate, body, frozenset((drain, source)), others
 
 
@@ -105,26 +105,18 @@ def merge(devices):
             raise MergeError(f"{device['name']}: m other than 1")
         key = group_key(device)
         if key not in groups:
+            parameters = {key: value for key, value in device["parameters"].items() if key not in JUNCTIONS}
             first = {"name": device["name"], "nets": list(device["nets"]), "model": device["model"],
-                     "parameters": dict(device["parameters"]), "sums": dict.fromkeys(SUMMED, 0.0),
-                     "fingers": 0}
+                     "parameters": parameters, "width": 0.0, "fingers": 0}
             groups[key] = first
             merged.append(first)
         group = groups[key]
-        flipped = device["nets"][0] != group["nets"][0]
-        for name in SUMMED:
-            value = number(device["parameters"].get(name, "0"))
-            group["sums"][SWAPPED.get(name, name) if flipped else name] += value
+        group["width"] += number(device["parameters"].get("w", "0"))
         group["fingers"] += int(number(device["parameters"].get("ng", "1")))
     for device in merged:
-        if "sums" not in device:
+        if "width" not in device:
             continue
-        sums = device.pop("sums")
-        for name in SUMMED:
-            value = sums[name]
-            if name in ("ad", "as") and value <= 1e-50:
-                value = NO_AREA
-            device["parameters"][name] = f"{value:.6g}"
+        device["parameters"]["w"] = f"{device.pop('width'):.6g}"
         device["parameters"]["ng"] = str(device.pop("fingers"))
         # Magic writes pre_layout=0, which drops the cards' allowance for the gate's coupling to its
         # own contacts and first metal. Magic puts back about a tenth of it, so the allowance is
@@ -133,13 +125,67 @@ def merge(devices):
     return merged
 
 
-def write(header, body, wells, cell):
+def drawn_junctions(devices, junctions, diffusion, cell):
+    """Each merged MOS takes its drawn ad, as, pd and ps in place of Magic's.
+
+    Magic hands the whole diffusion of a node that several fingers share to one finger, on top of
+    every finger's own share, so its areas are not used. Every MOS must have exactly one entry of its
+    model, length and nets, and every entry one MOS, and each diffusion net's total must then match
+    the drawing.
+    """
+    used = [0] * len(junctions)
+    totals = {}
+    for device in devices:
+        if device["model"] not in kit.MOS_MODELS:
+            continue
+        drain, gate, source, body = (net.lower() for net in device["nets"])
+        length = number(device["parameters"].get("l", "0")) * 1e6
+        found = []
+        for index, item in enumerate(junctions):
+            nets = [net.lower() for net in item["nets"]]
+            if (item["model"] == device["model"] and abs(item["l_um"] - length) < 1e-6
+                    and nets[1] == gate and nets[3] == body
+                    and sorted((nets[0], nets[2])) == sorted((drain, source))):
+                found.append(index)
+        if len(found) != 1:
+            raise MergeError(f"{cell}: {device['name']} {' '.join(device['nets'])} has "
+                             f"{len(found)} entries in the drawn junctions")
+        index = found[0]
+        used[index] += 1
+        item = junctions[index]
+        flipped = item["nets"][0].lower() != drain
+        values = {"ad": item["ad_um2"], "as": item["as_um2"], "pd": item["pd_um"], "ps": item["ps_um"]}
+        if flipped:
+            values = {SWAPPED[name]: value for name, value in values.items()}
+        for name in ("ad", "as"):
+            device["parameters"][name] = f"{values[name] * 1e-12:.6g}"
+        for name in ("pd", "ps"):
+            device["parameters"][name] = f"{values[name] * 1e-6:.6g}"
+        for net, area, edge in ((drain, values["ad"], values["pd"]), (source, values["as"], values["ps"])):
+            total = totals.setdefault(net, [0.0, 0.0])
+            total[0] += area
+            total[1] += edge
+    unused = [" ".join(junctions[index]["nets"]) for index, count in enumerate(used) if count != 1]
+    if unused:
+        raise MergeError(f"{cell}: drawn junctions of {', '.join(unused)} match no device or several")
+    drawn = {net.lower(): (item["area_um2"], item["perimeter_um"]) for net, item in diffusion.items()}
+    for net in sorted(set(totals) | set(drawn)):
+        merged, wanted = totals.get(net, (0.0, 0.0)), drawn.get(net, (0.0, 0.0))
+        for what, value, target in (("area", merged[0], wanted[0]), ("edge", merged[1], wanted[1])):
+            if abs(value - target) > NODE_TOLERANCE * target or target == 0:
+                raise MergeError(f"{cell}: junction {what} on {net} is {value:.4g} in the merged netlist "
+                                 f"against {target:.4g} drawn")
+
+
+def write(header, body, wells, cell, junctions=(), diffusion=None):
     """The merged subcircuit as text, every wire capacitor kept and each well added to VSS."""
     ports = header.split()[2:]
     if wells and "VSS" not in ports:
         raise MergeError(f"{cell}: no VSS port for the wells")
     devices = merge([item for item in body if isinstance(item, dict)])
-    lines = [f"* {cell}, extracted by Magic, parallel fingers merged by layout/merge.py", header]
+    drawn_junctions(devices, list(junctions), dict(diffusion or {}), cell)
+    lines = [f"* {cell}, extracted by Magic, parallel fingers merged and drawn junctions set by layout/merge.py",
+             header]
     for device in devices:
         parameters = " ".join(f"{key}={value}" for key, value in device["parameters"].items())
         lines.append(f"{device['name']} {' '.join(device['nets'])} {device['model']} {parameters}")
@@ -179,14 +225,15 @@ def main(arguments=None):
         if header.split()[1] != options.cell:
             raise MergeError(f"{extracted}: subcircuit {header.split()[1]}, not {options.cell}")
         figures = kit.read_figures(options.cell, folder=options.figures)
-        text, count = write(header, body, figures["wells"], options.cell)
+        text, count = write(header, body, figures["wells"], options.cell, figures["junctions"],
+                            figures["diffusion"])
     except (OSError, MergeError, kit.WiringError) as error:
         sys.exit(f"merge: {error}")
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     fingers = sum(1 for item in body if isinstance(item, dict))
     print(f"merge: {options.cell}: {fingers} extracted devices into {count}, "
-          f"{len(figures['wells'])} wells, {output}")
+          f"{len(figures['junctions'])} drawn junctions, {len(figures['wells'])} wells, {output}")
 
 
 if __name__ == "__main__":

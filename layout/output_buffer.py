@@ -340,6 +340,20 @@ def wiring(devices, load_ohm, counts, well):
     return paths, currents, wells
 
 
+def junctions():
+    """Each device's drawn junctions and each diffusion net's total. Every device is a row of its
+    own, with the drain on the inner odd diffusions."""
+    collected = ({}, {})
+    for drain, hold, out in (("DRAINP", "HOLDP", "OUTP"), ("DRAINN", "HOLDN", "OUTN")):
+        for model, size, gate, source, body in (("sg13_lv_pmos", FOLLOWER, hold, out, out),
+                                                 ("sg13_lv_nmos", FOOTER, "ENABLE", "VSS", "VSS")):
+            width, length = float(size["w"][:-1]) / int(size["ng"]), float(size["l"][:-1])
+            lengths = [FIRST_GATE if stripe in (0, STRIPES - 1) else PITCH - length for stripe in range(STRIPES)]
+            stripes = [(drain if stripe % 2 else source, extent) for stripe, extent in enumerate(lengths)]
+            kit.add_junctions(collected, *kit.row_junctions(model, width, length, stripes, [gate] * (STRIPES - 1), body))
+    return list(collected[0].values()), collected[1]
+
+
 def main(path):
     library = gdstk.Library("dobber_track", unit=1e-6, precision=5e-9)
     cells, load_ohm = devices()
@@ -364,7 +378,8 @@ def main(path):
     library.write_gds(path)
 
     paths, currents, wells = wiring(cells, load_ohm, halves[0].counts, well_figures(top))
-    figures = kit.write_figures("output_buffer", paths, currents, wells)
+    drawn, diffusion = junctions()
+    figures = kit.write_figures("output_buffer", paths, currents, wells, junctions=drawn, diffusion=diffusion)
     over = [item["name"] for item in figures["paths"]
             if item["budget_ohm"] is not None and item["ohm_max"] > item["budget_ohm"]]
     if over or figures["current_ratio"] > 1:

@@ -23,6 +23,7 @@ CONTACT = 0.16
 CONTACT_PITCH = 0.345
 CONTACTS = int((FINGER_W - 0.14 - CONTACT) / CONTACT_PITCH) + 1
 STRIPE_W = 0.21  # wide enough for a Via1 column
+DIFFUSIONS = ["hold", "hold", "switch", "hold", "switch", "hold", "dummy", "hold", "dummy", "hold", "hold"]
 SWITCH_STRIPES = {"hold": (1, 3, 5), "buffer": (2, 4)}
 
 # BUFFER STRAPS AND PLATES
@@ -152,9 +153,8 @@ class Half:
         top.add(gdstk.Reference(cap, (self.at(ROW_LENGTH / 2) - CAP_SIDE / 2, CAP_Y)))
 
         # DIFFUSION NETS
-        nets = ["hold", "hold", "switch", "hold", "switch", "hold", "dummy", "hold", "dummy", "hold", "hold"]
         via1 = via2 = 0
-        for stripe, net in enumerate(nets):
+        for stripe, net in enumerate(DIFFUSIONS):
             x = self.stripe_x(stripe)
             if net == "hold":
                 box(top, METAL1, x - STRIPE_W / 2, FINGER_W, x + STRIPE_W / 2, HOLD_Y[0])
@@ -294,6 +294,19 @@ PHI_MA = 1.22  # into the core's PHI pin, both switches' gates
 PHIB_MA = 0.65  # into the core's PHIB pin, four charge dummy gates
 
 
+def junctions(halves):
+    """Each device's drawn junctions and each diffusion net's total, from both halves' rows."""
+    collected = ({}, {})
+    # the end diffusions run 0.34 um from the Activ end to the gate, the inner ones fill the pitch
+    lengths = [0.34 if index in (0, FINGERS) else PITCH - GATE_L for index in range(FINGERS + 1)]
+    gates = ["PHIB"] + ["PHI"] * 4 + ["VSS"] * 4 + ["PHIB"]
+    for half in halves:
+        nets = {"hold": half.hold, **half.buffers}
+        stripes = [(nets[role], length) for role, length in zip(DIFFUSIONS, lengths)]
+        kit.add_junctions(collected, *kit.row_junctions("sg13_lv_nmos", FINGER_W, GATE_L, stripes, gates, "VSS"))
+    return list(collected[0].values()), collected[1]
+
+
 def figures(halves, return_counts):
     paths, currents = [], []
     for half in halves:
@@ -413,7 +426,8 @@ def main(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     paths, currents = figures(halves, return_counts)
-    kit.write_figures("sampler", paths, currents)
+    devices, diffusion = junctions(halves)
+    kit.write_figures("sampler", paths, currents, junctions=devices, diffusion=diffusion)
 
 
 if __name__ == "__main__":

@@ -86,6 +86,74 @@ class Wells(unittest.TestCase):
             kit.well_capacitance(0, 10, 0.5)
 
 
+class Junctions(unittest.TestCase):
+    # one half of the sampler core: charge dummy, four switch fingers, four dummy fingers, charge dummy
+    ROLES = ["HOLD", "HOLD", "BUFP", "HOLD", "BUFP", "HOLD", "BUFN", "HOLD", "BUFN", "HOLD", "HOLD"]
+    GATES = ["PHIB"] + ["PHI"] * 4 + ["VSS"] * 4 + ["PHIB"]
+
+    def drawn(self, roles=ROLES, gates=GATES):
+        lengths = [0.34] + [0.38] * (len(roles) - 2) + [0.34]
+        return kit.row_junctions("sg13_lv_nmos", 10, 0.13, list(zip(roles, lengths)), gates, "VSS")
+
+    def row(self):
+        junctions, totals = self.drawn()
+        return {item["nets"][1]: item for item in junctions}, totals
+
+    def test_core_half(self):
+        devices, totals = self.row()
+        switch = devices["PHI"]
+        self.assertEqual(sorted((switch["nets"][0], switch["nets"][2])), ["BUFP", "HOLD"])
+        for name in ("ad_um2", "as_um2"):
+            self.assertAlmostEqual(switch[name], 7.6)
+        self.assertAlmostEqual(switch["pd_um"], 41.52)
+        # the charge dummy owns both outer diffusions and half of each inner one beside them
+        charge = devices["PHIB"]
+        self.assertAlmostEqual(charge["ad_um2"] + charge["as_um2"], 2 * 3.4 + 2 * 1.9)
+        self.assertAlmostEqual(charge["ad_um2"], charge["as_um2"])
+        self.assertAlmostEqual(totals["HOLD"]["area_um2"], 25.8)
+        self.assertAlmostEqual(totals["BUFP"]["perimeter_um"], 2 * 2 * 10.38)
+
+    def test_shares_add_up_to_the_totals(self):
+        devices, totals = self.row()
+        for net in ("HOLD", "BUFP", "BUFN"):
+            area = sum(item["ad_um2"] * (item["nets"][0] == net) + item["as_um2"] * (item["nets"][2] == net)
+                       for item in devices.values())
+            self.assertAlmostEqual(area, totals[net]["area_um2"])
+
+    def test_rows_add_in_either_orientation(self):
+        collected = ({}, {})
+        kit.add_junctions(collected, *self.drawn())
+        kit.add_junctions(collected, *self.drawn(self.ROLES[::-1], self.GATES[::-1]))
+        switch = [item for item in collected[0].values() if item["nets"][1] == "PHI"][0]
+        self.assertAlmostEqual(switch["ad_um2"], 15.2)
+        self.assertAlmostEqual(switch["as_um2"], 15.2)
+        self.assertAlmostEqual(collected[1]["HOLD"]["area_um2"], 51.6)
+
+    def test_unequal_diffusions_stay_on_their_sides(self):
+        junctions, _ = kit.row_junctions("sg13_lv_pmos", 5, 0.13, [("S", 0.34), ("D", 0.5)], ["G"], "S")
+        self.assertAlmostEqual(junctions[0]["ad_um2"], 1.7)
+        self.assertAlmostEqual(junctions[0]["as_um2"], 2.5)
+        junctions, _ = kit.row_junctions("sg13_lv_pmos", 5, 0.13, [("D", 0.5), ("S", 0.34)], ["G"], "S")
+        self.assertAlmostEqual(junctions[0]["ad_um2"], 2.5)
+        self.assertAlmostEqual(junctions[0]["as_um2"], 1.7)
+
+    def test_bad_rows_fail(self):
+        with self.assertRaises(kit.WiringError):
+            kit.row_junctions("sg13_lv_nmos", 10, 0.13, [("A", 0.34), ("B", 0.34)], ["G", "G"], "VSS")
+        with self.assertRaises(kit.WiringError):
+            kit.row_junctions("sg13_lv_nmos", 10, 0.13, [("A", 0.34), ("B", 0)], ["G"], "VSS")
+
+    def test_garbled_entry_fails_on_reading(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        junctions, totals = self.row()
+        bad = dict(list(junctions.values())[0], ad_um2=0)
+        with unittest.mock.patch("builtins.print"):
+            kit.write_figures("sampler", [], [kit.current("a", "metal2", 0.3, width=0.5)], folder=folder,
+                              junctions=[bad], diffusion=totals)
+        with self.assertRaises(kit.WiringError):
+            kit.read_figures("sampler", folder=folder)
+
+
 class Figures(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())

@@ -25,14 +25,34 @@ def devices(text):
     return found
 
 
+def drawn(*rows):
+    collected = ({}, {})
+    for row in rows:
+        kit.add_junctions(collected, *kit.row_junctions(*row))
+    return list(collected[0].values()), collected[1]
+
+
+# merge_fingers.spice as drawn: the switch's four fingers in a row of its own, then one finger
+# each of the three devices that stay apart
+FINGERS = drawn(("sg13_lv_nmos", 10, 0.13, [("B", 0.34), ("A", 0.38), ("B", 0.38), ("A", 0.38), ("B", 0.34)],
+                 ["G"] * 4, "VSS"),
+                ("sg13_lv_nmos", 10, 0.13, [("A", 0.34), ("OTHER", 0.34)], ["G"], "VSS"),
+                ("sg13_lv_nmos", 10, 0.2, [("A", 0.34), ("B", 0.34)], ["G"], "VSS"),
+                ("sg13_lv_pmos", 10, 0.13, [("A", 0.34), ("B", 0.34)], ["G"], "VSS"))
+# merge_lumped.spice as drawn: two fingers, both outer diffusions and the shared one on HOLD
+LUMPED = drawn(("sg13_lv_nmos", 10, 0.13, [("HOLD", 0.34), ("HOLD", 0.38), ("HOLD", 0.34)], ["PHIB"] * 2, "VSS"))
+
+
 class Merge(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
 
-    def run_merge(self, case, wells=()):
+    def run_merge(self, case, wells=(), junctions=None, diffusion=None):
+        if junctions is None:
+            junctions, diffusion = FINGERS
         with contextlib.redirect_stdout(io.StringIO()):
             kit.write_figures("cell", [], [kit.current("strap", "metal2", 0.1, width=1.0)], wells,
-                              folder=self.folder)
+                              folder=self.folder, junctions=junctions, diffusion=diffusion)
             merge.main(["cell", "--extracted", str(CASES / case), "--figures", str(self.folder),
                         "--output", str(self.folder / "merged.spice")])
         return (self.folder / "merged.spice").read_text()
@@ -44,12 +64,64 @@ class Merge(unittest.TestCase):
         self.assertEqual(model, "sg13_lv_nmos")
         self.assertAlmostEqual(values["w"], 40e-6)
         self.assertEqual(values["ng"], 4)
-        # X1 and X3 are flipped, so their source areas add to the drain
-        self.assertAlmostEqual(values["ad"], 2 * 1e-12 + 2 * 4e-12)
-        self.assertAlmostEqual(values["as"], 2 * 2e-12 + 2 * 3e-12)
-        self.assertAlmostEqual(values["pd"], 2 * 10e-6 + 2 * 40e-6)
-        self.assertAlmostEqual(values["ps"], 2 * 20e-6 + 2 * 30e-6)
         self.assertAlmostEqual(values["l"], 0.13e-6)
+
+    def test_drawn_junctions_replace_magic(self):
+        # drawn: A on the two inner diffusions, B on the middle one and both ends
+        values = devices(self.run_merge("merge_fingers.spice"))["X0"][2]
+        self.assertAlmostEqual(values["ad"], 2 * 0.38 * 10e-12)
+        self.assertAlmostEqual(values["as"], (0.38 + 2 * 0.34) * 10e-12)
+        self.assertAlmostEqual(values["pd"], 2 * 2 * (0.38 + 10) * 1e-6)
+        self.assertAlmostEqual(values["ps"], (2 * (0.38 + 10) + 2 * 2 * (0.34 + 10)) * 1e-6)
+
+    def test_drawn_junctions_follow_the_orientation(self):
+        # the same row listed from B's side gives the same netlist
+        junctions, diffusion = FINGERS
+        flipped = [dict(item, nets=[item["nets"][2], item["nets"][1], item["nets"][0], item["nets"][3]],
+                        ad_um2=item["as_um2"], as_um2=item["ad_um2"], pd_um=item["ps_um"], ps_um=item["pd_um"])
+                   for item in junctions]
+        self.assertEqual(self.run_merge("merge_fingers.spice", junctions=flipped, diffusion=diffusion),
+                         self.run_merge("merge_fingers.spice"))
+
+    def test_every_mos_carries_the_allowance(self):
+        text = self.run_merge("merge_fingers.spice")
+        for name, (nets, model, values) in devices(text).items():
+            if model in kit.MOS_MODELS:
+                self.assertEqual(values["pre_layout"], 1, name)
+        self.assertNotIn("pre_layout=0", text)
+
+    def test_lumped_node_gets_its_drawn_junctions(self):
+        values = devices(self.run_merge("merge_lumped.spice", junctions=LUMPED[0], diffusion=LUMPED[1]))["X0"][2]
+        self.assertEqual(values["ng"], 2)
+        drawn = (2 * 0.34 + 0.38) * 10e-12
+        self.assertAlmostEqual(values["ad"] + values["as"], drawn)
+        self.assertAlmostEqual(values["ad"], values["as"])
+        self.assertLess(values["as"], 28.494e-12 / 4)
+
+    def test_device_missing_from_the_figures_fails(self):
+        junctions, diffusion = FINGERS
+        for missing in range(len(junctions)):
+            with self.subTest(missing=missing), self.assertRaises(SystemExit):
+                self.run_merge("merge_fingers.spice", junctions=junctions[:missing] + junctions[missing + 1:],
+                               diffusion=diffusion)
+
+    def test_entry_matching_no_device_fails(self):
+        junctions, diffusion = FINGERS
+        stray = kit.junction("sg13_lv_nmos", 0.13, ["A", "NOWHERE", "B", "VSS"], {"A": 1.0, "B": 1.0},
+                             {"A": 4.0, "B": 4.0})
+        with self.assertRaises(SystemExit):
+            self.run_merge("merge_fingers.spice", junctions=junctions + [stray], diffusion=diffusion)
+
+    def test_node_total_off_the_drawing_fails(self):
+        junctions, diffusion = FINGERS
+        for net, scale in (("A", 1.06), ("A", 0.94), ("OTHER", 1.06)):
+            changed = {name: dict(total) for name, total in diffusion.items()}
+            changed[net]["area_um2"] *= scale
+            with self.subTest(net=net, scale=scale), self.assertRaises(SystemExit):
+                self.run_merge("merge_fingers.spice", junctions=junctions, diffusion=changed)
+        changed = {name: dict(total) for name, total in diffusion.items()}
+        changed["A"]["area_um2"] *= 1.04
+        self.run_merge("merge_fingers.spice", junctions=junctions, diffusion=changed)
 
     def test_other_nets_length_and_model_stay_apart(self):
         found = devices(self.run_merge("merge_fingers.spice"))
@@ -65,15 +137,6 @@ class Merge(unittest.TestCase):
         text = self.run_merge("merge_fingers.spice")
         self.assertIn("Cw0 A B 4.6354e-16", text)
         self.assertIn("Cw1 A VSS 1.2f", text)
-
-    def test_zero_area_stays_zero(self):
-        # the kit would give a device with as=0 its own junctions from w and ng
-        nets, _, values = devices(self.run_merge("merge_zero_area.spice"))["X0"]
-        self.assertEqual(values["ng"], 2)
-        for name in ("as", "ad"):
-            self.assertGreater(values[name], 1e-50)
-            self.assertLess(values[name], 1e-17)
-        self.assertEqual(values["ps"], 0)
 
     def test_wells_added(self):
         wells = [kit.well("A", 90, 39, 0.86), kit.well("B", 205, 79, 0.84)]
