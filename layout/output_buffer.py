@@ -91,6 +91,9 @@ class Half:
         self.side = side
         self.devices = devices
         self.counts = {}
+        self.nets = dict(zip(("hold", "out", "drain"), ("HOLDP", "OUTP", "DRAINP") if side < 0 else
+                             ("HOLDN", "OUTN", "DRAINN")))
+        self.rows = []  # model, size, gate, source and body of each device drawn
 
     def x(self, local):
         return -self.side * local
@@ -128,6 +131,7 @@ class Half:
     def follower(self):
         # DEVICE AND WELL
         self.place("follower", DEVICE_X, 0)
+        self.rows.append(("sg13_lv_pmos", FOLLOWER, self.nets["hold"], self.nets["out"], self.nets["out"]))
         self.box(kit.NWELL, *WELL)
         self.box(kit.ACTIV, *TIE)
         x0, y0, x1, y1 = TIE
@@ -174,6 +178,7 @@ class Half:
 
     def footer(self):
         self.place("footer", DEVICE_X, FOOTER_Y)
+        self.rows.append(("sg13_lv_nmos", FOOTER, "ENABLE", "VSS", "VSS"))
 
         # SOURCE
         for stripe in range(0, STRIPES, 2):
@@ -340,16 +345,15 @@ def wiring(devices, load_ohm, counts, well):
     return paths, currents, wells
 
 
-def junctions():
-    """Each device's drawn junctions and each diffusion net's total. Every device is a row of its
+def junctions(halves):
+    """Each drawn device's junctions and each diffusion net's total. Every device is a row of its
     own, with the drain on the inner odd diffusions."""
     collected = ({}, {})
-    for drain, hold, out in (("DRAINP", "HOLDP", "OUTP"), ("DRAINN", "HOLDN", "OUTN")):
-        for model, size, gate, source, body in (("sg13_lv_pmos", FOLLOWER, hold, out, out),
-                                                 ("sg13_lv_nmos", FOOTER, "ENABLE", "VSS", "VSS")):
+    for half in halves:
+        for model, size, gate, source, body in half.rows:
             width, length = float(size["w"][:-1]) / int(size["ng"]), float(size["l"][:-1])
             lengths = [FIRST_GATE if stripe in (0, STRIPES - 1) else PITCH - length for stripe in range(STRIPES)]
-            stripes = [(drain if stripe % 2 else source, extent) for stripe, extent in enumerate(lengths)]
+            stripes = [(half.nets["drain"] if stripe % 2 else source, extent) for stripe, extent in enumerate(lengths)]
             kit.add_junctions(collected, *kit.row_junctions(model, width, length, stripes, [gate] * (STRIPES - 1), body))
     return list(collected[0].values()), collected[1]
 
@@ -378,7 +382,7 @@ def main(path):
     library.write_gds(path)
 
     paths, currents, wells = wiring(cells, load_ohm, halves[0].counts, well_figures(top))
-    drawn, diffusion = junctions()
+    drawn, diffusion = junctions(halves)
     figures = kit.write_figures("output_buffer", paths, currents, wells, junctions=drawn, diffusion=diffusion)
     over = [item["name"] for item in figures["paths"]
             if item["budget_ohm"] is not None and item["ohm_max"] > item["budget_ohm"]]
