@@ -33,8 +33,19 @@ xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 xdut vdd 0 enable inp inn clk ibias outp outn track_hold
 
+* SAVED NETS
+* the rail check's nets of measure/wake.py alone, because every node of the models made a raw file of
+* about 140 MB a corner
+.save v(enable) v(inp) v(inn) v(clk) v(ibias) v(outp) v(outn) v(xdut.vbpi) v(xdut.bufp_driver)
++ v(xdut.bufn_driver) v(xdut.bufp) v(xdut.bufn) v(xdut.phi_driver) v(xdut.phib_driver) v(xdut.phi)
++ v(xdut.phib) v(xdut.holdp) v(xdut.holdn) v(xdut.holdp_follower) v(xdut.holdn_follower)
++ v(xdut.outp_follower) v(xdut.outn_follower) v(xdut.xbias.enableb) v(xdut.xbias.reference)
++ v(xdut.xbias.nbias) v(xdut.xinput.centre) v(xdut.xinput.sourcep) v(xdut.xinput.sourcen)
++ v(xdut.xclock.disable) v(xdut.xclock.clkb) v(xdut.xclock.stack) v(xdut.xclock.phione)
++ v(xdut.xclock.phitwo) v(xdut.xclock.phibpass) v(xdut.xclock.phibone) v(xdut.xoutput.drainp)
++ v(xdut.xoutput.drainn)
+
 .control
-* every net is kept for the rail check, which reads the raw file
 set filetype=binary
 tran 1p 118n 0 2p
 write wake.raw

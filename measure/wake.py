@@ -4,9 +4,21 @@ import numpy
 
 from measure import MeasureError, sampling
 
-# top-level nets of the IP in the benches; every other net of the IP sits under its instance
+# RAIL CHECK NETS
+# Every net that the schematics name, flattened as the wake bench saves them. Magic's floating metal
+# islands and the kit devices' own nodes are left out.
 PINS = ("enable", "inp", "inn", "clk", "ibias", "outp", "outn")
 INSTANCE = "xdut."
+INNER_NETS = (
+    "vbpi", "bufp_driver", "bufn_driver", "bufp", "bufn", "phi_driver", "phib_driver", "phi", "phib",
+    "holdp", "holdn", "holdp_follower", "holdn_follower", "outp_follower", "outn_follower",
+    "xbias.enableb", "xbias.reference", "xbias.nbias",
+    "xinput.centre", "xinput.sourcep", "xinput.sourcen",
+    "xclock.disable", "xclock.clkb", "xclock.stack", "xclock.phione", "xclock.phitwo", "xclock.phibpass",
+    "xclock.phibone",
+    "xoutput.drainp", "xoutput.drainn",
+)
+RAIL_NETS = PINS + tuple(INSTANCE + name for name in INNER_NETS)
 
 
 def settling(instants, samples, start, band, span):
@@ -39,26 +51,20 @@ def wake_up(time, enable, clock, output, vdd, delay, band, span):
     return settling(instants, samples, start, band, span), instants, samples, start, stop
 
 
-def is_net(name):
-    """True for a net of the IP, and not a model's internal or thermal node."""
-    if "#" in name or name.endswith(".dt"):
-        return False
-    return name in PINS or name.startswith(INSTANCE)
-
-
-def beyond_rails(vectors, vdd, start, stop):
-    """The largest rise above VDD and dip below VSS of any net of the IP over [start, stop), with the nets."""
+def beyond_rails(vectors, vdd, start, stop, nets=RAIL_NETS):
+    """The largest rise above VDD and dip below VSS of any of `nets` over [start, stop), with the nets."""
+    if not nets:
+        raise MeasureError("no net to check")
+    missing = [name for name in nets if vectors.get(name, ("",))[0] != "voltage"]
+    if missing:
+        raise MeasureError(f"no voltage of {', '.join(missing)} in the raw file")
     time = vectors["time"][1]
     inside = (time >= start) & (time < stop)
     if numpy.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two points between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     above, below = (-numpy.inf, None), (-numpy.inf, None)
-    for name, (kind, values) in vectors.items():
-        if kind != "voltage" or not is_net(name):
-            continue
-        window = values[inside]
+    for name in nets:
+        window = vectors[name][1][inside]
         above = max(above, (float(window.max()) - vdd, name), key=lambda pair: pair[0])
         below = max(below, (-float(window.min()), name), key=lambda pair: pair[0])
-    if above[1] is None:
-        raise MeasureError("no net of the IP in the raw file")
     return above, below

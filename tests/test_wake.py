@@ -1,5 +1,6 @@
 import contextlib
 import io
+import itertools
 import math
 import pathlib
 import tempfile
@@ -9,6 +10,7 @@ import numpy
 
 from measure import MeasureError, post, raw, wake
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
 VDD = 1.2
 
@@ -122,6 +124,8 @@ class RawTest(unittest.TestCase):
 
 
 class RailsTest(unittest.TestCase):
+    NETS = ("xdut.phi", "xdut.phib", "outp")
+
     def vectors(self, first, second):
         time = numpy.linspace(0, 10e-9, 101)
         bump = numpy.where((time > 4e-9) & (time < 6e-9), 1.0, 0.0)
@@ -137,31 +141,104 @@ class RailsTest(unittest.TestCase):
         }
 
     def test_largest_net_both_orders(self):
-        (above, net), (below, low_net) = wake.beyond_rails(self.vectors(0.12, 0.05), VDD, 0, 10e-9)
+        (above, net), (below, low_net) = wake.beyond_rails(self.vectors(0.12, 0.05), VDD, 0, 10e-9, self.NETS)
         self.assertAlmostEqual(above, 0.12)
         self.assertEqual(net, "xdut.phi")
         self.assertAlmostEqual(below, 0.05)
         self.assertEqual(low_net, "xdut.phib")
-        (above, net), _ = wake.beyond_rails(self.vectors(0.05, 0.12), VDD, 0, 10e-9)
+        (above, net), _ = wake.beyond_rails(self.vectors(0.05, 0.12), VDD, 0, 10e-9, self.NETS)
         self.assertAlmostEqual(above, 0.12)
         self.assertEqual(net, "outp")
 
+    def test_unlisted_vectors_are_left_out(self):
+        # the bench's source, a model node and a thermal node all go higher than any listed net
+        (above, net), _ = wake.beyond_rails(self.vectors(0.12, 0.05), VDD, 0, 10e-9, self.NETS)
+        self.assertAlmostEqual(above, 0.12)
+        self.assertEqual(net, "xdut.phi")
+
     def test_window_outside_the_bump(self):
-        (above, _), (below, _) = wake.beyond_rails(self.vectors(0.12, 0.05), VDD, 0, 3e-9)
+        (above, _), (below, _) = wake.beyond_rails(self.vectors(0.12, 0.05), VDD, 0, 3e-9, self.NETS)
         self.assertAlmostEqual(above, 0.0)
         self.assertAlmostEqual(below, 0.0)
 
-    def test_no_net_or_empty_window_fails(self):
+    def test_empty_window_fails(self):
+        with self.assertRaises(MeasureError):
+            wake.beyond_rails(self.vectors(0.1, 0.1), VDD, 20e-9, 30e-9, self.NETS)
+
+    def test_missing_or_unlisted_net_fails(self):
         vectors = self.vectors(0.1, 0.1)
+        for nets in ((), ("xdut.phi", "xdut.holdp"), ("xdut.phi", "vsupply#branch")):
+            with self.subTest(nets=nets), self.assertRaises(MeasureError):
+                wake.beyond_rails(vectors, VDD, 0, 10e-9, nets)
+
+    def test_default_list_needs_every_net(self):
+        time = numpy.linspace(0, 10e-9, 101)
+        vectors = {"time": ("time", time)}
+        vectors.update({name: ("voltage", numpy.full_like(time, 0.5)) for name in wake.RAIL_NETS})
+        vectors["xdut.xclock.clkb"] = ("voltage", numpy.where(time > 5e-9, -0.14, 0.5))
+        _, (below, net) = wake.beyond_rails(vectors, VDD, 0, 10e-9)
+        self.assertAlmostEqual(below, 0.14)
+        self.assertEqual(net, "xdut.xclock.clkb")
+        del vectors["xdut.xoutput.drainn"]
         with self.assertRaises(MeasureError):
-            wake.beyond_rails(vectors, VDD, 20e-9, 30e-9)
-        only_bench = {name: vectors[name] for name in ("time", "sourcep")}
-        with self.assertRaises(MeasureError):
-            wake.beyond_rails(only_bench, VDD, 0, 10e-9)
+            wake.beyond_rails(vectors, VDD, 0, 10e-9)
+
+
+def subcircuits():
+    """{name: (ports, [(instance, nodes, model)])} of every subcircuit in circuit/."""
+    found = {}
+    current = None
+    for path in sorted((ROOT / "circuit").glob("*.spice")):
+        for line in path.read_text().splitlines():
+            words = line.lower().split()
+            words = list(itertools.takewhile(lambda word: "=" not in word, words))
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current and words[0].startswith("x"):
+                found[current][1].append((words[0], words[1:-1], words[-1]))
+    return found
+
+
+def flattened_nets(cells, name, prefix, ports):
+    """Every net of subcircuit `name` and those below it, as ngspice names them in a flat run."""
+    formal, instances = cells[name]
+    mapping = dict(zip(formal, ports))
+    nets = set()
+    for instance, nodes, model in instances:
+        actual = [mapping.get(node, prefix + node) for node in nodes]
+        nets.update(actual)
+        if model in cells:
+            nets |= flattened_nets(cells, model, f"{prefix}{instance}.", actual)
+    return nets
+
+
+class DeckTest(unittest.TestCase):
+    def deck(self):
+        return (ROOT / "benches" / "wake.sp").read_text().lower().replace("\n+", " ")
+
+    def test_deck_saves_the_listed_nets(self):
+        saved = [line for line in self.deck().splitlines() if line.startswith(".save")]
+        self.assertEqual(len(saved), 1)
+        names = saved[0].split()[1:]
+        self.assertTrue(all(name.startswith("v(") and name.endswith(")") for name in names))
+        self.assertEqual(sorted(name[2:-1] for name in names), sorted(wake.RAIL_NETS))
+
+    def test_list_holds_every_net_of_the_schematics(self):
+        instance = [line.split() for line in self.deck().splitlines() if line.startswith(wake.INSTANCE[:-1] + " ")]
+        self.assertEqual(len(instance), 1)
+        *ports, top = instance[0][1:]
+        nets = flattened_nets(subcircuits(), top, wake.INSTANCE, ports) - {"vdd", "0"}
+        self.assertIn("xdut.xclock.clkb", nets)
+        self.assertEqual(sorted(nets), sorted(wake.RAIL_NETS))
 
 
 class WakeJobTest(unittest.TestCase):
-    def write_run(self, folder, fall=50e-9, end=52e-9):
+    def write_run(self, folder, fall=50e-9, end=52e-9, dropped=()):
         time = numpy.arange(0, end, 1e-12)
         signal = enable(time, 2e-9, fall)
         phi = clock(time, 2.1e-9)
@@ -173,10 +250,11 @@ class WakeJobTest(unittest.TestCase):
         sparse = time[::20]
         hold = numpy.where(sparse < 2.05e-9, 0.02, 0.25)
         overshoot = numpy.where((sparse > 2.89e-9) & (sparse < 2.94e-9), 0.08, 0.0)
-        write_raw(pathlib.Path(folder) / "wake.raw",
-                  ["time", "enable", "xdut.phi", "xdut.holdp", "xdut.holdn"],
-                  ["time", "voltage", "voltage", "voltage", "voltage"],
-                  [sparse, enable(sparse, 2e-9, fall), clock(sparse, 2.1e-9) + overshoot, hold, -hold])
+        nets = {name: numpy.full_like(sparse, 0.5) for name in wake.RAIL_NETS if name not in dropped}
+        nets.update({"enable": enable(sparse, 2e-9, fall), "xdut.phi": clock(sparse, 2.1e-9) + overshoot,
+                     "xdut.holdp": hold, "xdut.holdn": -hold})
+        write_raw(pathlib.Path(folder) / "wake.raw", ["time", *nets], ["time"] + ["voltage"] * len(nets),
+                  [sparse, *nets.values()])
 
     def run_job(self, folder):
         output = io.StringIO()
@@ -202,6 +280,9 @@ class WakeJobTest(unittest.TestCase):
             self.assertEqual(self.run_job(folder)[0], 1)
         with tempfile.TemporaryDirectory() as folder:
             self.write_run(folder, fall=80e-9)
+            self.assertEqual(self.run_job(folder)[0], 1)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, dropped=("xdut.xclock.clkb",))
             self.assertEqual(self.run_job(folder)[0], 1)
 
 
