@@ -17,16 +17,24 @@ rsourcen SOURCEN INN 50
 
 * BLOCKS UNDER TEST
 xbias VDD 0 VDD IBIAS VBPI bias
-xinput VDDINPUT 0 INP INN VBPI BUFP BUFN input_buffer
+xinput VDDINPUT 0 INP INN VBPI BUFP_DRIVER BUFN_DRIVER input_buffer
 
 * SAMPLER IN TRACK
-* ideal sources hold PHI and PHIB in place of the clock driver
+* Ideal sources hold PHI and PHIB in place of the clock driver. The top level's BUF wires feed it,
+* and BUF is read at the core's end.
+xwirebufp BUFP_DRIVER BUFP 0 metal3_wire length=20 width=2
+xwirebufn BUFN_DRIVER BUFN 0 metal3_wire length=20 width=2
 vphi PHI 0 {vdd}
 vphib PHIB 0 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
 
 * OUTPUT BUFFER AND NEXT STAGE
-xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
+* through the top level's HOLD and OUT wires
+xwireholdp HOLDP HOLDP_FOLLOWER 0 metal3_wire length=10 width=0.3
+xwireholdn HOLDN HOLDN_FOLLOWER 0 metal3_wire length=10 width=0.3
+xoutput VDD 0 VDD HOLDP_FOLLOWER HOLDN_FOLLOWER OUTP_FOLLOWER OUTN_FOLLOWER output_buffer
+xwireoutp OUTP_FOLLOWER OUTP 0 metal3_wire length=50 width=1
+xwireoutn OUTN_FOLLOWER OUTN 0 metal3_wire length=50 width=1
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 

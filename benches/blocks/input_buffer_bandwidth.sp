@@ -1,8 +1,11 @@
 Input buffer alone: bandwidth from the 50 ohm source to BUF, loaded by the sampler in track and the followers
 
-.include ../../circuit/bias.spice
+* ngspice keeps the first definition of a subcircuit and ignores the later ones with a warning, so
+* the merged core and followers must come ahead of track_hold.spice, whose schematic copies they
+* then replace. track_hold.spice gives the bias and the top level's wires.
 .include ../../build/merged/output_buffer.spice
 .include ../../build/merged/sampler.spice
+.include ../../circuit/track_hold.spice
 
 * SUPPLY AND REFERENCE
 vsupply VDD 0 {vdd}
@@ -16,14 +19,21 @@ vsourcen SOURCEN 0 dc 0.15 ac -0.5
 rsourcep SOURCEP INP 50
 rsourcen SOURCEN INN 50
 
-xinput VDD 0 INP INN VBPI BUFP BUFN input_buffer
+xinput VDD 0 INP INN VBPI BUFP_DRIVER BUFN_DRIVER input_buffer
 
 * LOAD
-* the drawn core and followers, the core in track and the followers into 100 fF
+* The drawn core and followers, the core in track and the followers into 100 fF, through the top
+* level's BUF, HOLD and OUT wires. BUF is read at the core's end.
+xwirebufp BUFP_DRIVER BUFP 0 metal3_wire length=20 width=2
+xwirebufn BUFN_DRIVER BUFN 0 metal3_wire length=20 width=2
 vphi PHI 0 {vdd}
 vphib PHIB 0 0
 xsampler 0 PHI PHIB BUFP BUFN HOLDP HOLDN sampler
-xoutput VDD 0 VDD HOLDP HOLDN OUTP OUTN output_buffer
+xwireholdp HOLDP HOLDP_FOLLOWER 0 metal3_wire length=10 width=0.3
+xwireholdn HOLDN HOLDN_FOLLOWER 0 metal3_wire length=10 width=0.3
+xoutput VDD 0 VDD HOLDP_FOLLOWER HOLDN_FOLLOWER OUTP_FOLLOWER OUTN_FOLLOWER output_buffer
+xwireoutp OUTP_FOLLOWER OUTP 0 metal3_wire length=50 width=1
+xwireoutn OUTN_FOLLOWER OUTN 0 metal3_wire length=50 width=1
 xloadp OUTP 0 cap_cmim w=8.1u l=8.1u
 xloadn OUTN 0 cap_cmim w=8.1u l=8.1u
 

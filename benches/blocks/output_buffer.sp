@@ -24,22 +24,27 @@ vphib PHIB 0 {vdd}
 xsampler 0 PHI PHIB SOURCEP SOURCEN HOLDP HOLDN sampler
 
 * GATE CURRENT PROBES
-vsensep HOLDP GATEP 0
-vsensen HOLDN GATEN 0
-xoutput VDD 0 ENABLE GATEP GATEN OUTP OUTN output_buffer
+* at the buffer's own inputs, past the top level's HOLD wires, with its OUT wires on the outputs
+xwireholdp HOLDP HOLDP_FOLLOWER 0 metal3_wire length=10 width=0.3
+xwireholdn HOLDN HOLDN_FOLLOWER 0 metal3_wire length=10 width=0.3
+vsensep HOLDP_FOLLOWER GATEP 0
+vsensen HOLDN_FOLLOWER GATEN 0
+xoutput VDD 0 ENABLE GATEP GATEN OUTP_FOLLOWER OUTN_FOLLOWER output_buffer
+xwireoutp OUTP_FOLLOWER OUTP 0 metal3_wire length=50 width=1
+xwireoutn OUTN_FOLLOWER OUTN 0 metal3_wire length=50 width=1
 
 * NEXT STAGE
 xnextp OUTP 0 cap_cmim w=8.1u l=8.1u
 xnextn OUTN 0 cap_cmim w=8.1u l=8.1u
 
 .control
-save v(HOLDP) v(HOLDN) v(OUTP) v(OUTN) v(VDD) i(vdd) i(vsensep) v(xoutput.drainp) v(xoutput.drainn)
+save v(HOLDP) v(HOLDN) v(GATEP) v(OUTP) v(OUTN) v(VDD) i(vdd) i(vsensep) v(xoutput.drainp) v(xoutput.drainn)
 
 * SMALL SIGNAL
 ac dec 50 1e8 2e11
 let gain_ac = abs(v(OUTP) - v(OUTN)) / abs(v(HOLDP) - v(HOLDN))
 let relative = gain_ac / gain_ac[0]
-let input_cap = imag(i(vsensep) / v(HOLDP)) / (2 * pi * frequency)
+let input_cap = imag(i(vsensep) / v(GATEP)) / (2 * pi * frequency)
 meas ac gain find gain_ac at=968.75e6
 meas ac bandwidth when relative=0.70711 fall=1
 meas ac peak max relative

@@ -1,6 +1,6 @@
 output buffer alone: bandwidth from the hold nodes to the outputs
 
-.include ../../circuit/output_buffer.spice
+.include ../../circuit/track_hold.spice
 
 * SUPPLY AND ENABLE
 vdd VDD 0 {vdd}
@@ -16,7 +16,12 @@ rdriven SOURCEN HOLDN 60
 xholdp HOLDP 0 cap_cmim w=8.1u l=8.1u
 xholdn HOLDN 0 cap_cmim w=8.1u l=8.1u
 
-xoutput VDD 0 ENABLE HOLDP HOLDN OUTP OUTN output_buffer
+* BUFFER BETWEEN THE TOP LEVEL'S HOLD AND OUT WIRES
+xwireholdp HOLDP HOLDP_FOLLOWER 0 metal3_wire length=10 width=0.3
+xwireholdn HOLDN HOLDN_FOLLOWER 0 metal3_wire length=10 width=0.3
+xoutput VDD 0 ENABLE HOLDP_FOLLOWER HOLDN_FOLLOWER OUTP_FOLLOWER OUTN_FOLLOWER output_buffer
+xwireoutp OUTP_FOLLOWER OUTP 0 metal3_wire length=50 width=1
+xwireoutn OUTN_FOLLOWER OUTN 0 metal3_wire length=50 width=1
 
 * NEXT STAGE
 xnextp OUTP 0 cap_cmim w=8.1u l=8.1u
