@@ -12,7 +12,7 @@ The input buffer's bandwidth deck runs under signoff/input_buffer.toml, where on
 
 ## Figures
 
-At slow_1p08V_85C, from `signoff sim` on the merged extractions at commit 1a1fa41 with the decks changed:
+At slow_1p08V_85C, from `signoff sim` on the merged extractions, with the decks of commit 1a1fa41 (without) and 852ba99 (with), on the same netlists:
 
 | Bench | Figure | Without the wires | With the wires |
 |---|---|---|---|
