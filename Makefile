@@ -9,12 +9,13 @@ DRAWN := sampler input_buffer output_buffer
 CROSSED_BENCHES := $(BLOCK_BENCHES) track hold sfdr droop
 ISOLATION_FREQUENCIES := 0.25e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,4e9
 ISOLATION_RECORD := doc/records/isolation_frequency.csv
+RC_CORNER := slow_1p08V_85C
 
 # Every bench names build/venv/bin/python itself. The isolation sweep's post step calls python3,
 # which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test unit blocks signoff crossed isolation_sweep records layout tables figures layout_figures clean
+.PHONY: typical test unit blocks signoff crossed isolation_sweep records rc_extraction layout tables figures layout_figures clean
 
 # MAIN JOB
 typical: layout
@@ -81,6 +82,30 @@ records: layout
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	@$(PYTHON) doc/figures.py --records || echo figures >>build/records/failed
 	@if [ -s build/records/failed ]; then echo "failed:" $$(cat build/records/failed); exit 1; fi
+
+# RESISTANCE EXTRACTION
+# Not part of CI. Magic extracts the drawn blocks with their wiring resistance (sweeps/rc.toml, one device
+# a finger), and the track deck runs on them at RC_CORNER, then on Magic's capacitance-only netlists and
+# with one block at a time extracted with resistance. The track and wiring benches of the merged netlists
+# run beside them. signoff sim exits 1 when a row is missed, so the record script judges each run by the
+# figures it printed instead.
+rc_extraction: layout
+	@rm -rf build/rc && mkdir -p build/rc
+	@start=$$(date +%s); \
+		signoff sim signoff/tha.toml track wiring --corner $(RC_CORNER) --out build/rc/merged -j 2 \
+			>build/rc/merged.log 2>&1; \
+		echo $$(( $$(date +%s) - start )) >build/rc/merged.seconds
+	@for run in rc c $(DRAWN); do \
+		options=""; \
+		for cell in $(DRAWN); do \
+			case $$run in rc|$$cell) ;; *) options="$$options -D $${cell}_parasitics=c";; esac; \
+		done; \
+		start=$$(date +%s); \
+		signoff sim sweeps/rc.toml track --out build/rc/$$run -j 1 $$options >build/rc/$$run.log 2>&1; \
+		echo $$(( $$(date +%s) - start )) >build/rc/$$run.seconds; \
+	done
+	@grep -E '^(track|wiring) $(RC_CORNER): ' build/rc/*.log
+	$(PYTHON) sweeps/rc_record.py
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
