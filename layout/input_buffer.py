@@ -12,26 +12,26 @@ from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, N
                  TOPMETAL1, VIA1, VIA2, box)
 
 # OPERATING POINT
-# fast_1p32V_85C, block_input_buffer on the schematic: 20.75 mA from the supply, so 10.38 mA in
+# fast_1p32V_85C, block_input_buffer on the drawn block: 22.19 mA from the supply, so 11.10 mA in
 # each half's tail, pair half and load. The full-scale tone puts 4 mA peak through each termination
-# half (0.2 V on 50 ohm) and about 4.6 mA peak through the degeneration (0.128 V at BUF on 28 ohm).
-HALF_MA = 20.75 / 2
+# half (0.2 V on 50 ohm) and about 4.2 mA peak through the degeneration (0.112 V at BUF on 26.9 ohm).
+HALF_MA = 22.19 / 2
 TERMINATION_MA = 4.0
-DEGENERATION_MA = 4.6
-# typ_1p20V_27C, operating point of the bandwidth bench (schematic and drawn block alike): the
-# sources, and with them the pair's wells, sit 0.84 V above the substrate
-SOURCE_VOLTS = 0.84
+DEGENERATION_MA = 4.2
+# typ_1p20V_27C, operating point of the bandwidth bench on the drawn block: the sources, and with
+# them the pair's wells, sit 0.89 V above the substrate
+SOURCE_VOLTS = 0.89
 
 # RESISTOR SIZES
-LOAD = {"w": 20.0, "l": 1.9, "ohm": 28.2}
+LOAD = {"w": 21.0, "l": 1.9, "ohm": 26.9}
 TERMINATION = {"w": 6.0, "l": 0.88, "ohm": 50.0}
-DEGENERATION = {"w": 10.0, "l": 1.33, "ohm": 42.0}
+DEGENERATION = {"w": 10.0, "l": 1.6, "ohm": 48.6}
 
 # MOS ROWS
 # the kit's contacted pitch: 0.34 um from the Activ end to the first gate, 0.11 um contact to gate
 END = 0.34
-PAIR = {"w": 5.0, "l": 0.13, "pitch": 0.51, "fingers": 64, "metal1": 0.26}
-TAIL = {"w": 8.0, "l": 0.2, "pitch": 0.58, "fingers": 95, "metal1": 0.30}
+PAIR = {"w": 4.0, "l": 0.13, "pitch": 0.51, "fingers": 64, "metal1": 0.26}
+TAIL = {"w": 8.0, "l": 0.2, "pitch": 0.58, "fingers": 103, "metal1": 0.30}
 STRIPE2 = 0.28  # Metal2 stripe over each diffusion
 VIA_PITCH = 0.48  # keeps the 0.29 um space of large via arrays
 
@@ -47,8 +47,8 @@ SHEET = (8.0, 36.0)  # SOURCEN's Metal4 from the degeneration into the bypass's 
 TAIL_Y = 48.0  # lower tail row
 CHANNEL_BUS = 6.0  # SOURCEP and SOURCEN buses between the tail rows
 SUPPLY_BAR = 20.0
-TRUNK = (30.0, 36.0)  # SOURCEP and SOURCEN TopMetal1 trunks, inner and outer x
-LOAD_Y = -24.0
+TRUNK = (32.4, 38.4)  # SOURCEP and SOURCEN TopMetal1 trunks, inner and outer x
+LOAD_Y = -25.0
 TERMINATION_Y = -36.0
 CENTRE_SIDE = 20.0
 CENTRE_Y = -60.0
@@ -241,15 +241,19 @@ def pair_half(top, side, gate_net, drain_net, source_net):
     box(top, NWELL, *well)
 
     # STRIPES AND BANDS
-    # every inner diffusion gets Metal2 and a Via1 column; drains drop into the lower band and
-    # sources into the upper one, each band stacked up to TopMetal1
-    drain_band, source_band = (y0, y0 + BAND), (y1 - BAND, y1)
+    # Every inner diffusion gets Metal2 and a Via1 column. Drains drop into the lower band and
+    # sources into the upper one, each band stacked up to TopMetal1. The 4 um row is narrower than two
+    # bands at TopMetal1's spacing, so the source band stands out over the body tie and the source
+    # stripes' Metal2 runs on up into it. The drain band stays over the row, clear of the gate bar.
+    drain_band = (y0, y0 + BAND)
+    source_band = (drain_band[1] + kit.MIN_SPACE[TOPMETAL1], drain_band[1] + kit.MIN_SPACE[TOPMETAL1] + BAND)
     via1 = via2 = 0
     for index in range(1, len(diffusions) - 1):
         x = stripe_x(x0, row, index)
         via1 = stripe_stack(top, x, y0, y1)
         if diffusions[index] == source_net:
             box(top, METAL1, x - row["metal1"] / 2, y1, x + row["metal1"] / 2, tie_y[0])
+            box(top, METAL2, x - STRIPE2 / 2, y1, x + STRIPE2 / 2, source_band[1])
             band = source_band
         else:
             band = drain_band
@@ -285,11 +289,11 @@ def pair_half(top, side, gate_net, drain_net, source_net):
 
 # HALF TAILS
 def tail_lists(first, second):
-    """Gate and diffusion nets of one tail row: 47 two-finger units alternating, one single finger.
+    """Gate and diffusion nets of one tail row: two-finger units alternating, then one single finger.
 
     The row starts on VDD; its last diffusion is the single finger's drain, `second`'s.
     """
-    units = 47
+    units = (TAIL["fingers"] - 1) // 2
     gates = ["VDD"] + ["VBPI"] * (2 * units + 1) + [second]
     diffusions = ["VDD"]
     for unit in range(units):

@@ -2,6 +2,8 @@ import pathlib
 import sys
 import unittest
 
+import gdstk
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
 
 import input_buffer  # noqa: E402
@@ -47,6 +49,40 @@ class Spread(unittest.TestCase):
     def test_bad_pad_fails(self):
         with self.assertRaises(kit.WiringError):
             input_buffer.spread("metal1", (0.0, 20.0, 9.0, 10.0), 9.0)
+
+
+class TailLists(unittest.TestCase):
+    def fingers(self, gates, diffusions):
+        counts = {}
+        for index, gate in enumerate(gates):
+            if gate == "VBPI":
+                nets = {diffusions[index], diffusions[index + 1]} - {"VDD"}
+                self.assertEqual(len(nets), 1)
+                net = nets.pop()
+                counts[net] = counts.get(net, 0) + 1
+        return counts
+
+    def test_each_tail_gets_its_fingers_over_both_rows(self):
+        upper = self.fingers(*input_buffer.tail_lists("SOURCEP", "SOURCEN"))
+        lower = self.fingers(*input_buffer.tail_lists("SOURCEN", "SOURCEP"))
+        for net in ("SOURCEP", "SOURCEN"):
+            self.assertEqual(upper[net] + lower[net], input_buffer.TAIL["fingers"])
+        self.assertEqual(abs(upper["SOURCEP"] - upper["SOURCEN"]), 1)
+
+    def test_rows_end_on_dummies(self):
+        gates, diffusions = input_buffer.tail_lists("SOURCEP", "SOURCEN")
+        self.assertEqual(len(diffusions), len(gates) + 1)
+        self.assertEqual((gates[0], gates[-1]), ("VDD", "SOURCEN"))
+
+
+class PairBands(unittest.TestCase):
+    def test_bands_keep_topmetal1_spacing(self):
+        half = input_buffer.pair_half(gdstk.Cell("pair"), -1, "INP", "BUFN", "SOURCEP")
+        drain, source = half["drain_band"], half["source_band"]
+        self.assertGreaterEqual(source[0] - drain[1], kit.MIN_SPACE[kit.TOPMETAL1] - 1e-9)
+        for band in (drain, source):
+            self.assertGreaterEqual(band[1] - band[0], 1.64 - 1e-9)
+        self.assertAlmostEqual(drain[0], input_buffer.PAIR_Y)
 
 
 if __name__ == "__main__":
