@@ -40,7 +40,7 @@ rleveln leveln xdut.holdn 1e15 noisy=0
 * RPPD CHECK
 * one input buffer load alone, fed by a current source that also serves as the noise input
 icheck 0 check dc 100u ac 1
-xcheck check 0 0 rppd w=20u l=1.9u
+xcheck check 0 0 rppd w=21u l=1.9u
 
 .control
 * .noise aborts with "no data saved" unless its spectrum and total are on the save list. It leaves
