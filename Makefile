@@ -11,10 +11,6 @@ ISOLATION_FREQUENCIES := 0.25e9,0.5e9,1e9,1.5e9,2e9,2.5e9,3e9,4e9
 ISOLATION_RECORD := doc/records/isolation_frequency.csv
 RC_CORNER := slow_1p08V_85C
 
-# Every bench names build/venv/bin/python itself. The isolation sweep's post step calls python3,
-# which must be the environment's.
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-
 .PHONY: typical test unit blocks signoff crossed isolation_sweep records rc_extraction layout tables figures layout_figures clean
 
 # MAIN JOB
