@@ -35,6 +35,21 @@ TAIL = {"w": 8.0, "l": 0.2, "pitch": 0.58, "fingers": 103, "metal1": 0.30}
 STRIPE2 = 0.28  # Metal2 stripe over each diffusion
 VIA_PITCH = 0.48  # keeps the 0.29 um space of large via arrays
 
+# GATE FEED
+# Each pair half's gates are fed from a Metal2 plate along the gate bar. A Metal2 and Metal3 riser
+# beside the loads brings the input up from its pin, and a Metal2 and Metal3 run takes it on
+# sideways to the termination.
+GATE_VIA_ROWS = 3
+GATE_VIA_PITCH = 0.41  # Via1 rows at the 0.22 um space of arrays under four rows
+GATE_PLATE = 1.9  # Metal2 plate height
+RISER = 5.0  # riser width
+RISER_GAP = 4.0  # riser to the load's BUF plane
+RUN = 3.0  # height of the run to the termination
+# the full-scale tone (0.2 V peak a side) at 2 GHz into the 370 fF of the input pole (17.2 GHz on
+# 25 ohm at slow_1p08V_85C), an upper bound on the gates' share
+GATE_MA = 0.93
+GATE_FEED_BUDGET = 2.5  # ohm at the maximum figures, a tenth of the 25 ohm that drives the input pole
+
 # FLOORPLAN
 # y of each part's lower edge; every part is centred on the axis x = 0
 PAIR_Y = 0.0
@@ -84,6 +99,17 @@ def column(cell, cut, x, y0, y1, width=0.19):
         y = round((start + index * VIA_PITCH) / 0.005) * 0.005
         box(cell, cut, x - width / 2, y, x + width / 2, y + width)
     return count
+
+
+def snapped(start, stop, cut, large=False):
+    """`stop` moved up to 5 nm towards `start`, so that a cut array between them is centred on the
+    5 nm grid. kit.via_array rounds each cut to the grid, and an array centred off it gets some
+    spaces 5 nm short of the rule."""
+    size, space, wide, _, margin = kit.CUT_RULES[cut]
+    length = abs(stop - start) - 2 * margin
+    count = kit.cut_count(length, cut, big_array=large)
+    slack = round((length - count * size - (count - 1) * (wide if large else space)) / 0.005)
+    return stop - (0.005 if stop > start else -0.005) * (slack % 2)
 
 
 def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below, body):
@@ -208,6 +234,20 @@ def spread(kind, pad, reach):
     return kit.wire(kind, reach / 3, pad[3] - pad[1])
 
 
+def fed_plate(kind, ends, feed, width):
+    """A plate with its taps spread evenly from ends[0] to ends[1] and fed over `feed` (x0, x1).
+
+    Each arm beyond the feed carries its share of the current and counts as a third of its length,
+    weighted by that share squared. The taps over the feed count nothing.
+    """
+    low, high = ends
+    start, stop = min(feed), max(feed)
+    if not low <= start <= stop <= high or high <= low:
+        raise kit.WiringError(f"feed {start}..{stop} is not on the plate {low}..{high}")
+    arms = (start - low, high - stop)
+    return kit.wire(kind, sum((arm / (high - low)) ** 2 * arm / 3 for arm in arms), width)
+
+
 def head_paths(name, budget, heads):
     """Both head paths of one resistor, each budgeted its drawn share of the resistor's `budget`.
 
@@ -274,17 +314,63 @@ def pair_half(top, side, gate_net, drain_net, source_net):
         for kind, count in cuts.items():
             currents.append(kit.current(f"pair {gate_net} {name} band {kind}", kind, HALF_MA, count=count))
 
-    # GATE LINE
-    # the bar is drawn across the real gates; it runs on past the row's outer end to its input
+    # GATE PLATE
+    # Via1 rows on the Metal1 bar widened downward join it to a Metal2 plate. The rows start one
+    # pitch below the gate contacts, so that the plate keeps 0.7 um from the drain stripes' ends
+    # and the drain band, to keep the gate-drain coupling down.
     bar = drawn["bar"]
-    outer = x0 - 1.0 if side < 0 else x1 + 1.0
-    edge = drawn["bar_x"][0] + 0.2 if side < 0 else drawn["bar_x"][1] - 0.2
-    box(top, METAL1, min(outer, edge), bar[0], max(outer, edge), bar[1])
+    low, high = drawn["bar_x"]
+    rows = [sum(bar) / 2 - (line + 1) * GATE_VIA_PITCH for line in range(GATE_VIA_ROWS)]
+    box(top, METAL1, low, rows[-1] - 0.145, high, bar[1])
+    for index in range(1, row["fingers"] + 1):
+        x = gate_x(x0, row, index) + row["l"] / 2
+        for y in rows:
+            box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    plate = (low, rows[0] + 0.145 - GATE_PLATE, high, rows[0] + 0.145)
+    box(top, METAL2, *plate)
     area = (well[2] - well[0]) * (well[3] - well[1])
     edge_length = 2 * (well[2] - well[0] + well[3] - well[1])
     return {"x0": x0, "x1": x1, "drain_band": drain_band, "source_band": source_band, "bar": bar,
-            "outer": outer, "well": kit.well(source_net, area, edge_length, SOURCE_VOLTS),
+            "plate": plate, "gate_via1": row["fingers"] * len(rows), "gates": row["fingers"],
+            "via_drop": sum(bar) / 2 - sum(rows) / len(rows),
+            "well": kit.well(source_net, area, edge_length, SOURCE_VOLTS),
             "currents": currents, "junctions": [drawn["junctions"]]}
+
+
+def gate_feed(top, net, half, side, plane_edge, pin_y):
+    """The riser from the pin at `pin_y` up into a pair half's gate plate, beside the load's BUF plane
+    whose outer edge is at `plane_edge`; returns the path to the gates, its currents and the riser's x."""
+    low, bottom, high, _ = half["plate"]
+    inner = plane_edge + side * RISER_GAP
+    riser = tuple(sorted((inner, inner + side * RISER)))
+    # The riser is Metal2 and Metal3 only, because Metal4 and Metal5 over them added 2.8 fF to ground
+    # in the extraction and lost bandwidth. Its Metal3 stops about 0.5 um into the plate.
+    foot = pin_y - RUN / 2
+    cuts = kit.via_array(top, riser[0], foot, riser[1], snapped(foot, bottom + 0.5, VIA2), METAL2, METAL3)
+    kit.label(top, METAL2, net, (riser[0] + riser[1]) / 2, pin_y)
+
+    # PATH
+    # Metal3 has Metal2's figures, so the riser counts as two Metal2 straps. The bar's Metal1 from
+    # the Via1 rows up to the contacts counts from the middle row. Each gate finger is contacted at
+    # its end on the bar, so its poly counts from the bar to a third of its width.
+    gates = half["gates"]
+    nets = ["BUFN", "INP", "sourcep", "sourcep"] if net == "INP" else ["BUFP", "INN", "sourcen", "sourcen"]
+    path = kit.path(f"pair {net} gate feed", net, "sg13_lv_pmos", nets, [
+        kit.wire("metal2", bottom - pin_y, RISER, parallel=2),
+        *stack_segments(cuts),
+        fed_plate("metal2", (low, high), riser, half["plate"][3] - bottom),
+        kit.cuts("via1", half["gate_via1"]),
+        kit.wire("metal1", half["via_drop"], high - low),
+        kit.cuts("poly_contact", gates),
+        kit.wire("poly", PAIR_Y - half["bar"][1] + PAIR["w"] / 3, PAIR["l"], parallel=gates),
+    ], budget_ohm=GATE_FEED_BUDGET)
+    currents = [kit.current(f"pair {net} riser", "metal2", GATE_MA, width=RISER),
+                kit.current(f"pair {net} gate plate", "metal2", GATE_MA, width=half["plate"][3] - bottom),
+                kit.current(f"pair {net} gate Via1", "via1", GATE_MA, count=half["gate_via1"]),
+                kit.current(f"pair {net} gate contacts", "poly_contact", GATE_MA, count=gates)]
+    for kind, count in cuts.items():
+        currents.append(kit.current(f"pair {net} riser {kind}", kind, GATE_MA, count=count))
+    return {"path": path, "currents": currents, "riser": riser}
 
 
 # HALF TAILS
@@ -542,10 +628,12 @@ def main(path):
     kit.label(top, TOPMETAL1, "VSS", 0.0, LOAD_Y + LOAD["w"] / 2)
     budget = 0.02 * LOAD["ohm"]
     totals = [degeneration_total]
+    plane_edges = {}
     for net, half, side in (("BUFN", left, -1), ("BUFP", right, 1)):
         pad, via1 = pads[net]
         inner = pad[2] if side < 0 else pad[0]
         plane = (inner + side * LOAD_PLANE, pad[1], inner, pad[3])
+        plane_edges[side] = plane[0]
         upper = kit.via_array(top, *plane, METAL2, TOPMETAL1)
         box(top, TOPMETAL1, plane[0], plane[1], plane[2], half["drain_band"][1])
         width = abs(plane[2] - plane[0])
@@ -567,32 +655,47 @@ def main(path):
     for kind, count in vss_cuts.items():
         currents.append(kit.current(f"load VSS {kind}", kind, 2 * HALF_MA, count=count))
 
-    # TERMINATION
-    # CENTRE heads inside on one pad, INP and INN outside, each fed on Metal2 to its pair half's gates
+    # TERMINATION AND GATE FEED
+    # CENTRE heads inside on one pad, INP and INN outside. Each input's pin sits at the foot of its
+    # riser, and the run on to the termination pad belongs to the termination's own path.
     termination_tie = TERMINATION_Y - 2.0
     pads, termination_span = strips(top, "termination", TERMINATION, TERMINATION_Y, 2.0, "CENTRE",
                                     ("INP", "INN"), termination_tie, METAL2, TOPMETAL1)
     budget = 0.02 * TERMINATION["ohm"]
-    route_y = TERMINATION_Y + TERMINATION["w"] / 2
-    for net, half in (("INP", left), ("INN", right)):
-        pad, cuts = pads[net]
-        middle = (pad[0] + pad[2]) / 2
-        kit.label(top, METAL1, net, middle, route_y)
-        x = half["outer"] + (0.4 if net == "INP" else -0.4)
-        bar = half["bar"]
-        box(top, VIA1, x - 0.095, sum(bar) / 2 - 0.095, x + 0.095, sum(bar) / 2 + 0.095)
-        box(top, METAL2, x - 0.2, route_y - 0.5, x + 0.2, sum(bar) / 2 + 0.2)
-        box(top, METAL2, min(x, middle) - 0.2, route_y - 0.5, max(x, middle) + 0.2, route_y + 0.5)
+    run_y = TERMINATION_Y + TERMINATION["w"] / 2
+    for net, half, side in (("INP", left, -1), ("INN", right, 1)):
+        pad, pad_cuts = pads[net]
+        feed = gate_feed(top, net, half, side, plane_edges[side], run_y)
+        paths.append(feed["path"])
+        currents += feed["currents"]
+
+        # Run from the pin to the pad's outer edge, which it overlaps by 0.5 um. Its cuts start
+        # 0.3 um off the riser, whose own array reaches under the pin.
+        pin_x = (feed["riser"][0] + feed["riser"][1]) / 2
+        pad_edge = pad[0] if side < 0 else pad[2]
+        riser_edge = feed["riser"][1] if side < 0 else feed["riser"][0]
+        run_y0, run_y1 = run_y - RUN / 2, run_y + RUN / 2
+        start = riser_edge - side * 0.3
+        run = kit.via_array(top, start, run_y0, snapped(start, pad_edge - side * 0.5, VIA2, large=True),
+                            run_y1, METAL2, METAL3)
+        for metal in (METAL2, METAL3):
+            box(top, metal, pin_x, run_y0, start, run_y1)
+        reach = pad[2] - pad[0]
         nets = ["INP", "centre", "VSS"] if net == "INP" else ["centre", "INN", "VSS"]
         centre_pad = pads["CENTRE"][0]
         termination_paths, total = head_paths(f"termination {net}", budget, [
-            (f"termination {net}", net, "rppd", nets, [kit.wire("metal1", (pad[2] - pad[0]) / 2, pad[3] - pad[1])]),
+            (f"termination {net}", net, "rppd", nets,
+             [kit.wire("metal2", abs(pad_edge - pin_x), RUN, parallel=2), spread("metal2", pad, reach)]
+             + stack_segments(run) + stack_segments(pad_cuts) + [spread("metal1", pad, reach)]),
             (f"termination {net} CENTRE", "centre", "rppd", nets,
              [kit.wire("metal1", (centre_pad[2] - centre_pad[0]) / 2, pad[3] - pad[1])]),
         ])
         paths += termination_paths
         totals.append(total)
         currents.append(kit.current(f"termination {net} pad", "metal1", TERMINATION_MA, width=pad[3] - pad[1]))
+        currents.append(kit.current(f"termination {net} run", "metal2", TERMINATION_MA, width=RUN))
+        for kind, count in {**pad_cuts, **run}.items():
+            currents.append(kit.current(f"termination {net} {kind}", kind, TERMINATION_MA, count=count))
 
     # CENTRE TAP
     centre = kit.pcell("cmim", {"w": f"{CENTRE_SIDE}u", "l": f"{CENTRE_SIDE}u"}, "centre")

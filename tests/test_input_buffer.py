@@ -51,6 +51,114 @@ class Spread(unittest.TestCase):
             input_buffer.spread("metal1", (0.0, 20.0, 9.0, 10.0), 9.0)
 
 
+class FedPlate(unittest.TestCase):
+    def squares(self, feed, ends=(0.0, 30.0), width=1.0):
+        return input_buffer.fed_plate("metal2", ends, feed, width)["squares"]
+
+    def test_fed_at_one_end_counts_a_third(self):
+        self.assertAlmostEqual(self.squares((0.0, 0.0), width=2.0), 5.0)
+        self.assertAlmostEqual(kit.segment_ohms(input_buffer.fed_plate("metal2", (0.0, 30.0), (30.0, 30.0), 2.0)),
+                               5.0 * 0.103)
+
+    def test_fed_in_the_middle(self):
+        # two arms of 10 um, each with a third of the current
+        self.assertAlmostEqual(self.squares((10.0, 20.0)), 2 * (1 / 3) ** 2 * 10 / 3)
+
+    def test_unequal_arms_in_either_order(self):
+        expected = (5 / 30) ** 2 * 5 / 3 + (20 / 30) ** 2 * 20 / 3
+        self.assertAlmostEqual(self.squares((5.0, 10.0)), expected)
+        self.assertAlmostEqual(self.squares((10.0, 5.0)), expected)
+        self.assertAlmostEqual(self.squares((20.0, 25.0)), expected)
+
+    def test_feed_off_the_plate_fails(self):
+        for feed in ((-1.0, 5.0), (25.0, 31.0)):
+            with self.assertRaises(kit.WiringError):
+                self.squares(feed)
+        with self.assertRaises(kit.WiringError):
+            self.squares((5.0, 5.0), ends=(30.0, 0.0))
+
+
+class Snapped(unittest.TestCase):
+    def rows(self, start, stop):
+        cell = gdstk.Cell("array")
+        kit.via_array(cell, 0.0, start, 5.0, stop, kit.METAL2, kit.METAL3)
+        return sorted({round(polygon.bounding_box()[0][1], 4) for polygon in cell.polygons
+                       if (polygon.layer, polygon.datatype) == kit.VIA2})
+
+    def test_off_grid_array_is_trimmed(self):
+        # 79 rows leave 0.105 um, so the array would sit 2.5 nm off the grid
+        self.assertAlmostEqual(input_buffer.snapped(-34.5, -2.125, kit.VIA2), -2.13)
+        self.assertAlmostEqual(input_buffer.snapped(-2.125, -34.5, kit.VIA2), -34.495)
+        self.assertAlmostEqual(input_buffer.snapped(-34.5, -2.13, kit.VIA2), -2.13)
+
+    def smallest_space(self, start, stop):
+        rows = self.rows(start, stop)
+        return min(upper - lower - 0.19 for lower, upper in zip(rows, rows[1:]))
+
+    def test_trimmed_array_keeps_its_spacing(self):
+        self.assertLess(self.smallest_space(-34.5, -2.125), 0.22 - 1e-6)
+        self.assertGreaterEqual(self.smallest_space(-34.5, input_buffer.snapped(-34.5, -2.125, kit.VIA2)), 0.22 - 1e-6)
+
+
+class GateFeed(unittest.TestCase):
+    PLANE = 16.03  # outer edge of each load's BUF plane
+
+    def draw(self):
+        cell = gdstk.Cell("pair")
+        halves = {}
+        for side, gate, drain, source in ((-1, "INP", "BUFN", "SOURCEP"), (1, "INN", "BUFP", "SOURCEN")):
+            half = input_buffer.pair_half(cell, side, gate, drain, source)
+            halves[side] = (half, input_buffer.gate_feed(cell, gate, half, side, side * self.PLANE, -33.0))
+        return cell, halves
+
+    def test_halves_are_mirror_images(self):
+        cell, _ = self.draw()
+        shapes = {}
+        for polygon in cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            key = (polygon.layer, polygon.datatype, round(y0, 3), round(y1, 3))
+            shapes.setdefault(x0 < 0, set()).add(key + (round(x0, 3), round(x1, 3)))
+        mirrored = {key[:4] + (round(-key[5], 3), round(-key[4], 3)) for key in shapes[True]}
+        self.assertEqual(mirrored, shapes[False])
+
+    def test_plate_and_riser_keep_clear(self):
+        _, halves = self.draw()
+        for side, (half, feed) in halves.items():
+            plate = half["plate"]
+            self.assertGreaterEqual(input_buffer.PAIR_Y - plate[3], 0.7 - 1e-9)
+            self.assertGreaterEqual(half["drain_band"][0] - plate[3], 0.7 - 1e-9)
+            riser = feed["riser"]
+            gap = min(abs(riser[0] - side * self.PLANE), abs(riser[1] - side * self.PLANE))
+            self.assertAlmostEqual(gap, input_buffer.RISER_GAP)
+            self.assertTrue(plate[0] <= riser[0] < riser[1] <= plate[2])
+
+    def test_path_ends_at_the_pair_gate(self):
+        _, halves = self.draw()
+        for side, net, line in ((-1, "INP", "X13 sourcep INP BUFN sourcep sg13_lv_pmos w=256u l=0.13u"),
+                                (1, "INN", "X5 BUFP INN sourcen sourcen sg13_lv_pmos w=256u l=0.13u")):
+            path = halves[side][1]["path"]
+            self.assertEqual(path["net"], net)
+            lines = [".subckt input_buffer VDD VSS INP INN VBPI BUFP BUFN", line, ".ends"]
+            self.assertEqual(kit.path_devices(path, lines, 0, 2), [(1, 1)])
+
+    def test_gates_counted_once_each(self):
+        _, halves = self.draw()
+        for half, feed in halves.values():
+            kinds = {segment["kind"]: segment for segment in feed["path"]["segments"]}
+            self.assertEqual(kinds["poly_contact"]["cuts"], 64)
+            self.assertEqual(kinds["via1"]["cuts"], 64 * input_buffer.GATE_VIA_ROWS)
+            # 0.3 um from the bar to the Activ and a third of the 4 um finger, 64 in parallel
+            self.assertAlmostEqual(kinds["poly"]["squares"], (0.3 + 4 / 3) / 0.13 / 64)
+
+    def test_feed_to_the_gate_contacts_under_one_ohm(self):
+        _, halves = self.draw()
+        for half, feed in halves.values():
+            path = feed["path"]
+            poly = [segment for segment in path["segments"] if segment["kind"] == "poly"]
+            self.assertLess(path["ohm_target"] - kit.segment_ohms(poly[0], "target"), 1.0)
+            self.assertLessEqual(path["ohm_max"], path["budget_ohm"])
+
+
 class TailLists(unittest.TestCase):
     def fingers(self, gates, diffusions):
         counts = {}
