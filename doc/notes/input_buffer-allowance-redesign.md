@@ -45,46 +45,49 @@ Each pair well is now 200.6 um2 with 80.8 um of edge, 42.3 fF at 0.89 V (235.1 u
 
 ## Wiring
 
-`make layout` prints these at the kit's maximum figures and the currents of fast_1p32V_85C:
+`make layout` prints these at the kit's maximum figures and the currents of fast_1p32V_85C, at commit cd1f875 with the pair's gate feed redrawn (doc/notes/input_buffer-gate-feed-resistance.md):
 
 | Path | Maximum | Budget |
 |---|---|---|
 | degeneration, both heads | 0.705 ohm | 0.972 ohm (2 %) |
 | each load, both heads | 0.433 ohm | 0.538 ohm (2 %) |
-| each termination half, both heads | 0.083 ohm | 1 ohm (2 %) |
+| each termination half, both heads, with the run from the pin | 0.670 ohm | 1 ohm (2 %) |
+| each pair half's gate feed, fingers' poly included | 2.404 ohm | 2.5 ohm |
 | each tail's supply path | 0.146 ohm | 0.180 ohm |
 | tails' supply drop | 1.621 mV | 2 mV |
 | worst current ratio | 0.963 (pair Metal1 stripe, 0.347 of 0.360 mA) | 1 |
 
 The pair's Metal1 stripes can't be widened at the 0.51 um pitch, so the tails have about 4 % of current left before that ratio reaches 1.
 
-`signoff run signoff/input_buffer.toml` ends SIGNOFF PASS: DRC clean, LVS match, 10,786 um2 and 1,266.5 fF of extracted wiring.
+`signoff run signoff/input_buffer.toml` at commit b53dec2 ended SIGNOFF PASS: DRC clean, LVS match, 10,786 um2 and 1,266.5 fF of extracted wiring. With the gate feed redrawn (commit cd1f875), `signoff run signoff/input_buffer.toml --only drc,lvs,pex` passes with 1,284.1 fF.
 
 ## Results
 
-Every figure below is from `signoff sim` with the input buffer, the sampler core and the output buffer extracted and merged, and the bias and clock driver as schematics.
+Every figure below is from `signoff sim` with the input buffer, the sampler core and the output buffer extracted and merged, and the bias and clock driver as schematics. The figures are from commit cd1f875, with the pair's gate feed redrawn and the buffer's own bench loading BUF through the top level's wires. The sfdr figures are from commit b53dec2 and were not run again.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| bandwidth.source_to_buf_bandwidth_ghz | 14.95 | 12.69 | 12.30 | 16.26 |
-| bandwidth.buf_peaking_db | 1.25 | 0.70 | 0.54 | 1.24 |
-| track.bandwidth_ghz | 10.97 | 8.76 | 8.02 | 12.42 |
-| track.peaking_db | 0.88 | 0.35 | 0.20 | 0.91 |
-| wiring.bandwidth_ghz | 10.73 | 8.63 | 7.81 | 12.03 |
+| bandwidth.source_to_buf_bandwidth_ghz | 14.42 | 12.27 | 11.82 | 15.62 |
+| bandwidth.buf_peaking_db | 1.17 | 0.65 | 0.48 | 1.15 |
+| track.bandwidth_ghz | 10.83 | 8.65 | 7.93 | 12.24 |
+| track.peaking_db | 0.85 | 0.33 | 0.19 | 0.88 |
+| wiring.bandwidth_ghz | 10.41 | 8.43 | 7.62 | 11.57 |
 | block_input_buffer hold_common_v | 0.245 | 0.191 | 0.207 | 0.272 |
 | block_input_buffer input_supply_ma | 18.24 | 13.11 | 14.10 | 22.19 |
 | block_input_buffer tail_vsd_min_v | 0.268 | 0.124 | 0.146 | 0.443 |
-| block_input_buffer buf_hd3_dbc | -52.52 | -47.67 | -48.60 | -51.30 |
+| block_input_buffer buf_hd3_dbc | -52.54 | -47.69 | -48.62 | -51.32 |
 | sfdr.sfdr_dbc | 52.01 | 47.31 | not run | not run |
 | sfdr.power_mw | 33.74 | 22.01 | not run | not run |
 
+At commit b53dec2 the buffer's own bandwidth was 14.95, 12.69, 12.30 and 16.26 GHz, the track bandwidth 10.97, 8.76, 8.02 and 12.42 GHz, and the wiring bandwidth 10.73, 8.63, 7.81 and 12.03 GHz, at the same corners in the same order. The wiring figures then held no gate feed.
+
 The hold common mode at slow_1p08V_m40C keeps 1 mV over 0.19 V, so the loads stay at 21 um. Power at typical is 33.74 mW, under the 34 mW that leaves 1 mW of the 35 mW row for the clock driver's drawn wiring.
 
-Note that the peaking at typical rose from 0.24 to 0.88 dB on the track bench. No row bounds it.
+Note that the peaking at typical rose from 0.24 to 0.85 dB on the track bench. No row bounds it.
 
 ## Planted fault
 
-The merge now matches every drawn device to the netlist, so shorted_degeneration also sends every tail finger's drain to the SOURCEP bus in the drawing. Without that, the drawn junctions of the SOURCEN tail matched no device and the faulted copy did not build. On the faulted copy, block_input_buffer gives -40.4 dBc of HD3 at BUF at typical and a gain of 1.27. The model bench gives 38.74 dBc at typical against the 40 dBc of model_sfdr_typical (the transistors 39.59 dBc), so the fault is still caught, by 1.26 dB.
+The merge now matches every drawn device to the netlist, so shorted_degeneration also sends every tail finger's drain to the SOURCEP bus in the drawing. Without that, the drawn junctions of the SOURCEN tail matched no device and the faulted copy did not build. On the faulted copy, block_input_buffer gives -40.4 dBc of HD3 at BUF at typical and a gain of 1.27. The model bench gives 38.74 dBc at typical against the 40 dBc of model_sfdr_typical (the transistors 39.59 dBc), so the fault is still caught, by 1.26 dB. The patch was regenerated again for the gate feed at commit cd1f875, and on that faulted copy the model bench gives 38.74 dBc (the transistors 39.61 dBc).
 
 ## Model agreement
 
