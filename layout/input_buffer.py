@@ -101,17 +101,6 @@ def column(cell, cut, x, y0, y1, width=0.19):
     return count
 
 
-def snapped(start, stop, cut, large=False):
-    """`stop` moved up to 5 nm towards `start`, so that a cut array between them is centred on the
-    5 nm grid. kit.via_array rounds each cut to the grid, and an array centred off it gets some
-    spaces 5 nm short of the rule."""
-    size, space, wide, _, margin = kit.CUT_RULES[cut]
-    length = abs(stop - start) - 2 * margin
-    count = kit.cut_count(length, cut, big_array=large)
-    slack = round((length - count * size - (count - 1) * (wide if large else space)) / 0.005)
-    return stop - (0.005 if stop > start else -0.005) * (slack % 2)
-
-
 def mos_row(cell, x0, y0, row, gates, diffusions, bar_net, bar_below, body):
     """PMOS fingers on one Activ strip: gates on a poly bar on one side, dummy gates tied on the other.
 
@@ -346,7 +335,7 @@ def gate_feed(top, net, half, side, plane_edge, pin_y):
     # The riser is Metal2 and Metal3 only, because Metal4 and Metal5 over them added 2.8 fF to ground
     # in the extraction and lost bandwidth. Its Metal3 stops about 0.5 um into the plate.
     foot = pin_y - RUN / 2
-    cuts = kit.via_array(top, riser[0], foot, riser[1], snapped(foot, bottom + 0.5, VIA2), METAL2, METAL3)
+    cuts = kit.via_array(top, riser[0], foot, riser[1], bottom + 0.5, METAL2, METAL3)
     kit.label(top, METAL2, net, (riser[0] + riser[1]) / 2, pin_y)
 
     # PATH
@@ -676,7 +665,7 @@ def main(path):
         riser_edge = feed["riser"][1] if side < 0 else feed["riser"][0]
         run_y0, run_y1 = run_y - RUN / 2, run_y + RUN / 2
         start = riser_edge - side * 0.3
-        run = kit.via_array(top, start, run_y0, snapped(start, pad_edge - side * 0.5, VIA2, large=True),
+        run = kit.via_array(top, start, run_y0, pad_edge - side * 0.5,
                             run_y1, METAL2, METAL3)
         for metal in (METAL2, METAL3):
             box(top, metal, pin_x, run_y0, start, run_y1)

@@ -330,6 +330,13 @@ def label(cell, metal, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=metal[0], texttype=25))
 
 
+GRID = 0.005
+
+
+def grid(value):
+    return math.floor(value / GRID + 0.5) * GRID
+
+
 def cut_count(length, cut, big_array=False):
     size, space, large, _, _ = CUT_RULES[cut]
     pitch = size + (large if big_array else space)
@@ -347,12 +354,15 @@ def cut_array(cell, cut, x0, y0, x1, y1):
         columns, x_space = cut_count(width, cut, big_array=True), large
     if not columns or not rows:
         raise WiringError(f"no {NAMES[cut]} fits in {width:.3f} x {height:.3f} um")
-    left = min(x0, x1) + (width - columns * size - (columns - 1) * x_space) / 2
-    bottom = min(y0, y1) + (height - rows * size - (rows - 1) * space) / 2
+    # The first cut goes on the 5 nm grid and the others follow at the rule's pitch, itself on the
+    # grid. Rounding each cut alone would round the half steps of an array centred off the grid to
+    # even, both ways, and leave some spaces 5 nm short.
+    left = grid(min(x0, x1) + (width - columns * size - (columns - 1) * x_space) / 2)
+    bottom = grid(min(y0, y1) + (height - rows * size - (rows - 1) * space) / 2)
     for column in range(columns):
         for row in range(rows):
-            x = round((left + column * (size + x_space)) / 0.005) * 0.005
-            y = round((bottom + row * (size + space)) / 0.005) * 0.005
+            x = left + column * round((size + x_space) / GRID) * GRID
+            y = bottom + row * round((size + space) / GRID) * GRID
             box(cell, cut, x, y, x + size, y + size)
     return columns * rows
 

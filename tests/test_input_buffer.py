@@ -78,28 +78,6 @@ class FedPlate(unittest.TestCase):
             self.squares((5.0, 5.0), ends=(30.0, 0.0))
 
 
-class Snapped(unittest.TestCase):
-    def rows(self, start, stop):
-        cell = gdstk.Cell("array")
-        kit.via_array(cell, 0.0, start, 5.0, stop, kit.METAL2, kit.METAL3)
-        return sorted({round(polygon.bounding_box()[0][1], 4) for polygon in cell.polygons
-                       if (polygon.layer, polygon.datatype) == kit.VIA2})
-
-    def test_off_grid_array_is_trimmed(self):
-        # 79 rows leave 0.105 um, so the array would sit 2.5 nm off the grid
-        self.assertAlmostEqual(input_buffer.snapped(-34.5, -2.125, kit.VIA2), -2.13)
-        self.assertAlmostEqual(input_buffer.snapped(-2.125, -34.5, kit.VIA2), -34.495)
-        self.assertAlmostEqual(input_buffer.snapped(-34.5, -2.13, kit.VIA2), -2.13)
-
-    def smallest_space(self, start, stop):
-        rows = self.rows(start, stop)
-        return min(upper - lower - 0.19 for lower, upper in zip(rows, rows[1:]))
-
-    def test_trimmed_array_keeps_its_spacing(self):
-        self.assertLess(self.smallest_space(-34.5, -2.125), 0.22 - 1e-6)
-        self.assertGreaterEqual(self.smallest_space(-34.5, input_buffer.snapped(-34.5, -2.125, kit.VIA2)), 0.22 - 1e-6)
-
-
 class GateFeed(unittest.TestCase):
     PLANE = 16.03  # outer edge of each load's BUF plane
 

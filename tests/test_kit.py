@@ -322,6 +322,22 @@ class Drawing(unittest.TestCase):
         with self.assertRaises(kit.WiringError):
             kit.cut_array(cell, kit.VIA1, 0, 0, 0.1, 1.0)
 
+    def test_array_off_the_grid_keeps_its_spacing(self):
+        # 79 rows of Via2 leave 0.105 um in 32.375 um, so the array is centred 2.5 nm off the grid
+        for start, stop in ((-34.5, -2.125), (-34.5, -2.13), (0.0025, 3.0)):
+            cell = gdstk.Cell("array")
+            kit.via_array(cell, 0.0, start, 5.0, stop, kit.METAL2, kit.METAL3)
+            rows = sorted({round(polygon.bounding_box()[0][1], 4) for polygon in cell.polygons
+                           if (polygon.layer, polygon.datatype) == kit.VIA2})
+            with self.subTest(start=start, stop=stop):
+                self.assertGreater(len(rows), 5)
+                for lower, upper in zip(rows, rows[1:]):
+                    self.assertAlmostEqual(upper - lower, 0.41, places=6)
+                for row in rows:
+                    self.assertAlmostEqual(row / 0.005, round(row / 0.005), places=6)
+                self.assertGreaterEqual(rows[0], min(start, stop) + 0.05 - 0.0025 - 1e-9)
+                self.assertLessEqual(rows[-1] + 0.19, max(start, stop) - 0.05 + 0.0025 + 1e-9)
+
     def test_exact_fit_survives_rounding(self):
         # a 0.29 um stripe less two 0.05 um enclosures leaves exactly one Via1, 0.18999... in floats
         self.assertEqual(kit.cut_count(0.29 - 2 * 0.05, kit.VIA1), 1)
