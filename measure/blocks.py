@@ -68,15 +68,15 @@ def input_buffer(folder):
             frequency, degeneration_ac / pins_ac, LOOP_BAND)
         if abs(t1 / loop_gain - 1) > 0.03:
             raise MeasureError(f"loop gain {t1:.4f} in AC against {loop_gain:.4f} in DC")
-    gain, parameters["load_tau"], parameters["load_zero"] = fit.pole_zero(
-        frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
+    gain, *shape = fit.biquad(frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
+    parameters.update(zip(("load_num1", "load_num2", "load_den1", "load_den2"), shape))
     if abs(gain / parameters["drive_d1"] - 1) > 0.02:
         raise MeasureError(f"pair gain {gain:.4f} in AC against {parameters['drive_d1']:.4f} in DC")
 
     # output impedance of one side, sampler in hold
     frequency, (impedance,) = waveform.read_complex(folder / "output_impedance.dat", 1)
-    parameters["buffer_r"], parameters["buffer_tau"], parameters["buffer_zero"] = fit.pole_zero(
-        frequency, impedance, POLE_BAND)
+    parameters["buffer_r"], *shape = fit.biquad(frequency, impedance, POLE_BAND)
+    parameters.update(zip(("buffer_num1", "buffer_num2", "buffer_den1", "buffer_den2"), shape))
     if not parameters["buffer_r"] > 0:
         raise MeasureError(f"buffer output resistance {parameters['buffer_r']:.3g} ohm is not positive")
     return parameters

@@ -95,3 +95,32 @@ def pole_zero(frequency, response, band, tolerance=0.02):
     fitted = gain * (1 + s * tau_zero) / (1 + s * tau_pole)
     _check_response("pole-zero fit", response, fitted, inside, tolerance)
     return float(gain), float(tau_pole), float(tau_zero)
+
+
+def biquad(frequency, response, band, tolerance=0.02):
+    """Gain and coefficients of g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), as (g, n1, n2, d1, d2).
+
+    The denominator must have both roots in the left half-plane. The numerator may have either
+    sign, as a drain's gate-drain capacitance gives a right-half-plane zero.
+    """
+    frequency, response, inside = _in_band("biquad fit", frequency, response, band)
+    # s in units of 10 ps keeps the columns of one size; each row is divided by the response, so
+    # the fit weighs relative error evenly across the band
+    scale = 1e-11
+    s = 2j * math.pi * frequency[inside] * scale
+    h = response[inside]
+    # H = g + (g n1) s + (g n2) s^2 - d1 s H - d2 s^2 H
+    columns = numpy.column_stack([numpy.ones_like(h), s, s * s, -s * h, -s * s * h]) / h[:, None]
+    basis = numpy.concatenate([columns.real, columns.imag])
+    target = numpy.concatenate([numpy.ones(len(h)), numpy.zeros(len(h))])
+    (gain, first, second, d1, d2), *_ = numpy.linalg.lstsq(basis, target, rcond=None)
+    if gain == 0:
+        raise MeasureError("biquad fit: no gain")
+    n1, n2 = first / gain * scale, second / gain * scale ** 2
+    d1, d2 = d1 * scale, d2 * scale ** 2
+    if not (d1 > 0 and d2 > 0):
+        raise MeasureError(f"biquad fit: denominator 1 + {d1:.3g} s + {d2:.3g} s^2 is not stable")
+    s = 2j * math.pi * frequency
+    fitted = gain * (1 + n1 * s + n2 * s * s) / (1 + d1 * s + d2 * s * s)
+    _check_response("biquad fit", response, fitted, inside, tolerance)
+    return float(gain), float(n1), float(n2), float(d1), float(d2)

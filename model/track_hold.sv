@@ -23,17 +23,23 @@ module track_hold #(
   parameter real TAU_G = 4.13e-12,           // resistor times the gate-source capacitance
 
   // LOAD
-  parameter real LOAD_TAU = 16.81e-12,
-  parameter real LOAD_ZERO = -1.21e-12,      // right-half-plane, through the gate-drain capacitance
+  // pair drive to output, (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2); the negative NUM2 is
+  // the right-half-plane zero through the gate-drain capacitance
+  parameter real LOAD_NUM1 = 15.51e-12,
+  parameter real LOAD_NUM2 = -6.07e-23,
+  parameter real LOAD_DEN1 = 40.43e-12,
+  parameter real LOAD_DEN2 = 3.47e-22,
   parameter real COMMON_C0 = 0.24420,        // buffer output common mode against differential pins
   parameter real COMMON_C2 = -0.00707,
   parameter real COMMON_C4 = 0.00062,
 
   // BUFFER OUTPUT
-  // one side's output impedance with the sampler in hold, R (1 + s tz) / (1 + s tp)
-  parameter real BUFFER_R = 26.78,
-  parameter real BUFFER_TAU = 11.13e-12,
-  parameter real BUFFER_ZERO = 1.30e-12,
+  // one side's output impedance with the sampler in hold, R (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2)
+  parameter real BUFFER_R = 26.77,
+  parameter real BUFFER_NUM1 = 28.44e-12,
+  parameter real BUFFER_NUM2 = 7.04e-23,
+  parameter real BUFFER_DEN1 = 40.50e-12,
+  parameter real BUFFER_DEN2 = 4.53e-22,
 
   // SAMPLER
   // polynomials in the hold node's offset from HOLD_CENTRE
@@ -80,12 +86,12 @@ module track_hold #(
 
   localparam real STEP = 1e-12;
 
-  real gate, gate_lag, source, drive, load, load_lag, common;
+  real gate, gate_lag, source, drive, load, load_first, load_second, common;
   real bufp, bufn, bufp_last, bufn_last;
   real holdp, holdn, outp_lag, outn_lag;
   real linearp, linearn;                      // hold nodes of the linear sampler that the load fit saw
   real excessp, excessn;                      // sampler current beyond that sampler's, last step
-  real sagp_lag, sagn_lag;
+  real sagp, sagn, sagp_first, sagp_second, sagn_first, sagn_second;
   logic phi_last;
 
   // PAIR
@@ -120,11 +126,30 @@ module track_hold #(
     return 1.0 - $exp(-STEP / tau);
   endfunction
 
+  // SECOND-ORDER SECTION
+  // g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) by the bilinear transform, in transposed direct
+  // form with the states first and second. A pole faster than half a step would ring at the step
+  // rate, so the model stops on one.
+  task automatic section(input real x, input real g, input real n1, input real n2, input real d1, input real d2,
+                         inout real first, inout real second, output real y);
+    real k, a0, a1, a2;
+    k = 2.0 / STEP;
+    a0 = 1.0 + k * (d1 + k * d2);
+    a1 = 2.0 * (1.0 - k * k * d2) / a0;
+    a2 = (1.0 - k * (d1 - k * d2)) / a0;
+    if (!(d1 > 0.0 && d2 > 0.0 && a1 < 0.0 && a2 > 0.0))
+      $fatal(1, "track_hold: 1 + %g s + %g s^2 has a pole that is unstable or faster than half a step", d1, d2);
+    y = g * (1.0 + k * (n1 + k * n2)) / a0 * x + first;
+    first = g * 2.0 * (1.0 - k * k * n2) / a0 * x - a1 * y + second;
+    second = g * (1.0 - k * (n1 - k * n2)) / a0 * x - a2 * y;
+  endtask
+
   initial begin
     gate = 0.0;
     gate_lag = 0.0;
     source = 0.0;
-    load_lag = 0.0;
+    load_first = 0.0;
+    load_second = 0.0;
     bufp = COMMON_C0;
     bufn = COMMON_C0;
     holdp = COMMON_C0;
@@ -133,8 +158,10 @@ module track_hold #(
     linearn = COMMON_C0;
     excessp = 0.0;
     excessn = 0.0;
-    sagp_lag = 0.0;
-    sagn_lag = 0.0;
+    sagp_first = 0.0;
+    sagp_second = 0.0;
+    sagn_first = 0.0;
+    sagn_second = 0.0;
     outp_lag = 0.0;
     outn_lag = 0.0;
     outp = cubic(COMMON_C0, OUTPUT_O0, OUTPUT_O1, OUTPUT_O2, OUTPUT_O3);
@@ -163,9 +190,7 @@ module track_hold #(
     gate = gate_next;
 
     // LOAD
-    // g (1 + s tz) / (1 + s tp) as a direct part and a lagged part
-    load_lag = load_lag + ((1.0 - LOAD_ZERO / LOAD_TAU) * drive - load_lag) * settle(LOAD_TAU);
-    load = LOAD_ZERO / LOAD_TAU * drive + load_lag;
+    section(drive, 1.0, LOAD_NUM1, LOAD_NUM2, LOAD_DEN1, LOAD_DEN2, load_first, load_second, load);
     common = COMMON_C0 + gate * gate * (COMMON_C2 + gate * gate * COMMON_C4);
 
     // BUFFER OUTPUT
@@ -173,12 +198,12 @@ module track_hold #(
     // part (SWITCH_G0, TRACK_C0). Whatever current the sampler draws beyond that, its nonlinear
     // part in track, the kickback at each track start and nothing at all in hold, sags the output
     // through the buffer's own impedance. The current is the last step's.
-    sagp_lag = sagp_lag + ((1.0 - BUFFER_ZERO / BUFFER_TAU) * BUFFER_R * excessp - sagp_lag) * settle(BUFFER_TAU);
-    sagn_lag = sagn_lag + ((1.0 - BUFFER_ZERO / BUFFER_TAU) * BUFFER_R * excessn - sagn_lag) * settle(BUFFER_TAU);
+    section(excessp, BUFFER_R, BUFFER_NUM1, BUFFER_NUM2, BUFFER_DEN1, BUFFER_DEN2, sagp_first, sagp_second, sagp);
+    section(excessn, BUFFER_R, BUFFER_NUM1, BUFFER_NUM2, BUFFER_DEN1, BUFFER_DEN2, sagn_first, sagn_second, sagn);
     bufp_last = bufp;
     bufn_last = bufn;
-    bufp = common + load / 2 - (BUFFER_ZERO / BUFFER_TAU * BUFFER_R * excessp + sagp_lag);
-    bufn = common - load / 2 - (BUFFER_ZERO / BUFFER_TAU * BUFFER_R * excessn + sagn_lag);
+    bufp = common + load / 2 - sagp;
+    bufn = common - load / 2 - sagn;
 
     // linear sampler, driven by the fitted output
     linear_next = linearp + (common + load / 2 - linearp) * settle(TRACK_C0 / SWITCH_G0);

@@ -72,6 +72,38 @@ class FitTest(unittest.TestCase):
             self.assertAlmostEqual(pole * 1e12, 9.6, delta=1e-6)
             self.assertAlmostEqual(found * 1e12, zero * 1e12, delta=1e-6)
 
+    def test_biquad_recovered_with_real_and_complex_poles(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        # real poles of 9.7 and 30.5 ps with a right-half-plane zero, then a pole pair at
+        # 22 +- 6.6j ps
+        for known in ((1.37, 12.4e-12, -5.5e-23, 40.2e-12, 2.96e-22), (29.1, 31.2e-12, 7.7e-23, 44.0e-12, 5.28e-22)):
+            gain, n1, n2, d1, d2 = known
+            found = fit.biquad(frequency, gain * (1 + n1 * s + n2 * s * s) / (1 + d1 * s + d2 * s * s), (1e8, 6e9))
+            numpy.testing.assert_allclose(found, known, rtol=1e-6)
+
+    def test_biquad_tells_a_halved_pole_apart(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        _, _, _, d1, d2 = fit.biquad(frequency, 1 / ((1 + s * 20e-12) * (1 + s * 5e-12)), (1e8, 6e9))
+        self.assertAlmostEqual(d1 * 1e12, 25.0, delta=1e-4)
+        self.assertAlmostEqual(d2 * 1e24, 100.0, delta=1e-3)
+        _, _, _, d1, d2 = fit.biquad(frequency, 1 / ((1 + s * 10e-12) * (1 + s * 5e-12)), (1e8, 6e9))
+        self.assertAlmostEqual(d1 * 1e12, 15.0, delta=1e-4)
+        self.assertAlmostEqual(d2 * 1e24, 50.0, delta=1e-3)
+
+    def test_biquad_fails_on_four_poles_an_unstable_pair_or_nan(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        with self.assertRaises(MeasureError):
+            fit.biquad(frequency, 1 / (1 + s * 30e-12) ** 4, (1e8, 6e9))
+        with self.assertRaises(MeasureError):
+            fit.biquad(frequency, 1 / (1 - s * 15e-12 + s * s * 2e-22), (1e8, 6e9))
+        response = 1 / (1 + s * 15e-12)
+        response[30] = numpy.nan
+        with self.assertRaises(MeasureError):
+            fit.biquad(frequency, response, (1e8, 6e9))
+
     def test_degeneration_recovered(self):
         frequency = numpy.logspace(8, 10.5, 80)
         s = 2j * math.pi * frequency
@@ -87,8 +119,13 @@ class InputBufferTest(unittest.TestCase):
 
     drive = (1.33, -2.6, 0.0, 0.0)
     degeneration = (0.68, -0.03, 0.0)
-    tau_z, tau_g, tau_in, tau_load, zero_load = 32e-12, 4e-12, 9e-12, 17e-12, -1.2e-12
-    resistance, tau_output, zero_output = 29.0, 12e-12, 1.4e-12
+    tau_z, tau_g, tau_in = 32e-12, 4e-12, 9e-12
+    load = (12.4e-12, -5.5e-23, 40.2e-12, 2.96e-22)  # num1, num2, den1, den2
+    resistance, impedance = 29.0, (31.2e-12, 7.7e-23, 44.0e-12, 5.28e-22)
+
+    @staticmethod
+    def shape(s, num1, num2, den1, den2):
+        return (1 + num1 * s + num2 * s * s) / (1 + den1 * s + den2 * s * s)
 
     def pair(self, u):
         return sum(c * u ** p for c, p in zip(self.drive, (1, 3, 5, 7)))
@@ -116,9 +153,9 @@ class InputBufferTest(unittest.TestCase):
         t1 = self.drive[0] * self.degeneration[0]
         pins_ac = 0.5 * 0.997 / (1 + s * self.tau_in)
         node_ac = pins_ac * (t1 + s * self.tau_g) / (1 + t1 + s * (self.tau_z + self.tau_g))
-        output_ac = self.drive[0] * (pins_ac - node_ac) * (1 + s * self.zero_load) / (1 + s * self.tau_load)
+        output_ac = self.drive[0] * (pins_ac - node_ac) * self.shape(s, *self.load)
         write_complex(folder / "input_ac.dat", frequency, [pins_ac, node_ac, output_ac])
-        impedance = self.resistance * (1 + s * self.zero_output) / (1 + s * self.tau_output)
+        impedance = self.resistance * self.shape(s, *self.impedance)
         write_complex(folder / "output_impedance.dat", frequency, [impedance])
 
     def setUp(self):
@@ -137,11 +174,11 @@ class InputBufferTest(unittest.TestCase):
         self.assertAlmostEqual(found["tau_z"] * 1e12, 32.0, delta=0.01)
         self.assertAlmostEqual(found["tau_g"] * 1e12, 4.0, delta=0.01)
         self.assertAlmostEqual(found["input_tau"] * 1e12, 9.0, delta=0.01)
-        self.assertAlmostEqual(found["load_tau"] * 1e12, 17.0, delta=0.01)
-        self.assertAlmostEqual(found["load_zero"] * 1e12, -1.2, delta=0.01)
+        for name, known in zip(("num1", "num2", "den1", "den2"), self.load):
+            self.assertAlmostEqual(found[f"load_{name}"] / known, 1, delta=1e-3)
         self.assertAlmostEqual(found["buffer_r"], 29.0, delta=0.01)
-        self.assertAlmostEqual(found["buffer_tau"] * 1e12, 12.0, delta=0.01)
-        self.assertAlmostEqual(found["buffer_zero"] * 1e12, 1.4, delta=0.01)
+        for name, known in zip(("num1", "num2", "den1", "den2"), self.impedance):
+            self.assertAlmostEqual(found[f"buffer_{name}"] / known, 1, delta=1e-3)
 
     def test_missing_or_negative_output_impedance_fails(self):
         (self.folder / "output_impedance.dat").unlink()
@@ -309,8 +346,10 @@ class ModelTest(unittest.TestCase):
         "input_gain": 1.0, "input_tau": 1e-15, "input_zero": 0.0,
         "drive_d1": 0.7, "drive_d3": 0.0, "drive_d5": 0.0, "drive_d7": 0.0,
         "degeneration_q1": 0.0, "degeneration_q3": 0.0, "degeneration_q5": 0.0, "tau_z": 0.0, "tau_g": 0.0,
-        "load_tau": 1e-15, "load_zero": 0.0, "common_c0": 0.25, "common_c2": 0.0, "common_c4": 0.0,
-        "buffer_r": 0.0, "buffer_tau": 1e-12, "buffer_zero": 0.0,
+        # two poles of 1 ps stand for an instant load and buffer impedance, since the model's
+        # second-order sections refuse a pole faster than half a step
+        "load_num1": 0.0, "load_num2": 0.0, "load_den1": 2e-12, "load_den2": 1e-24, "common_c0": 0.25, "common_c2": 0.0, "common_c4": 0.0,
+        "buffer_r": 0.0, "buffer_num1": 0.0, "buffer_num2": 0.0, "buffer_den1": 2e-12, "buffer_den2": 1e-24,
         "hold_centre": 0.25, "switch_g0": 1.0, "switch_g1": 0.0, "switch_g2": 0.0, "switch_g3": 0.0,
         "track_c0": 100e-15, "track_c1": 0.0, "track_c2": 0.0, "track_c3": 0.0,
         "hold_c0": 100e-15, "hold_c1": 0.0, "hold_c2": 0.0, "hold_c3": 0.0,
@@ -352,12 +391,29 @@ class ModelTest(unittest.TestCase):
         # track start is left, and it has all but settled 100 ps later
         sampler = dict(self.linear, switch_g0=0.04, track_c0=300e-15, hold_c0=300e-15)
         omega = 2 * math.pi * 31 / 128 * 4e9
-        expected = 0.07 / math.hypot(1, omega * 300e-15 / 0.04)
+        # the instant load's two 1 ps poles included
+        expected = 0.07 / math.hypot(1, omega * 300e-15 / 0.04) / (1 + (omega * 1e-12) ** 2)
         for resistance, tolerance in ((0.0, 1e-5), (29.0, 0.003)):
-            parameters = dict(sampler, buffer_r=resistance, buffer_tau=12e-12, buffer_zero=1.4e-12)
+            parameters = dict(sampler, buffer_r=resistance, buffer_num1=31.2e-12, buffer_num2=7.7e-23,
+                              buffer_den1=44.0e-12, buffer_den2=5.28e-22)
             figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
             self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=tolerance)
             self.assertGreater(figures["sfdr_dbc"], 90)
+
+    def test_load_section_gives_its_gain_at_the_tone(self):
+        load = (12.4e-12, -5.5e-23, 40.2e-12, 2.96e-22)
+        parameters = dict(self.linear, **dict(zip(("load_num1", "load_num2", "load_den1", "load_den2"), load)))
+        # 0.986 at 0.97 GHz and 0.948 at 1.97 GHz, where numerator and denominator swapped would
+        # give 1.040 and 1.163
+        for tone_bin in (31, 63):
+            s = 2j * math.pi * tone_bin / 128 * 4e9
+            expected = 0.07 * abs(InputBufferTest.shape(s, *load))
+            figures = spectrum.sfdr(model.run_model(parameters, self.folder, tone_bin), tone_bin)
+            self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=5e-4)
+
+    def test_pole_faster_than_half_a_step_stops_the_model(self):
+        with self.assertRaises(MeasureError):
+            model.run_model(dict(self.linear, load_den1=0.4e-12, load_den2=0.04e-24), self.folder, 31)
 
     def test_incoherent_tone_and_bad_parameter_fail(self):
         with self.assertRaises(MeasureError):
