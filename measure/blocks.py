@@ -26,6 +26,7 @@ PEDESTAL_FITTED = range(1, 10)
 PEDESTAL_FIRST_STEP = 590e-12
 PEDESTAL_SPACING = 750e-12
 PEDESTAL_RAMP = 20e-12
+SWITCH_GATE_PHASES = 8
 
 
 def input_buffer(folder):
@@ -142,6 +143,27 @@ def sampler(folder, centre):
     parameters["leak_i0"], parameters["leak_i1"] = fit.polynomial(offset, leak, [0, 1], 1e-9)
     parameters["leak_g"] = float(numpy.mean(off))
     return parameters
+
+
+def switch_gate(folder, vdd):
+    """PHI's level at the end of the track phase, from the pedestal deck's clock driver.
+
+    The last stage's Miller kick lifts PHI above the supply just before it falls, which is when
+    the held level is set, so the model's switch is fitted at that level: PHI's highest point in
+    each whole track phase, averaged.
+    """
+    time, (clock, *_) = waveform.read(pathlib.Path(folder) / "pedestal.dat", 5)
+    falling = sampling.falling_crossings(time, clock, vdd / 2)
+    rising = sampling.falling_crossings(time, -clock, -vdd / 2)
+    peaks = []
+    for start in rising:
+        after = falling[falling > start]
+        if len(after):
+            inside = (time >= start) & (time <= after[0])
+            peaks.append(clock[inside].max())
+    if len(peaks) < SWITCH_GATE_PHASES:
+        raise MeasureError(f"pedestal.dat: {len(peaks)} whole track phases, need {SWITCH_GATE_PHASES}")
+    return float(numpy.mean(peaks))
 
 
 def pedestal(folder, vdd, centre):

@@ -91,20 +91,22 @@ def simulate(name, text, folder, seconds):
 
 # PARAMETERS
 def parameters_at_corner(folder, header, netlist, vdd):
-    """Every model parameter, from the four block decks simulated at this corner."""
+    """Every model parameter from the four block decks simulated at this corner, and PHI's level in
+    track that the input buffer and sampler decks were run at."""
     folder = pathlib.Path(folder)
-    simulate("input_buffer", compose(BLOCK_DECKS / "input_buffer.sp", header, netlist), folder, BLOCK_SECONDS)
+    simulate("pedestal", compose(BLOCK_DECKS / "pedestal.sp", header, netlist), folder, BLOCK_SECONDS)
+    gate = {"phi_track": f"{blocks.switch_gate(folder, vdd):.6f}"}
+    simulate("input_buffer", compose(BLOCK_DECKS / "input_buffer.sp", header, netlist, gate), folder, BLOCK_SECONDS)
     parameters = blocks.input_buffer(folder)
     centre = parameters["common_c0"]
     parameters["hold_centre"] = centre
     simulate("output_buffer", compose(BLOCK_DECKS / "output_buffer.sp", header, netlist,
                                       {"hold_common": f"{centre:.6f}"}), folder, BLOCK_SECONDS)
     parameters.update(blocks.output_buffer(folder, centre))
-    simulate("sampler", compose(BLOCK_DECKS / "sampler.sp", header, netlist), folder, BLOCK_SECONDS)
+    simulate("sampler", compose(BLOCK_DECKS / "sampler.sp", header, netlist, gate), folder, BLOCK_SECONDS)
     parameters.update(blocks.sampler(folder, centre))
-    simulate("pedestal", compose(BLOCK_DECKS / "pedestal.sp", header, netlist), folder, BLOCK_SECONDS)
     parameters.update(blocks.pedestal(folder, vdd, centre))
-    return parameters
+    return parameters, float(gate["phi_track"])
 
 
 # MODEL
@@ -173,7 +175,7 @@ def transistor_sfdr(folder, header, netlist, vdd, tone_bin):
 def bench(folder, header, netlist, vdd):
     folder = pathlib.Path(folder)
     figures = {}
-    parameters = parameters_at_corner(folder / "blocks", header, netlist, vdd)
+    parameters, phi_track = parameters_at_corner(folder / "blocks", header, netlist, vdd)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
 
     model = spectrum.sfdr(run_model(parameters, folder / "model", post.TONE_BIN), post.TONE_BIN)
@@ -198,6 +200,7 @@ def bench(folder, header, netlist, vdd):
     figures["tau_z_ps"] = parameters["tau_z"] * 1e12
     figures["tau_g_ps"] = parameters["tau_g"] * 1e12
     figures["hold_common_v"] = parameters["hold_centre"]
+    figures["switch_gate_v"] = phi_track
     figures["switch_on_ohm"] = 1 / parameters["switch_g0"]
     figures["track_c_ff"] = parameters["track_c0"] * 1e15
     figures["pedestal_mv"] = parameters["holdp_pedestal0"] * 1e3

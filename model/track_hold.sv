@@ -42,7 +42,8 @@ module track_hold #(
   parameter real BUFFER_DEN2 = 4.53e-22,
 
   // SAMPLER
-  // polynomials in the hold node's offset from HOLD_CENTRE
+  // polynomials in the hold node's offset from HOLD_CENTRE; the track ones are taken with PHI at
+  // its level at the end of the track phase, where the clock driver lifts it above the supply
   parameter real HOLD_CENTRE = 0.24420,
   parameter real SWITCH_G0 = 43.30e-3,       // switch conductance in track
   parameter real SWITCH_G1 = -108.4e-3,

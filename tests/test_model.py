@@ -293,6 +293,45 @@ class PedestalTest(unittest.TestCase):
             blocks.pedestal(CASES, 1.2, 0.25)
 
 
+class SwitchGateTest(unittest.TestCase):
+    """PHI lifted above the supply at one point of each track phase, as the clock driver does."""
+
+    def record(self, folder, kick_phase, duration=9e-9):
+        time = numpy.arange(0, duration, 0.5e-12)
+        phase = numpy.mod(time, 250e-12)
+        # rises through 0.6 V at 10 ps, falls through it at 135 ps
+        clock = numpy.interp(phase, [0, 5e-12, 15e-12, 130e-12, 140e-12, 250e-12], [0, 0, 1.2, 1.2, 0, 0])
+        # a 0.1 V kick 10 ps wide, centred kick_phase into the period
+        clock += 0.1 * numpy.clip(1 - numpy.abs(phase - kick_phase) / 5e-12, 0, None)
+        zeros = numpy.zeros_like(time)
+        write_real(folder / "pedestal.dat", time, [clock, zeros, zeros, zeros, zeros])
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_kick_found_late_or_early_in_track(self):
+        for kick_phase in (110e-12, 40e-12):
+            with self.subTest(kick_phase=kick_phase):
+                self.record(self.folder, kick_phase)
+                self.assertAlmostEqual(blocks.switch_gate(self.folder, 1.2), 1.3, delta=1e-3)
+
+    def test_kick_in_hold_is_left_out(self):
+        self.record(self.folder, 200e-12)
+        self.assertAlmostEqual(blocks.switch_gate(self.folder, 1.2), 1.2, delta=1e-3)
+
+    def test_short_or_missing_record_fails(self):
+        self.record(self.folder, 110e-12, duration=1.5e-9)
+        with self.assertRaises(MeasureError):
+            blocks.switch_gate(self.folder, 1.2)
+        (self.folder / "pedestal.dat").unlink()
+        with self.assertRaises(MeasureError):
+            blocks.switch_gate(self.folder, 1.2)
+        shutil.copy(CASES / "garbled.dat", self.folder / "pedestal.dat")
+        with self.assertRaises(MeasureError):
+            blocks.switch_gate(self.folder, 1.2)
+
+
 class ComposeTest(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
@@ -308,6 +347,11 @@ class ComposeTest(unittest.TestCase):
         self.assertIn(".subckt track_hold VDD VSS ENABLE INP INN CLK IBIAS OUTP OUTN", text)
         self.assertIn(".param tone = 2e9", lines)
         self.assertNotIn("../circuit/track_hold.spice", text)
+
+    def test_block_decks_take_the_switch_gate(self):
+        for name in ("input_buffer.sp", "sampler.sp"):
+            text = model.compose(model.BLOCK_DECKS / name, "h", "n", {"phi_track": "1.19"})
+            self.assertIn(".param phi_track = 1.19", text.splitlines())
 
     def test_unknown_parameter_or_missing_include_fails(self):
         with self.assertRaises(MeasureError):

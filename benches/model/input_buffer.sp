@@ -19,8 +19,11 @@ xbias VDD 0 VDD IBIAS VBPI bias
 xinput VDD 0 INP INN VBPI BUFP BUFN input_buffer
 
 * SAMPLER IN TRACK AND ITS LOAD
-vphi PHI 0 {vdd}
-ephib PHIB 0 VDD PHI 1
+* PHI at its level at the end of the track phase, which the model bench reads from the pedestal
+* deck's clock driver. PHIB is low in track and high in hold.
+.param phi_track = {vdd}
+vphi PHI 0 {phi_track}
+bphib PHIB 0 v = {vdd} * (1 - v(PHI) / {phi_track})
 
 * OUTPUT PROBE
 * differential test current into the buffer outputs, off but for the impedance run

@@ -8,7 +8,10 @@ Sampler for the model: switch conductance, hold capacitance, hold-mode coupling 
 vsupply VDD 0 {vdd}
 
 * TRACK COPY
-xtrack 0 VDD 0 BUFPT BUFNT HOLDPT HOLDNT sampler
+* PHI at its level at the end of the track phase, as in the input buffer deck
+.param phi_track = {vdd}
+vphitrack PHIT 0 {phi_track}
+xtrack 0 PHIT 0 BUFPT BUFNT HOLDPT HOLDNT sampler
 xtrackload VDD 0 VDD HOLDPT HOLDNT OUTPT OUTNT output_buffer
 xtrackloadp OUTPT 0 cap_cmim w=8.1u l=8.1u
 xtrackloadn OUTNT 0 cap_cmim w=8.1u l=8.1u
