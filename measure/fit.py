@@ -100,8 +100,10 @@ def pole_zero(frequency, response, band, tolerance=0.02):
 def biquad(frequency, response, band, tolerance=0.02):
     """Gain and coefficients of g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), as (g, n1, n2, d1, d2).
 
-    The denominator must have both roots in the left half-plane. The numerator may have either
-    sign, as a drain's gate-drain capacitance gives a right-half-plane zero.
+    The numerator may have either sign, as a drain's gate-drain capacitance gives a right-half-plane
+    zero. A response with one pole in the band leaves the second root of the denominator wherever
+    the fit puts it, so a root in the right half-plane or beyond ten times the band's top frequency
+    gives way to one pole and one zero, with n2 = d2 = 0.
     """
     frequency, response, inside = _in_band("biquad fit", frequency, response, band)
     # s in units of 10 ps keeps the columns of one size; each row is divided by the response, so
@@ -118,8 +120,10 @@ def biquad(frequency, response, band, tolerance=0.02):
         raise MeasureError("biquad fit: no gain")
     n1, n2 = first / gain * scale, second / gain * scale ** 2
     d1, d2 = d1 * scale, d2 * scale ** 2
-    if not (d1 > 0 and d2 > 0):
-        raise MeasureError(f"biquad fit: denominator 1 + {d1:.3g} s + {d2:.3g} s^2 is not stable")
+    roots = numpy.roots([d2, d1, 1.0])
+    if not (d2 > 0 and numpy.all(roots.real < 0) and numpy.all(abs(roots) <= 20 * math.pi * band[1])):
+        gain, pole, zero = pole_zero(frequency, response, band, tolerance)
+        return gain, zero, 0.0, pole, 0.0
     s = 2j * math.pi * frequency
     fitted = gain * (1 + n1 * s + n2 * s * s) / (1 + d1 * s + d2 * s * s)
     _check_response("biquad fit", response, fitted, inside, tolerance)

@@ -129,20 +129,35 @@ module track_hold #(
 
   // SECOND-ORDER SECTION
   // g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) by the bilinear transform, in transposed direct
-  // form with the states first and second. A pole faster than half a step would ring at the step
-  // rate, so the model stops on one.
+  // form with the states first and second; with n2 = d2 = 0 it is one pole and one zero, and
+  // second stays at zero. A pole faster than half a step would ring at the step rate, so the
+  // model stops on one.
   task automatic section(input real x, input real g, input real n1, input real n2, input real d1, input real d2,
                          inout real first, inout real second, output real y);
     real k, a0, a1, a2;
+    logic first_order, stable;
     k = 2.0 / STEP;
-    a0 = 1.0 + k * (d1 + k * d2);
-    a1 = 2.0 * (1.0 - k * k * d2) / a0;
-    a2 = (1.0 - k * (d1 - k * d2)) / a0;
-    if (!(d1 > 0.0 && d2 > 0.0 && a1 < 0.0 && a2 > 0.0))
+    first_order = d2 == 0.0 && n2 == 0.0;
+    if (first_order) begin
+      a0 = 1.0 + k * d1;
+      a1 = (1.0 - k * d1) / a0;
+      stable = d1 > 0.0 && a1 < 0.0;
+    end else begin
+      a0 = 1.0 + k * (d1 + k * d2);
+      a1 = 2.0 * (1.0 - k * k * d2) / a0;
+      a2 = (1.0 - k * (d1 - k * d2)) / a0;
+      stable = d1 > 0.0 && d2 > 0.0 && a1 < 0.0 && a2 > 0.0;
+    end
+    if (!stable)
       $fatal(1, "track_hold: 1 + %g s + %g s^2 has a pole that is unstable or faster than half a step", d1, d2);
-    y = g * (1.0 + k * (n1 + k * n2)) / a0 * x + first;
-    first = g * 2.0 * (1.0 - k * k * n2) / a0 * x - a1 * y + second;
-    second = g * (1.0 - k * (n1 - k * n2)) / a0 * x - a2 * y;
+    if (first_order) begin
+      y = g * (1.0 + k * n1) / a0 * x + first;
+      first = g * (1.0 - k * n1) / a0 * x - a1 * y;
+    end else begin
+      y = g * (1.0 + k * (n1 + k * n2)) / a0 * x + first;
+      first = g * 2.0 * (1.0 - k * k * n2) / a0 * x - a1 * y + second;
+      second = g * (1.0 - k * (n1 - k * n2)) / a0 * x - a2 * y;
+    end
   endtask
 
   initial begin

@@ -92,6 +92,20 @@ class FitTest(unittest.TestCase):
         self.assertAlmostEqual(d1 * 1e12, 15.0, delta=1e-4)
         self.assertAlmostEqual(d2 * 1e24, 50.0, delta=1e-3)
 
+    def test_biquad_gives_way_to_one_pole_when_the_band_holds_one(self):
+        frequency = numpy.logspace(8, 10.5, 80)
+        s = 2j * math.pi * frequency
+        # one pole and a right-half-plane zero, then a second pole at 0.5 ps, far past the band,
+        # which the fit takes as a zero of -0.5 ps
+        cases = ((0.7 * (1 - s * 1.2e-12) / (1 + s * 20e-12), -1.2, 20.0),
+                 (0.7 / ((1 + s * 20e-12) * (1 + s * 0.5e-12)), -0.5, 20.0))
+        for response, zero, pole in cases:
+            gain, n1, n2, d1, d2 = fit.biquad(frequency, response, (1e8, 6e9))
+            self.assertEqual((n2, d2), (0.0, 0.0))
+            self.assertAlmostEqual(gain, 0.7, delta=1e-3)
+            self.assertAlmostEqual(n1 * 1e12, zero, delta=0.05)
+            self.assertAlmostEqual(d1 * 1e12, pole, delta=0.05)
+
     def test_biquad_fails_on_four_poles_an_unstable_pair_or_nan(self):
         frequency = numpy.logspace(8, 10.5, 80)
         s = 2j * math.pi * frequency
@@ -455,9 +469,17 @@ class ModelTest(unittest.TestCase):
             figures = spectrum.sfdr(model.run_model(parameters, self.folder, tone_bin), tone_bin)
             self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=5e-4)
 
+    def test_first_order_section_gives_its_gain_at_the_tone(self):
+        parameters = dict(self.linear, load_num1=-1.2e-12, load_num2=0.0, load_den1=20e-12, load_den2=0.0)
+        omega = 2 * math.pi * 63 / 128 * 4e9
+        expected = 0.07 * math.hypot(1, omega * 1.2e-12) / math.hypot(1, omega * 20e-12)
+        figures = spectrum.sfdr(model.run_model(parameters, self.folder, 63), 63)
+        self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=5e-4)
+
     def test_pole_faster_than_half_a_step_stops_the_model(self):
-        with self.assertRaises(MeasureError):
-            model.run_model(dict(self.linear, load_den1=0.4e-12, load_den2=0.04e-24), self.folder, 31)
+        for den1, den2 in ((0.4e-12, 0.04e-24), (0.4e-12, 0.0), (-20e-12, 0.0)):
+            with self.subTest(den1=den1, den2=den2), self.assertRaises(MeasureError):
+                model.run_model(dict(self.linear, load_den1=den1, load_den2=den2), self.folder, 31)
 
     def test_incoherent_tone_and_bad_parameter_fail(self):
         with self.assertRaises(MeasureError):
