@@ -31,3 +31,7 @@ Both responses are now fitted as g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) (me
 | fast_1p32V_85C | 0.056 % | 0.057 % |
 
 The input pins (1.1 to 1.5 %), the degeneration loop and the output buffer still pass as they were. Model bench figures with the new fits are in model-nyquist-slow-corner.md.
+
+## Under shorted_degeneration
+
+With the fault applied, the load of the undegenerated pair has one pole in the band. The second-order fit then put its second root in the right half-plane (1 + 19.5 ps s - 3.5e-23 s^2 at typ_1p20V_27C) and the bench stopped, where the fault must instead show in the model's SFDR. A band up to 6 GHz can't place a pole beyond ten times that frequency either, so the fit now gives way to one pole and one zero (n2 = d2 = 0) whenever a root lies in the right half-plane or beyond 60 GHz, and the model steps that as a first-order section. The fault's load then fits one pole within 0.46 %, and the model bench at typ_1p20V_27C (scratch copy with the patch and `make layout`, commit c8551db) reads a model SFDR of 36.82 dBc against 37.71 dBc for the transistors, below the 40 dBc of model_sfdr_typical.
