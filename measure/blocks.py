@@ -148,9 +148,9 @@ def sampler(folder, centre):
 def switch_gate(folder, vdd):
     """PHI's level at the end of the track phase, from the pedestal deck's clock driver.
 
-    The last stage's Miller kick lifts PHI above the supply just before it falls, which is when
-    the held level is set, so the model's switch is fitted at that level: PHI's highest point in
-    each whole track phase, averaged.
+    PHI rises above the supply just before it falls, as the clock driver's last stage couples its
+    rising input through its gate-drain capacitance, and that is when the held level is set. The
+    model's switch is therefore fitted at PHI's highest point in each whole track phase, averaged.
     """
     time, (clock, *_) = waveform.read(pathlib.Path(folder) / "pedestal.dat", 5)
     falling = sampling.falling_crossings(time, clock, vdd / 2)

@@ -113,7 +113,7 @@ Neither was kept.
 
 ## Cause: PHI is above the supply at the end of track
 
-In the clocked transistor runs the hold node had not settled to its continuous-track value at the hold edge, and PHI was the reason. Just before PHI falls, the clock driver's last stage kicks it above the supply through its own gate-drain capacitance, and the held level is set then. Mean PHI over 40 edges before its vdd/2 crossing, in the clocked sampler runs at 1.97 GHz:
+In the clocked transistor runs the hold node had not settled to its continuous-track value at the hold edge, and PHI was the reason. Just before PHI falls it rises above the supply, most likely as the rising input of the clock driver's last stage (xnphi, xpphi) couples through their gate-drain capacitance, and the held level is set then. It also dips below ground just before it rises. Mean PHI over 40 edges before its vdd/2 crossing, in the clocked sampler runs at 1.97 GHz:
 
 | Corner | Supply (V) | -100 ps | -60 ps | -40 ps | -30 ps | -20 ps | Peak |
 |---|---|---|---|---|---|---|---|
