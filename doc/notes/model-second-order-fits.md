@@ -21,7 +21,7 @@ The allowance adds gate overlap capacitance to every device of the buffer and th
 
 ## Fix
 
-Both responses are now fitted as g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) (measure/fit.py, biquad), with the same 2 % bound to 6 GHz. The fit weighs each point by the response's own magnitude and fails on a denominator with a root in the right half-plane. The model steps each as a second-order section by the bilinear transform and stops on a pole faster than half its 1 ps step, where that transform would ring.
+Both responses are now fitted as g (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) (measure/fit.py, biquad), with the same 2 % bound to 6 GHz. The fit weighs each point by the response's own magnitude. The model steps each as a second-order section by the bilinear transform and stops on a pole faster than half its 1 ps step, where that transform would ring.
 
 | Corner | Load | Output impedance |
 |---|---|---|
