@@ -26,6 +26,7 @@ PEDESTAL_FITTED = range(1, 10)
 PEDESTAL_FIRST_STEP = 590e-12
 PEDESTAL_SPACING = 750e-12
 PEDESTAL_RAMP = 20e-12
+SWITCH_GATE_PHASES = 8
 
 
 def input_buffer(folder):
@@ -68,15 +69,15 @@ def input_buffer(folder):
             frequency, degeneration_ac / pins_ac, LOOP_BAND)
         if abs(t1 / loop_gain - 1) > 0.03:
             raise MeasureError(f"loop gain {t1:.4f} in AC against {loop_gain:.4f} in DC")
-    gain, parameters["load_tau"], parameters["load_zero"] = fit.pole_zero(
-        frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
+    gain, *shape = fit.biquad(frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
+    parameters.update(zip(("load_num1", "load_num2", "load_den1", "load_den2"), shape))
     if abs(gain / parameters["drive_d1"] - 1) > 0.02:
         raise MeasureError(f"pair gain {gain:.4f} in AC against {parameters['drive_d1']:.4f} in DC")
 
     # output impedance of one side, sampler in hold
     frequency, (impedance,) = waveform.read_complex(folder / "output_impedance.dat", 1)
-    parameters["buffer_r"], parameters["buffer_tau"], parameters["buffer_zero"] = fit.pole_zero(
-        frequency, impedance, POLE_BAND)
+    parameters["buffer_r"], *shape = fit.biquad(frequency, impedance, POLE_BAND)
+    parameters.update(zip(("buffer_num1", "buffer_num2", "buffer_den1", "buffer_den2"), shape))
     if not parameters["buffer_r"] > 0:
         raise MeasureError(f"buffer output resistance {parameters['buffer_r']:.3g} ohm is not positive")
     return parameters
@@ -142,6 +143,27 @@ def sampler(folder, centre):
     parameters["leak_i0"], parameters["leak_i1"] = fit.polynomial(offset, leak, [0, 1], 1e-9)
     parameters["leak_g"] = float(numpy.mean(off))
     return parameters
+
+
+def switch_gate(folder, vdd):
+    """PHI's level at the end of the track phase, from the pedestal deck's clock driver.
+
+    PHI rises above the supply just before it falls, as the clock driver's last stage couples its
+    rising input through its gate-drain capacitance, and that is when the held level is set. The
+    model's switch is therefore fitted at PHI's highest point in each whole track phase, averaged.
+    """
+    time, (clock, *_) = waveform.read(pathlib.Path(folder) / "pedestal.dat", 5)
+    falling = sampling.falling_crossings(time, clock, vdd / 2)
+    rising = sampling.falling_crossings(time, -clock, -vdd / 2)
+    peaks = []
+    for start in rising:
+        after = falling[falling > start]
+        if len(after):
+            inside = (time >= start) & (time <= after[0])
+            peaks.append(clock[inside].max())
+    if len(peaks) < SWITCH_GATE_PHASES:
+        raise MeasureError(f"pedestal.dat: {len(peaks)} whole track phases, need {SWITCH_GATE_PHASES}")
+    return float(numpy.mean(peaks))
 
 
 def pedestal(folder, vdd, centre):
