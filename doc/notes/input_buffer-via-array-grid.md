@@ -18,7 +18,9 @@ The errors at the foot came from the run to the termination, whose own Via2 arra
 
 ## Fix
 
-- layout/input_buffer.py has `snapped`, which moves an array's far edge by 5 nm where its slack is an odd number of grid steps. The riser's top and the run's end go through it, and a test in tests/test_input_buffer.py draws the riser's case both ways.
-- The run's array starts 0.3 um off the riser, and plain Metal2 and Metal3 join the two.
+The cause sat in kit.cut_array, which rounded each cut to the grid on its own. Python rounds a half step to the even neighbour, so along an array centred 2.5 nm off the grid the cuts rounded alternately up and down. The first cut now goes on the grid and the others follow at the rule's pitch, which is itself a whole number of grid steps. A test in tests/test_kit.py draws the riser's case and two others and checks every pitch.
 
-After both, DRC is clean with LVS matched. kit.via_array itself is unchanged, so any other array whose slack is an odd number of 5 nm steps will show the same errors.
+- The run's array starts 0.3 um off the riser, and plain Metal2 and Metal3 join the two, so the two arrays no longer overlap under the pin.
+- A first workaround in layout/input_buffer.py trimmed the far edge of the two arrays by 5 nm and went once the kit was mended.
+
+After the mend DRC is clean and LVS matches in all three drawn blocks (`signoff run signoff/BLOCK.toml --only drc,lvs` at commit 44a9f2e).
