@@ -480,6 +480,131 @@ Findings 20, 22 and 23 concerned the drawn blocks, and this step answers them:
   residuals now have the same sign (+0.036 and +0.014 fF). Hold isolation fell from 103 to 131 dB
   to 79.7 to 81.0 dB, still 40 dB above the row.
 
+Review of the signal-path landing
+---------------------------------
+
+The signal-path landing was reviewed in the same way, on its merged netlists and the kit's model
+cards. The last column gives what the step that answers the findings measures, with the input
+buffer, the sampler core and the output buffer extracted, their merged netlists carrying the kit's
+gate-contact allowance and the drawn junctions, and the clock driver and the bias as schematics.
+Its figures come from ``signoff sim`` of each bench at every corner at commit 376b6de, the same
+circuit and layout that CI signs off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 22 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - This step
+   * - 33. No gate-contact allowance on the drawn blocks
+     - Magic's netlists set pre_layout=0, which takes the lv cards' allowance for a gate's coupling
+       to its own contacts and first metal out (about 0.12 fF/um a side for NMOS, 0.2 fF/um for
+       PMOS). Magic puts back about a tenth. With it restored the track bandwidth is 6.78 GHz at
+       slow_1p08V_85C.
+     - high
+     - layout/merge.py writes pre_layout=1 on every MOS and keeps Magic's gate couplings on top.
+       The input buffer was resized around the input pole that the pair's overlaps set
+       (signal-path-bandwidth-split.md, input_buffer-allowance-redesign.md).
+     - track_bandwidth and track_bandwidth_wiring, the buffers' own rows, a merge test that every
+       MOS carries pre_layout=1
+     - Track 10.83, 8.65, 7.93 and 12.24 GHz at typical, slow_1p08V_m40C, slow_1p08V_85C and
+       fast_1p32V_85C, and 10.41, 8.43, 7.62 and 11.57 GHz with the wiring. Before the resizing,
+       on the corrected netlists, 9.16, 7.67, 7.09 and 10.11 GHz, and 8.98, 7.57, 6.92 and
+       9.84 GHz with the wiring. Peaking 0.85, 0.33, 0.19 and 0.88 dB.
+   * - 34. Magic's node lump on the hold nodes
+     - The first finger of each charge dummy carries the hold node's whole diffusion (28.5 um2,
+       159 um) on top of every finger's own share, about 25 fF a hold node that is not drawn.
+     - medium
+     - Each layout script writes every device's drawn junctions and each diffusion net's drawn
+       total. The merge gives each device its drawn areas, fails on a device with no entry or an
+       entry with no device, and fails on a net more than 5 % off the drawing.
+     - merge tests (a lumped node, a missing device, a node off its total), the noise bench's
+       hold-node capacitance
+     - Drawn junctions on HOLDP and HOLDN 25.8 um2 and 145.2 um each. The lump was worth
+       0.31 GHz of track bandwidth at slow_1p08V_85C (6.78 to 7.09 GHz). Each hold node is
+       286.3 fF at typical with the allowance (noise bench).
+   * - 35. No sign-off from a plain shell
+     - The command benches imported the project's packages through the system python3, so a
+       configuration failed outside ``make test`` with ModuleNotFoundError.
+     - medium
+     - Every command bench and post step calls build/venv/bin/python, and the Makefile no longer
+       puts the environment on PATH, so ``make test`` runs signoff as a plain shell does.
+     - every configuration in ``make test``
+     - Each drawn block's wiring bench, tha.toml's wiring bench and the hold bench with its post
+       step ran from a shell with only the system's PATH after ``make layout``.
+   * - 36. The wake bench kept every net
+     - 144 MB of raw data a corner, copied along by each of signoff's fault copies.
+     - low
+     - The deck saves a named list of 37 nets, the pins and every net that the schematics name,
+       and the rail check runs over that list. Tests hold the list to the deck and to circuit/.
+     - tests/test_wake.py, the wake row
+     - The raw file fell from 143 to 20 MB a corner at slow_1p08V_m40C with every figure the same
+       to the digits printed (build/signoff from 148 to 30 MB after that one run).
+   * - 37. The model near its row at 1.97 GHz
+     - model_nyquist_agreement read 1.88 dB at slow_1p08V_m40C against 2 dB.
+     - medium
+     - MODEL_FIX
+     - model_nyquist_agreement at every corner
+     - MODEL_FIGURES
+   * - 38. No extractor checked the computed wiring resistance
+     - The wiring bench inserts the resistance that each layout script computes, and nothing
+       compared it with an extraction.
+     - low
+     - ``make rc_extraction`` extracts the three drawn blocks with resistance (sweeps/rc.toml) and
+       runs the track deck at slow_1p08V_85C on them beside the wiring bench, into
+       doc/records/rc_extraction.csv.
+     - that record
+     - RC_FIGURES
+   * - 39. PHI's fall and the PHIB order at slow_1p08V_85C
+     - PHI falls slowest at slow_1p08V_85C, 25.5 ps with the allowance, and PHIB rises only
+       1.7 ps after it.
+     - high
+     - The clock driver's own rows at every corner, with its drawn wiring.
+     - the step that draws the clock driver
+     - Not yet built. PHI's fall at the core's end is 17.8, 23.2, 25.5 and 15.3 ps, and PHIB rises
+       6.2, 1.8, 1.7 and 3.4 ps after it (block_clock_driver).
+   * - 40. The input buffer's own row fails with the allowance
+     - 9.84 GHz at slow_1p08V_85C against 11 GHz, and more bypass peaks the response.
+     - high
+     - A 256 um pair for the input pole, 103-finger tails and 26.9 ohm loads for the hold common
+       mode, and a 48.6 ohm degeneration so that the 18 um bypass lifts the band edge without
+       more peaking (input_buffer-allowance-redesign.md).
+     - the input buffer's own row, the track rows, the hold common mode in the datasheet
+     - 14.42, 12.27, 11.82 and 15.62 GHz, with the top-level BUF wire in its bench. Hold common
+       mode 0.245, 0.191, 0.207 and 0.272 V (block_input_buffer).
+   * - 41. The driver's own wiring resistance reaches no bench that times PHI
+     - 1 ohm in the last NMOS's source adds about 0.5 ps to PHI's fall.
+     - medium
+     - At most 0.3 ohm on each path of the last two stages, and the driver's rows run again with
+       its computed resistances.
+     - the step that draws the clock driver
+     - Not yet built.
+   * - 42. Power within 1 mW of its row
+     - 32.54 mW at typical with the allowance and 34.06 mW with the first fixes.
+     - medium
+     - Bandwidth levers that cost no power first, and at most 34 mW at typical in this step, so
+       that 1 mW stays for the driver's drawn wiring.
+     - the power row
+     - 33.74 mW at typical (sfdr bench).
+   * - 43. The driver's current-density row would pass with no current
+     - An operating point gives the driver's leakage only.
+     - low
+     - The driver's currents from a transient over whole periods.
+     - the step that draws the clock driver
+     - Not yet built.
+
+The resistance extraction also found the input pair's gate feed, which no layout script listed:
+20.7 ohm from each input label to the gates through a 0.4 um riser, a single Via1 cut and the
+gate bar fed from its end. It is now drawn as a plate along the bar with three Via1 rows and a
+5 um riser, 0.66 ohm at target without the fingers' own poly, and listed with the poly as a path
+of 2.40 ohm at the maximum figures against 2.5 ohm (input_buffer-gate-feed-resistance.md). The
+same work found kit.cut_array rounding an array centred off the 5 nm grid into spaces 5 nm short
+of the rule, which DRC caught on the new riser (input_buffer-via-array-grid.md).
+
 Changes after the review
 ------------------------
 
@@ -566,20 +691,46 @@ Changes after the review
        extraction and the merged netlist, so a fault's build never leaves a stale netlist
        (sampler-extract-before-merge.md).
      - merge tests, every row, the faults' builds
+   * - layout/merge.py writes pre_layout=1 and each device's drawn junctions
+     - Findings 33 and 34. Magic's netlists carry neither the kit's gate-contact allowance nor the
+       drawn junctions of shared diffusions. The shorted_footer patch now lists its follower's
+       drain on VSS, as its drawing has it.
+     - merge and junction tests, every row, the faults' builds
+   * - Input buffer: 256 um pair, 103-finger tails, 21 um loads, 1.6 um degeneration
+     - Findings 33, 40 and 42 (input_buffer-allowance-redesign.md).
+     - the input buffer's own row, the track rows, power
+   * - Input pair's gate feed drawn as a plate along the bar and listed as a path
+     - The resistance extraction of finding 38 found 20.7 ohm in it
+       (input_buffer-gate-feed-resistance.md).
+     - the wiring bench, ``make rc_extraction``
+   * - kit.cut_array places its first cut on the grid and keeps the pitch
+     - Spaces 5 nm short of the rule in arrays centred off the grid
+       (input_buffer-via-array-grid.md).
+     - DRC of every drawn block, a kit test
+   * - Benches call build/venv/bin/python, the wake bench saves a named list of nets, the buffers'
+       benches load their outputs through the top level's wires
+     - Findings 35 and 36, and the buffers' own rows judged with the same loads as the channel
+       (buffers-bench-wires.md).
+     - every configuration, the wake row, the buffers' own rows
 
 Budgets not met
 ---------------
 
+- The input buffer's gain at 0.97 GHz is 0.59 to 0.68 over the corners against 0.7 to 1.0, since
+  its degeneration rose from 42 to 48.6 ohm for bandwidth (block_input_buffer). The held
+  amplitude fell from 0.092 to 0.081 V at typical (sfdr bench) and SFDR rose, and no row bounds
+  the gain.
 - Output buffer gain is 0.66 at typical against 0.8. It scales the held amplitude and no row
   bounds it.
-- Each hold node is about 266 fF against at most 220 fF at typical (noise bench), because the
-  follower adds 42 fF and the charge dummies carry Magic's oversized junction.
-- The input buffer's own HD3 is -51.27 dBc at typical against its -52 dBc budget, since the
-  bypass grew for bandwidth (block_input_buffer). The held-sample SFDR is 50.5 dBc there.
+- Each hold node is 286.3 fF against at most 220 fF at typical (noise bench), because the
+  follower adds about 67 fF with the kit's gate-contact allowance (block_output_buffer) and every
+  device on the node carries its overlaps.
 - The low hold node is 0.092 V against 0.1 V at one crossed corner, ss MOS with bcs passives at
   1.08 V and -40 C, where droop is negligible (crossed-corners.md, ``make crossed``).
-- Input tail headroom at slow_1p08V_m40C is 0.153 V against 0.15 V, met by 3 mV and only because
-  the bias leg runs 13 % low at 1.08 V (bias-supply-tracking.md).
+- Input tail headroom at slow_1p08V_m40C is 0.124 V against 0.15 V at the input's positive peak
+  (block_input_buffer), since the narrower pair needs more gate drive. The tails act partly as
+  resistors there, as the plan allows, and the hold common mode stays at 0.191 V. The model's
+  error at 1.97 GHz at the slow corners comes from the same tails (model-nyquist-slow-corner.md).
 - PHIB goes up to 16 mV further beyond the rails than before the NOR stage, 0.038 V below VSS at
   slow_1p08V_m40C (block_clock_driver). A 12 um NOR pull-down would keep it, but leaves PHIB 45 to
   79 mV short of VSS at the slow corners.

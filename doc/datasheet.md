@@ -35,51 +35,52 @@ The four corners are those of signoff/tha.limits.toml. typ_1p20V_27C is tt at 1.
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/tha.toml` in `make test` at commit fceb845, which ended SIGNOFF PASS. In that run the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only, with each device's parallel fingers merged and each drawn well's junction added by layout/merge.py), and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the run mixes both. The wiring row comes from the wiring bench of the same run, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench of the same run, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
+Every figure in this table comes from `signoff sim` of each row bench at every corner at commit 376b6de, the circuit and layout that `make test` signs off with SIGNOFF PASS. In those runs the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only), merged by layout/merge.py, and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the runs mix both. The wiring row comes from the wiring bench, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
+
+The merge does three things to Magic's netlist. It merges each device's parallel fingers into one instance, which keeps the run times of the schematic. It gives each device the junction areas and edges that its layout script draws, because Magic hands the whole diffusion of a node shared by several fingers to one of them on top of every finger's own share (about 25 fF of junction on each hold node that is not drawn), and it fails when a device has no drawn entry or a diffusion net's total is more than 5 % off the drawing. And it writes pre_layout=1 on every MOS. Magic's netlist sets pre_layout=0, which takes out the kit's allowance for a gate's coupling to its own contacts and first metal (about 0.12 fF/um a side for NMOS and 0.2 fF/um for PMOS), while Magic itself extracts only about a tenth of that. Its own gate couplings stay on top, about 10 % over, on the safe side.
 
 | Figure | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|---|
-| Track bandwidth (GHz) | at least 7 | 11.25 | 9.20 | 8.34 | 12.73 | track bench |
-| Track bandwidth with the drawn wiring resistance (GHz) | at least 7 (project row) | 11.06 | 9.09 | 8.17 | 12.43 | wiring bench |
-| Gain, pins to outputs at 100 MHz (dB) | | -6.71 | -6.45 | -7.32 | -6.74 | track bench |
-| Peaking in track (dB) | | 0.47 | 0.20 | 0.09 | 0.45 | track bench |
-| Hold isolation at 2 GHz (dB) | at least 40 | 80.45 | 80.97 | 80.97 | 79.70 | hold bench |
-| Hold isolation under mismatch, mean - 3 sigma (dB) | at least 34 | | 80.25 | | | hold bench, 30 samples |
-| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 50.60 | 46.73 | 47.46 | 49.61 | sfdr bench |
-| Held amplitude (V, differential) | | 0.0919 | 0.0985 | 0.0884 | 0.0880 | sfdr bench |
-| Droop (mV/ns) | at most 1, fast corner | | | | 0.0047 | droop bench |
-| Power (mW) | at most 35, typical | 32.26 | 21.42 | 22.69 | 44.47 | sfdr bench |
-| Power-down supply current (uA) | at most 20 (project row) | 1.62 | 1.05 | 1.67 | 4.95 | powerdown bench |
-| Wake-up to 1 mV (ns) | at most 100 (project row) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
-| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 50.45 | 46.05 | 47.00 | 49.63 | model bench, model |
-| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.15 | 0.68 | 0.46 | 0.02 | model bench |
-| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 48.63 | 44.38 | 45.85 | 48.20 | model bench, model |
-| Transistor SFDR at 1.97 GHz (dBc) | | 49.20 | 46.27 | 47.46 | 48.50 | model bench |
-| Model less transistor SFDR at 1.97 GHz, magnitude (dB) | at most 2 (project row) | 0.56 | 1.88 | 1.61 | 0.29 | model bench |
+| Track bandwidth (GHz) | at least 7 | 10.83 | 8.65 | 7.93 | 12.24 | track bench |
+| Track bandwidth with the drawn wiring resistance (GHz) | at least 7 (project row) | 10.41 | 8.43 | 7.62 | 11.57 | wiring bench |
+| Gain, pins to outputs at 100 MHz (dB) | | -7.92 | -7.34 | -8.21 | -8.03 | track bench |
+| Peaking in track (dB) | | 0.85 | 0.33 | 0.19 | 0.88 | track bench |
+| Hold isolation at 2 GHz (dB) | at least 40 | 81.09 | 81.55 | 81.49 | 80.42 | hold bench |
+| Hold isolation under mismatch, mean - 3 sigma (dB) | at least 34 | | 80.43 | | | hold bench, 30 samples |
+| SFDR at 0.97 GHz (dBc) | at least 40 typical, 37 every corner | 52.02 | 47.32 | 48.21 | 51.21 | sfdr bench |
+| Held amplitude (V, differential) | | 0.0805 | 0.0892 | 0.0800 | 0.0765 | sfdr bench |
+| Droop (mV/ns) | at most 1, fast corner | | | | 0.0037 | droop bench |
+| Power (mW) | at most 35, typical | 33.74 | 22.01 | 23.24 | 46.64 | sfdr bench |
+| Power-down supply current (uA) | at most 20 (project row) | 1.64 | 1.05 | 1.69 | 5.16 | powerdown bench |
+| Wake-up to 1 mV (ns) | at most 100 (project row) | 18.6 | 23.9 | 24.1 | 14.8 | wake bench |
+MODEL_RESULT_ROWS
 
-SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. At 1.97 GHz the model reads low at the slow corners, by 1.9 dB at slow_1p08V_m40C, which is within 0.12 dB of its 2 dB row (doc/notes/model-nyquist-slow-corner.md).
+SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. MODEL_RESULT_NOTE
 
-The track bandwidth's margin at slow_1p08V_85C is 19 % without the wiring resistance and 17 % with it. Before the buffers were drawn it was 7.88 GHz (13 %) on the core's extraction with no resistance. The drawn blocks are faster than their schematics, because Magic's netlists carry the MOS cards' post-layout overlap (pre_layout=0) and the follower now presents 42 fF to each hold node against 63 fF on the schematic. Hold isolation fell from 103 to 131 dB to about 80 dB when the core's wiring was mended (see below).
+The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, against the 10 % that the plan aims at with the wiring. On the corrected netlists before the input buffer was resized it was 7.09 GHz, and 6.92 GHz with the wiring. The input pair's overlaps, with the kit's allowance, set the lowest pole (the 50 ohm source against the pins), so the pair went from 320 to 256 um, its tails and loads were resized to hold the common mode within 34 mW, and the degeneration rose so that the same bypass lifts the band edge (doc/notes/signal-path-bandwidth-split.md, doc/notes/input_buffer-allowance-redesign.md). The response peaks most at typical and fast, where the poles sit above the bypass zero, by at most 0.88 dB.
 
 ## Drawn blocks
 
-Each drawn block is built from its gdstk script by `make layout` and signed off alone by `signoff run signoff/BLOCK.toml` (zero DRC errors in the kit's KLayout deck, an LVS match, and the block's own rows). Every figure below comes from those runs in `make test` at commit fceb845, on the merged extracted netlists, except where a row names the layout script. The wiring resistances are computed by each layout script from its own cuts and squares at the kit's maximum figures (process specification, sections 2.13 and 2.14), and the currents are each block's operating point at fast_1p32V_85C from its schematic, against the kit's limits (section 2.15).
+Each drawn block is built from its gdstk script by `make layout` and signed off alone by `signoff run signoff/BLOCK.toml` (zero DRC errors in the kit's KLayout deck, an LVS match, and the block's own rows). The own rows below come from `signoff sim` of each block's benches at commit 376b6de on the merged extracted netlists, and the areas and wiring capacitance from `signoff run signoff/BLOCK.toml --only pex` there. The wiring resistances are computed by each layout script from its own cuts and squares at the kit's maximum figures (process specification, sections 2.13 and 2.14), and the currents are each block's operating point at fast_1p32V_85C, against the kit's limits (section 2.15).
 
 | Figure | sampler | input_buffer | output_buffer |
 |---|---|---|---|
-| Area (um2) | 799 | 10,185 | 479 |
-| Extracted wiring capacitance (fF) | 65.2 | 1,257 | 198 |
-| Extracted devices, merged | 22 into 8 | 337 into 20 | 50 into 6 |
-| Worst current ratio (at most 1, project row) | 0.54, a PHIB gate contact | 0.90, a pair stripe's Metal1 | 0.83, a follower stripe's Metal1 |
-| Own row | hold isolation 81.1 dB (at least 40) | bandwidth to BUF 13.32 GHz (at least 11) | bandwidth to OUT 15.93 GHz (at least 15) |
+| Area (um2) | 799 | 10,786 | 479 |
+| Extracted wiring capacitance (fF) | 65.2 | 1,284 | 198 |
+| Extracted devices, merged | 22 into 8 | 353 into 20 | 50 into 6 |
+| Worst current ratio (at most 1, project row) | 0.54, a PHIB gate contact | 0.96, a pair stripe's Metal1 | 0.83, a follower stripe's Metal1 |
+| Own row | hold isolation 81.0 dB (at least 40) | bandwidth to BUF 11.82 GHz (at least 11) | bandwidth to OUT 15.75 GHz (at least 15) |
 
 The own rows at every corner:
 
 | Row | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| sampler: hold isolation at 2 GHz, between 28 ohm sources and the followers (dB) | 81.17 | 81.37 | 81.46 | 81.11 |
-| input_buffer: bandwidth from the 50 ohm source to BUF, loaded by the core and followers (GHz) | 15.52 | 13.85 | 13.32 | 16.74 |
-| output_buffer: bandwidth from the hold node to OUT into 100 fF (GHz) | 22.26 | 17.04 | 15.93 | 28.61 |
+| sampler: hold isolation at 2 GHz, between 28 ohm sources and the followers (dB) | 81.04 | 81.21 | 81.23 | 81.04 |
+| input_buffer: bandwidth from the 50 ohm source to BUF, loaded by the core and followers through the top-level wires (GHz) | 14.42 | 12.27 | 11.82 | 15.62 |
+| input_buffer: peaking of that response (dB) | 1.17 | 0.65 | 0.48 | 1.15 |
+| output_buffer: bandwidth from the hold node to OUT into 100 fF through the top-level wires (GHz) | 21.80 | 16.96 | 15.75 | 27.78 |
+
+The buffers' own benches load their outputs through the same estimated wires as circuit/track_hold.spice (BUF 20 um, HOLD 10 um and OUT 50 um of Metal3), which took 0.17 GHz from the input buffer's row and 1.0 GHz from the output buffer's at slow_1p08V_85C (doc/notes/buffers-bench-wires.md). The input buffer's own response peaks by up to 1.17 dB at typical. The whole track response, which the followers' pole also shapes, peaks by at most 0.88 dB.
 
 Path resistances at the kit's maximum figures (layout scripts, as `make layout` prints them):
 
@@ -90,33 +91,38 @@ Path resistances at the kit's maximum figures (layout scripts, as `make layout` 
 | Each charge dummy's PHIB feed, core edge to its gate contacts | 56.7 | none yet (finding 30) |
 | Each switch's hold path | 1.79 | 2 |
 | HOLDP switch's buffer path, HOLDN switch's buffer path | 1.62, 1.91 | 2 each, within 0.5 of each other |
-| Degeneration, both heads (42 ohm) | 0.69 | 0.84 |
-| Each input load, both heads (28.2 ohm) | 0.45 | 0.56 |
-| Each termination half, both heads (50 ohm) | 0.08 | 1.0 |
-| Each tail's supply plate (drop at fast_1p32V_85C) | 0.152 (1.58 mV) | 0.193 (2 mV) |
+| Each pair half's gate feed from its pin, with the fingers' own poly | 2.40 (0.66 at target without the poly) | 2.5 |
+| Degeneration, both heads (48.6 ohm) | 0.71 | 0.97 |
+| Each input load, both heads (26.9 ohm) | 0.43 | 0.54 |
+| Each termination half, both heads and the run from the pin (50 ohm) | 0.67 | 1.0 |
+| Each tail's supply plate (drop at fast_1p32V_85C) | 0.146 (1.62 mV) | 0.180 (2 mV) |
 | Each follower's drain through its footer to VSS | 0.54 | 1 |
 | Each output load, both heads (138.6 ohm) | 1.40 | 2.77 |
 
-The input pair's wells carry 45.0 fF each (235.1 um2 and 82.8 um of edge at 0.84 V) and the followers' wells 19.0 fF each (66.6 um2 and 32.7 um at 0.886 V), from the kit's isolation-box well diode. Magic extracts no well junction, so layout/merge.py adds them to the merged netlists. The core's hold nodes couple 6.173 and 6.153 fF to their own switch's buffer net and 6.137 and 6.140 fF to the other, a residual of +0.036 fF on HOLDP and +0.014 fF on HOLDN (core bench). Each hold node is 265.97 fF (HOLDP) and 265.96 fF (HOLDN) in track at typ_1p20V_27C (noise bench). Before this step the two read 286.94 and 285.33 fF, with 13.09 fF of extracted wire capacitance each against 19.87 fF now.
+The input pair's wells carry 42.3 fF each (200.6 um2 and 80.8 um of edge at 0.89 V) and the followers' wells 19.0 fF each (66.6 um2 and 32.7 um at 0.886 V), from the kit's isolation-box well diode. Magic extracts no well junction, so layout/merge.py adds them to the merged netlists. The core's hold nodes couple 6.173 and 6.153 fF to their own switch's buffer net and 6.137 and 6.140 fF to the other, a residual of +0.036 fF on HOLDP and +0.014 fF on HOLDN (core bench). With the kit's gate-contact allowance and the drawn junctions, each hold node is 286.25 fF (HOLDP) and 286.23 fF (HOLDN) in track at typ_1p20V_27C (noise bench). Without the allowance, and without Magic's node lump, they read 265.97 and 265.96 fF.
+
+RC_DATASHEET
 
 ## Power-down
 
-The powerdown bench holds ENABLE low with CLK running at 4 GHz, a full-scale 0.97 GHz input, and IBIAS drawn by a bench NMOS mirror whose output leaves saturation once the channel lets go of the pin. It averages the supply current over two input periods (2.065 ns) after 3 ns of transient. The wake bench starts in power-down with a DC input at three quarters of full scale, raises ENABLE at 2 ns and lowers it again at 114 ns. Its wake-up time runs from ENABLE's rise to the first held sample after which every later one stays within 1 mV of the last before ENABLE falls, and the samples within 1 mV must span at least 10 ns or the run fails. Both come from the same `signoff run` as the results above, with the three drawn blocks extracted.
+The powerdown bench holds ENABLE low with CLK running at 4 GHz, a full-scale 0.97 GHz input, and IBIAS drawn by a bench NMOS mirror whose output leaves saturation once the channel lets go of the pin. It averages the supply current over two input periods (2.065 ns) after 3 ns of transient. The wake bench starts in power-down with a DC input at three quarters of full scale, raises ENABLE at 2 ns and lowers it again at 114 ns. Its wake-up time runs from ENABLE's rise to the first held sample after which every later one stays within 1 mV of the last before ENABLE falls, and the samples within 1 mV must span at least 10 ns or the run fails. Both come from the `signoff sim` runs of the results above, with the three drawn blocks extracted.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|
-| Supply current in power-down (uA) | 1.62 | 1.05 | 1.67 | 4.95 | powerdown bench |
-| Hold nodes in power-down, highest (mV) | 1.5 | 1.6 | 1.6 | 1.3 | powerdown bench |
-| Outputs in power-down, lowest (V) | 1.1999 | 1.0799 | 1.0799 | 1.3199 | powerdown bench |
-| Wake-up to 1 mV (ns) | 13.6 | 16.9 | 17.1 | 11.0 | wake bench |
-| Settled held output (mV, differential) | 68.4 | 72.6 | 65.4 | 65.9 | wake bench |
-| Hold nodes from 0 to 2 ns, largest magnitude (mV) | 6.4 | 6.9 | 6.4 | 6.0 | wake bench |
-| Any net above VDD in power-down (V) | 0.108 | 0.109 | 0.102 | 0.094 | wake bench |
+| Supply current in power-down (uA) | 1.64 | 1.05 | 1.69 | 5.16 | powerdown bench |
+| Hold nodes in power-down, highest (mV) | 1.7 | 1.9 | 1.9 | 1.6 | powerdown bench |
+| Outputs in power-down, lowest (V) | 1.1998 | 1.0797 | 1.0798 | 1.3198 | powerdown bench |
+| Wake-up to 1 mV (ns) | 18.6 | 23.9 | 24.1 | 14.8 | wake bench |
+| Settled held output (mV, differential) | 59.5 | 65.1 | 58.7 | 56.9 | wake bench |
+| Hold nodes from 0 to 2 ns, largest magnitude (mV) | 12.5 | 13.3 | 12.5 | 11.7 | wake bench |
+| Any net above VDD in power-down (V) | 0.104 | 0.110 | 0.102 | 0.094 | wake bench |
 | Any net below VSS in power-down (V) | 0.145 | 0.144 | 0.148 | 0.151 | wake bench |
 | Any net above VDD from ENABLE's rise to its fall (V) | 0.129 | 0.144 | 0.129 | 0.100 | wake bench |
-| Any net below VSS from ENABLE's rise to its fall (V) | 0.124 | 0.121 | 0.113 | 0.153 | wake bench |
-| Any net above VDD after ENABLE falls (V) | 0.082 | 0.106 | 0.075 | 0.126 | wake bench |
+| Any net below VSS from ENABLE's rise to its fall (V) | 0.184 | 0.137 | 0.143 | 0.230 | wake bench |
+| Any net above VDD after ENABLE falls (V) | 0.084 | 0.098 | 0.073 | 0.126 | wake bench |
 | Any net below VSS after ENABLE falls (V) | 0.145 | 0.144 | 0.148 | 0.151 | wake bench |
+
+The wake bench saves a named list of nets, the pins and every net that the schematics name (measure/wake.py), and the rail figures are taken over that list. Nodes inside the drawn blocks' extractions and inside the kit's devices are not in it.
 
 The power-down current is leakage plus displacement current. In power-down the input pair's source nodes are held only by the pair's subthreshold conduction, follow the input through the pair's gates, and hang on VDD through the tails' drain junctions. They wander by a few mV with the beat of the input against the clock, which puts about 1 uA either way on a 2 ns average (doc/notes/powerdown-current-window.md). The blocks alone, from their block benches with ENABLE low, draw 0.12 nA (slow_1p08V_m40C) to 0.33 uA (fast_1p32V_85C) in the bias, 0.5 nA to 0.67 uA in the output buffer and leakage only in the clock driver.
 
@@ -124,59 +130,61 @@ In power-down the nets beyond the rails are CLKB, which CLK kicks to about 0.14 
 
 ## Input buffer operating point
 
-At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer at every corner, as `make blocks` ran it in `make test` at commit fceb845, with the sampler core, the input buffer and the output buffer extracted). They are the same as on the schematic to the figures shown.
+At 1.08 V the input tails leave saturation, so the input buffer's current and the hold common mode follow the corner. These figures come from the input buffer's block bench (block_input_buffer at every corner by `signoff sim` at commit 376b6de, with the sampler core, the input buffer and the output buffer extracted). The hold common mode stays at or above 0.19 V at every corner.
 
-| Corner | Input buffer current (mA) | Hold common mode (V) | Tail source-drain voltage, minimum (V) |
-|---|---|---|---|
-| typ_1p20V_27C | 17.22 | 0.243 | 0.312 |
-| slow_1p08V_m40C | 12.79 | 0.196 | 0.153 |
-| slow_1p08V_85C | 13.83 | 0.213 | 0.181 |
-| fast_1p32V_85C | 20.75 | 0.267 | 0.494 |
+| Corner | Input buffer current (mA) | Hold common mode (V) | Tail source-drain voltage, minimum (V) | Gain at 0.97 GHz |
+|---|---|---|---|---|
+| typ_1p20V_27C | 18.24 | 0.245 | 0.268 | 0.62 |
+| slow_1p08V_m40C | 13.11 | 0.191 | 0.124 | 0.68 |
+| slow_1p08V_85C | 14.10 | 0.207 | 0.146 | 0.64 |
+| fast_1p32V_85C | 22.19 | 0.272 | 0.443 | 0.59 |
 
 ## Clock edges
 
-These figures come from the clock driver's block bench (block_clock_driver, as `make blocks` ran it in `make test` at commit fceb845, the driver's schematic driving the extracted sampler core through the 30 um PHI and PHIB wires of circuit/track_hold.spice, doc/notes/clock_driver-bench-route.md). PHI and PHIB are read at the core's end of the route. The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
+These figures come from the clock driver's block bench (block_clock_driver by `signoff sim` at commit 376b6de, the driver's schematic driving the extracted and merged sampler core through the 30 um PHI and PHIB wires of circuit/track_hold.spice, doc/notes/clock_driver-bench-route.md). PHI and PHIB are read at the core's end of the route. The peaks beyond the rails are taken over eight whole periods after start-up and come through the last stages' gate-drain coupling.
 
 | Figure | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| PHI fall, 10 to 90 % (ps) | 16.6 | 21.8 | 24.0 | 14.1 |
-| PHIB rise after PHI falls (ps) | 6.0 | 2.2 | 2.3 | 2.7 |
-| PHIB fall after PHI rises (ps) | 21.1 | 21.5 | 20.9 | 17.4 |
-| PHI above 0.9 V each period (ps) | 115.1 | 110.0 | 106.4 | 117.5 |
-| PHI above VDD (V) | 0.084 | 0.126 | 0.087 | 0.066 |
-| PHI below VSS (V) | 0.054 | 0.108 | 0.066 | 0.043 |
-| PHIB above VDD (V) | 0.073 | 0.094 | 0.065 | 0.053 |
-| PHIB below VSS (V) | 0.056 | 0.067 | 0.039 | 0.048 |
+| PHI fall at the core's end, 10 to 90 % (ps) | 17.8 | 23.2 | 25.5 | 15.3 |
+| PHIB rise after PHI falls (ps) | 6.2 | 1.8 | 1.7 | 3.4 |
+| PHIB fall after PHI rises (ps) | 25.0 | 26.6 | 26.4 | 20.8 |
+| PHI above 0.9 V each period (ps) | 113.9 | 108.5 | 104.9 | 117.1 |
+| PHI above VDD (V) | 0.080 | 0.117 | 0.082 | 0.064 |
+| PHI below VSS (V) | 0.053 | 0.102 | 0.064 | 0.042 |
+| PHIB above VDD (V) | 0.069 | 0.080 | 0.056 | 0.052 |
+| PHIB below VSS (V) | 0.051 | 0.028 | 0.001 | 0.044 |
 | CLK's load (fF) | 88 | 82 | 82 | 94 |
-| Driver power (mW) | 5.87 | 4.32 | 4.24 | 7.60 |
+| Driver power (mW) | 6.13 | 4.50 | 4.42 | 7.94 |
 
-The PHI fall budget of 25 ps applies at slow_1p08V_m40C. It was 23.3 ps there when the driver carried its own 6 fF wire estimate and drove the core's first extraction, whose MOS cards still held the pre-layout overlap. With ENABLE low, PHI stays within 0.5 mV of VDD and PHIB within 1 mV of VSS while CLK runs.
+PHI's fall at the core's end is 25.5 ps at slow_1p08V_85C, over the 25 ps that the clock driver's own row will hold at every corner, and PHIB rises only 1.7 ps after it there. The driver's schematic is unchanged. The kit's gate-contact allowance on the core's switches slowed the fall from 24.0 ps, and the drawn driver, which gets that row, will answer it (design review finding 39). With ENABLE low, PHI stays within 0.5 mV of VDD and PHIB within 1 mV of VSS while CLK runs.
 
 ## Power by block
 
-Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (`make blocks` in `make test` at commit fceb845, with the three drawn blocks extracted and the clock driver's bench driving the core through its route). The sampler draws no supply current. The output buffer draws more than before, because its loads were shortened to meet its own bandwidth row once drawn (doc/notes/output_buffer-drawn-bandwidth.md).
+Each block runs from its own supply source in its block bench, clocked or driven as in the sfdr bench (block benches by `signoff sim` at every corner at commit 376b6de, with the three drawn blocks extracted and the clock driver's bench driving the core through its route). The sampler draws no supply current. The input buffer draws 1.2 mA more than before at typical, because its tails grew with its loads' fall to hold the common mode (doc/notes/input_buffer-allowance-redesign.md), and the clock driver 0.26 mW more, because the switches' gates now carry the kit's gate-contact allowance.
 
 | Block | typ_1p20V_27C (mW) | slow_1p08V_m40C (mW) | slow_1p08V_85C (mW) | fast_1p32V_85C (mW) |
 |---|---|---|---|---|
-| input_buffer | 20.67 | 13.82 | 14.93 | 27.39 |
-| clock_driver | 5.87 | 4.32 | 4.24 | 7.60 |
+| input_buffer | 21.89 | 14.16 | 15.23 | 29.29 |
+| clock_driver | 6.13 | 4.50 | 4.42 | 7.94 |
 | output_buffer | 5.43 | 2.58 | 2.97 | 9.50 |
 | bias | 0.48 | 0.40 | 0.40 | 0.56 |
-| Sum | 32.45 | 21.12 | 22.54 | 45.05 |
-| Whole channel, sfdr bench | 32.26 | 21.42 | 22.69 | 44.47 |
+| Sum | 33.93 | 21.64 | 23.02 | 47.29 |
+| Whole channel, sfdr bench | 33.74 | 22.01 | 23.24 | 46.64 |
+
+The power row holds 35 mW at typical. This step keeps the channel within 34 mW there, so that 1 mW stays for the clock driver's drawn wiring and its wider PHI branch (design review findings 39 and 42).
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, as `make blocks` ran it in `make test` at commit fceb845, with the three drawn blocks extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate. The noise bench (benches/noise.sp, by `signoff sim` at every corner at commit 376b6de, with the three drawn blocks extracted) runs .noise in track from 1 MHz to 1 THz and refers the integrated output noise to the pins by the gain at 100 MHz. A held sample carries the variance that its hold node had at the sampling instant, and the track-mode integral over the whole band already holds the switches' kT/C on the hold nodes, so the estimate is that integral alone. The bench prints the kT/C of each hold node's own capacitance, read from an AC run with the clock low, as the part of the estimate that it is. The 50 ohm source resistors are noiseless, because their noise is the driver's.
 
 | Corner | Output noise in track (uV rms) | Estimate at the pins (uV rms) | Hold node capacitance (fF) | kT/C at the pins (uV rms) | kT/C share of the estimate's power | SNR at full scale (dB) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 311 | 673 | 266 | 252 | 14.0 % | 46.4 |
-| slow_1p08V_m40C | 259 | 545 | 279 | 203 | 13.9 % | 48.3 |
-| slow_1p08V_85C | 323 | 750 | 281 | 266 | 12.6 % | 45.5 |
-| fast_1p32V_85C | 359 | 781 | 254 | 293 | 14.1 % | 45.2 |
+| typ_1p20V_27C | 309 | 769 | 286 | 279 | 13.2 % | 45.3 |
+| slow_1p08V_m40C | 258 | 601 | 297 | 218 | 13.2 % | 47.4 |
+| slow_1p08V_85C | 322 | 828 | 298 | 288 | 12.0 % | 44.6 |
+| fast_1p32V_85C | 357 | 898 | 276 | 325 | 13.1 % | 43.9 |
 
-Earlier estimates added the kT/C of a 100 fF capacitor to the integral. That sum reads 16 to 18 % high (789 uV at typical). The estimate rose from 576 to 673 uV at typical with the drawn blocks, because the track bandwidth that it integrates rose and the followers' gain fell (0.66 against 0.69). The same bench checks that the kit's rppd makes thermal noise in .noise. A lone 20 um by 1.9 um rppd gives 1.000 times 4kTR at its own DC resistance at every corner, and the bench fails outside 0.8 to 1.25.
+The estimate rose from 673 to 769 uV at typical with the input buffer's resizing, because its gain to the hold nodes fell (0.61 against 0.70), which refers the same output noise to a larger input. Adding the kT/C of a 100 fF capacitor to the integral, as earlier estimates did, reads 16 to 18 % high (902 uV at typical). The same bench checks that the kit's rppd makes thermal noise in .noise. A lone 21 um by 1.9 um rppd, the input buffer's load, gives 1.000 times 4kTR at its own DC resistance at every corner, and the bench fails outside 0.8 to 1.25.
 
 ## Model
 
