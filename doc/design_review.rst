@@ -558,7 +558,11 @@ circuit and layout that CI signs off.
        runs the track deck at slow_1p08V_85C on them beside the wiring bench, into
        doc/records/rc_extraction.csv.
      - that record
-     - RC_FIGURES
+     - At slow_1p08V_85C on Magic's own netlists, resistance in the input buffer alone takes the
+       track bandwidth from 8.17 to 7.96 GHz, and in the output buffer alone to 8.16 GHz. The
+       layout scripts' resistances cost 0.31 GHz on the merged netlists (7.93 to 7.62 GHz), more
+       than Magic's, since they count the fingers' gate poly. The first run found the pair's gate
+       feed (below).
    * - 39. PHI's fall and the PHIB order at slow_1p08V_85C
      - PHI falls slowest at slow_1p08V_85C, 25.5 ps with the allowance, and PHIB rises only
        1.7 ps after it.

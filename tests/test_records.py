@@ -5,12 +5,14 @@ import pathlib
 import shutil
 import tempfile
 import time
+import tomllib
 import unittest
+import unittest.mock
 
 import numpy
 
 from measure import MeasureError, spectrum
-from sweeps import records
+from sweeps import corners, records
 
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_85C"]
 
@@ -156,6 +158,31 @@ class TablesTest(unittest.TestCase):
         self.assertTrue(frequency_rows[0][-1].startswith("failed"))
         self.assertTrue(frequency_rows[-1][-1].startswith("failed: no worst corner"))
         self.assertTrue(amplitude_rows[-1][-1].startswith("failed: no worst corner"))
+
+
+class SweptNetlists(unittest.TestCase):
+    def cells(self, config):
+        with open(pathlib.Path(__file__).resolve().parent.parent / config, "rb") as handle:
+            return {cell["name"]: (cell.get("layout"), cell.get("extracted"))
+                    for cell in tomllib.load(handle).get("cell", [])}
+
+    def test_sweeps_simulate_the_rows_netlists(self):
+        rows = self.cells("signoff/tha.toml")
+        self.assertEqual(sorted(corners.drawn_cells()), ["input_buffer", "output_buffer", "sampler"])
+        for config in ("sweeps/crossed.toml", "sweeps/isolation.toml"):
+            with self.subTest(config=config):
+                self.assertEqual(self.cells(config), rows)
+                self.assertEqual(corners.drawn_cells(config), corners.drawn_cells())
+
+    def test_header_names_its_own_configuration(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "sweep.toml").write_text('[[cell]]\nname = "sampler"\nlayout = "build/gds/sampler.gds"\n')
+        with unittest.mock.patch.object(corners.pathlib.Path, "resolve", return_value=folder / "sweeps" / "x.py"):
+            self.assertEqual(corners.drawn("sweep.toml"),
+                             "with sampler extracted from their drawn layouts and the other blocks as schematics")
+        (folder / "bare.toml").write_text("")
+        with unittest.mock.patch.object(corners.pathlib.Path, "resolve", return_value=folder / "sweeps" / "x.py"):
+            self.assertEqual(corners.drawn("bare.toml"), "from the schematics")
 
 
 if __name__ == "__main__":

@@ -101,7 +101,7 @@ Path resistances at the kit's maximum figures (layout scripts, as `make layout` 
 
 The input pair's wells carry 42.3 fF each (200.6 um2 and 80.8 um of edge at 0.89 V) and the followers' wells 19.0 fF each (66.6 um2 and 32.7 um at 0.886 V), from the kit's isolation-box well diode. Magic extracts no well junction, so layout/merge.py adds them to the merged netlists. The core's hold nodes couple 6.173 and 6.153 fF to their own switch's buffer net and 6.137 and 6.140 fF to the other, a residual of +0.036 fF on HOLDP and +0.014 fF on HOLDN (core bench). With the kit's gate-contact allowance and the drawn junctions, each hold node is 286.25 fF (HOLDP) and 286.23 fF (HOLDN) in track at typ_1p20V_27C (noise bench). Without the allowance, and without Magic's node lump, they read 265.97 and 265.96 fF.
 
-RC_DATASHEET
+As a check on the computed resistances, `make rc_extraction` has Magic extract the three drawn blocks with resistance as well and runs the track deck at slow_1p08V_85C on its netlists (doc/records/rc_extraction.csv, which names its run). Magic's own netlists lack the gate-contact allowance, so they are compared with each other. Magic's resistance in the input buffer alone takes the track bandwidth from 8.17 to 7.96 GHz and in the output buffer alone to 8.16 GHz. In the sampler alone it gives 8.43 GHz, higher, because Magic's resistance netlist drops the node lump that its capacitance netlist puts on the charge dummies. On the merged netlists the layout scripts' resistances cost more, 0.31 GHz (7.93 to 7.62 GHz), because they also count the gate poly of the input pair's and the followers' fingers, which Magic gives no resistance. Before the pair's gate feed was redrawn, Magic found 20.7 ohm in it that no layout script listed (doc/notes/input_buffer-gate-feed-resistance.md).
 
 ## Power-down
 
@@ -276,13 +276,13 @@ The three layout plots are made by `make layout_figures` (doc/figures.py) from t
 
 ## Known limitations
 
-- Track bandwidth is 8.34 GHz at slow_1p08V_85C, 19 % over the limit, and 8.17 GHz (17 %) with the drawn blocks' wiring resistance at the kit's target figures.
-- The core's clock feeds keep one cut a finger: 12.6 ohm from the core's edge to each switch's gates and 56.7 ohm to each charge dummy's at the kit's maximum figures (doc/notes/sampler-clock-feeds.md). They cost 0.016 GHz of track bandwidth with wiring at slow_1p08V_85C and are left for the clock driver's step.
-- The input tails leave saturation at 1.08 V, so the input buffer's current and the hold common mode follow the corner (table above).
+- Track bandwidth is 7.93 GHz at slow_1p08V_85C, 13 % over the limit, and 7.62 GHz (8.8 %) with the drawn blocks' wiring resistance at the kit's target figures, short of the 10 % that the plan aims at with the wiring. The levers that were left cost power, which is at 33.74 mW against the 34 mW kept for this step, or peaking, which is 0.88 dB at fast_1p32V_85C (doc/notes/signal-path-bandwidth-split.md).
+- The core's clock feeds keep one cut a finger: 12.6 ohm from the core's edge to each switch's gates and 56.7 ohm to each charge dummy's at the kit's maximum figures (doc/notes/sampler-clock-feeds.md). They cost 0.02 GHz of track bandwidth with wiring at slow_1p08V_85C and are left for the clock driver's step.
+- PHI's fall at the core's end is 25.5 ps at slow_1p08V_85C, with PHIB rising 1.7 ps after it, against the 25 ps and 0 to 10 ps that the drawn clock driver's rows will hold.
+- The input tails leave saturation at 1.08 V (0.124 V at slow_1p08V_m40C), so the input buffer's current and the hold common mode follow the corner (table above). The hold common mode is 0.191 V at slow_1p08V_m40C.
 - Hold isolation of about 80 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.
 - The clock driver and the bias are not drawn yet, so their wire loads are estimates, and the wires between blocks are estimates from the floorplan in circuit/track_hold.spice.
-- Extraction is capacitance only. Wiring resistance reaches only the wiring bench, which inserts each drawn block's computed path resistances. The follower's gate fingers (16.5 ohm at the kit's maximum figures, contacted at one end) are in it, and the switches' and the clock driver's gate resistance is in no netlist.
-- Magic gives the first finger of each charge dummy a source junction equal to the hold node's whole Metal1 (28.5 um2 against 5.3 um2 drawn). Every figure carries it, which costs about 0.4 GHz of track bandwidth at slow_1p08V_85C (doc/notes/sampler-charge-dummy-junctions.md).
-- At 1.97 GHz the model reads 1.6 to 1.9 dB low at the slow corners, within the 2 dB that the project holds it to. Its long records at slow_1p08V_m40C are pessimistic by about that much at the top of the band.
+- Extraction is capacitance only. Wiring resistance reaches only the wiring bench, which inserts each drawn block's computed path resistances. The followers' gate fingers (16.5 ohm at the kit's maximum figures, contacted at one end) and the input pair's gate feed with its fingers' poly (2.40 ohm) are in it, and the switches' and the clock driver's gate poly is in no netlist.
+MODEL_LIMITATION
 - ENABLE is asynchronous to CLK, so the first PHI low phase after it rises can be short. The wake-up time covers it.
 - Other budgets that are not met are listed in doc/design_review.rst.
