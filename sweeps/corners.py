@@ -1,5 +1,9 @@
+import datetime
 import pathlib
+import subprocess
 import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def names(config):
@@ -21,3 +25,16 @@ def drawn(config="signoff/tha.toml"):
     if not cells:
         return "from the schematics"
     return "with " + ", ".join(cells) + " extracted from their drawn layouts and the other blocks as schematics"
+
+
+def run(*written):
+    """The commit and date of a record's run, marked when tracked files other than the records
+    `written` differ from the commit."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    name = git("rev-parse", "--short", "HEAD").strip()
+    ignored = {str(pathlib.Path(path).resolve().relative_to(ROOT)) for path in written}
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if line[3:] not in ignored]
+    return f"at commit {name}{' with local changes' if changed else ''} on {datetime.date.today().isoformat()}"

@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import shutil
+import subprocess
 import tempfile
 import time
 import tomllib
@@ -183,6 +184,37 @@ class SweptNetlists(unittest.TestCase):
         (folder / "bare.toml").write_text("")
         with unittest.mock.patch.object(corners.pathlib.Path, "resolve", return_value=folder / "sweeps" / "x.py"):
             self.assertEqual(corners.drawn("bare.toml"), "from the schematics")
+
+
+class RunName(unittest.TestCase):
+    def git(self, *arguments):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *arguments],
+                       cwd=self.folder, check=True, capture_output=True)
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp()).resolve()
+        for name in ("deck.sp", "record.csv"):
+            (self.folder / name).write_text("first\n")
+        self.git("init", "-q")
+        self.git("add", ".")
+        self.git("commit", "-q", "-m", "first")
+        patcher = unittest.mock.patch.object(corners, "ROOT", self.folder)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def test_clean_and_changed(self):
+        record = self.folder / "record.csv"
+        clean = corners.run(record)
+        self.assertRegex(clean, r"^at commit [0-9a-f]{7,} on \d{4}-\d{2}-\d{2}$")
+        record.write_text("rewritten\n")
+        self.assertEqual(corners.run(record), clean)
+        (self.folder / "deck.sp").write_text("changed\n")
+        self.assertIn(" with local changes on ", corners.run(record))
+
+    def test_outside_a_checkout_fails(self):
+        with unittest.mock.patch.object(corners, "ROOT", pathlib.Path(tempfile.mkdtemp()).resolve()):
+            with self.assertRaises(subprocess.CalledProcessError):
+                corners.run()
 
 
 if __name__ == "__main__":
