@@ -27,14 +27,18 @@ def drawn(config="signoff/tha.toml"):
     return "with " + ", ".join(cells) + " extracted from their drawn layouts and the other blocks as schematics"
 
 
+# what the project's runs write, which does not change what they ran
+OUTPUTS = ("doc/records/", "doc/figures/")
+
+
 def run(*written):
     """The commit and date of a record's run, marked when tracked files other than the records
-    `written` differ from the commit."""
+    `written` and the project's other outputs differ from the commit."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
 
     name = git("rev-parse", "--short", "HEAD").strip()
     ignored = {str(pathlib.Path(path).resolve().relative_to(ROOT)) for path in written}
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if line[3:] not in ignored]
+               if line[3:] not in ignored and not line[3:].startswith(OUTPUTS)]
     return f"at commit {name}{' with local changes' if changed else ''} on {datetime.date.today().isoformat()}"

@@ -208,6 +208,13 @@ class RunName(unittest.TestCase):
         self.assertRegex(clean, r"^at commit [0-9a-f]{7,} on \d{4}-\d{2}-\d{2}$")
         record.write_text("rewritten\n")
         self.assertEqual(corners.run(record), clean)
+        (self.folder / "doc" / "records").mkdir(parents=True)
+        (self.folder / "doc" / "records" / "other.csv").write_text("first\n")
+        self.git("add", ".")
+        self.git("commit", "-q", "-m", "second")
+        clean = corners.run(record)
+        (self.folder / "doc" / "records" / "other.csv").write_text("rewritten\n")
+        self.assertEqual(corners.run(record), clean)
         (self.folder / "deck.sp").write_text("changed\n")
         self.assertIn(" with local changes on ", corners.run(record))
 
