@@ -16,7 +16,15 @@ INPUT_SPAN = 0.3  # differential volts at the pins either way, 1.5 times full sc
 HOLD_SPAN = 0.15  # volts either side of the hold common mode, past the 0.07 V swing a side
 LOOP_BAND = (1e8, 8e9)
 POLE_BAND = (1e8, 6e9)
-UNDEGENERATED = 0.01  # loop gain below which the pair counts as having no degeneration
+GATE_BAND = (1e9, 1e10)
+LOAD_SPREAD = 1e-3  # the two loads carry the supply current alone, so their ratio holds to this
+NODE_MARGIN = 0.02  # volts past the source nodes' swing in the differential sweep, for the DC fits
+PAIR_TOLERANCE = 1e-6  # amperes
+TAIL_TOLERANCE = 1e-6
+GATE_TOLERANCE = 1e-7
+SPLIT_TOLERANCE = 2e-4  # volts
+TAIL_C_TOLERANCE = 2e-15  # farads
+JOINED_OHM = 1.0  # degeneration below which the source nodes count as one
 SAMPLE_DELAY = 100e-12
 
 # the pedestal deck's staircase: eleven levels from -0.25 to 0.25 V at the pins, stepped every
@@ -29,50 +37,166 @@ PEDESTAL_RAMP = 20e-12
 SWITCH_GATE_PHASES = 8
 
 
+def _input_sweep(path):
+    """A DC sweep of the input buffer deck: the swept value and each node, as named."""
+    scale, columns = waveform.read(path, 7)
+    names = ("inp", "inn", "sourcep", "sourcen", "bufp", "bufn", "supply")
+    return scale, dict(zip(names, columns))
+
+
+def _tail_gate_levels(folder):
+    found = {}
+    for path in pathlib.Path(folder).glob("tail_gate_ac_*.dat"):
+        match = re.fullmatch(r"tail_gate_ac_(-?[0-9.]+)\.dat", path.name)
+        if not match:
+            raise MeasureError(f"{path.name}: level not read from the name")
+        found[float(match[1])] = path
+    return found
+
+
 def input_buffer(folder):
+    """Input network, pair and tails a side with their source nodes, load, and output impedance.
+
+    Currents are in amperes, from the buffer outputs over the load resistor, and voltages are
+    offsets from the quiet point.
+    """
     folder = pathlib.Path(folder)
-    _, (source, pins, degeneration, bufp, bufn) = waveform.read(folder / "input_dc.dat", 5)
-    drive = source / 2
-    inside = numpy.abs(drive) <= INPUT_SPAN
-    if numpy.count_nonzero(inside) < 20 or drive.min() > -INPUT_SPAN or drive.max() < INPUT_SPAN:
+    swept, sweep = _input_sweep(folder / "input_dc.dat")
+    levels, common = _input_sweep(folder / "input_common_dc.dat")
+    inside = numpy.abs(swept) <= INPUT_SPAN
+    if numpy.count_nonzero(inside) < 20 or swept.min() > -INPUT_SPAN or swept.max() < INPUT_SPAN:
         raise MeasureError("input_dc.dat: the sweep does not cover the input span")
-    drive, pins, degeneration = drive[inside], pins[inside], degeneration[inside]
-    output = (bufp - bufn)[inside]
-    common = ((bufp + bufn) / 2)[inside]
-
-    # static parts: pins, pair and load, degeneration node, common mode
+    quiet = int(numpy.argmin(numpy.abs(swept)))
+    if abs(swept[quiet]) > 1e-6:
+        raise MeasureError("input_dc.dat: no point at zero input")
+    pins = (sweep["inp"] - sweep["inn"])[inside]
     parameters = {}
-    (parameters["input_gain"],) = fit.polynomial(drive, pins, [1], 1e-3)
-    gate_source = pins - degeneration
-    pair = fit.polynomial(gate_source, output, [1, 3, 5, 7], 3e-5)
-    node = fit.polynomial(output, degeneration, [1, 3, 5], 2e-5)
-    common_mode = fit.polynomial(pins, common, [0, 2, 4], 2e-5)
-    for index, power in enumerate((1, 3, 5, 7)):
-        parameters[f"drive_d{power}"] = pair[index]
-    for index, power in enumerate((1, 3, 5)):
-        parameters[f"degeneration_q{power}"] = node[index]
-    for index, power in enumerate((0, 2, 4)):
-        parameters[f"common_c{power}"] = common_mode[index]
 
-    # dynamics: input pole, degeneration loop and load
-    frequency, (pins_ac, degeneration_ac, output_ac) = waveform.read_complex(folder / "input_ac.dat", 3)
+    # load resistor, from the common-mode sweep, where the supply current is the pair's alone
+    load = (common["bufp"] + common["bufn"]) / -common["supply"]
+    if not (numpy.all(numpy.isfinite(load)) and load.min() > 0 and load.max() / load.min() - 1 <= LOAD_SPREAD):
+        raise MeasureError(f"input_common_dc.dat: load resistance {load.min():.4g} to {load.max():.4g} ohm")
+    parameters["load_r"] = resistance = float(numpy.mean(load))
+
+    # quiet point, and the span of each side's source node and source-gate voltage
+    gate_quiet = (sweep["inp"][quiet] + sweep["inn"][quiet]) / 2
+    source_quiet = (sweep["sourcep"][quiet] + sweep["sourcen"][quiet]) / 2
+
+    def side(data, gate, source, drain):
+        node = data[source] - source_quiet
+        return data[source] - data[gate] - (source_quiet - gate_quiet), node, data[drain] / resistance
+
+    positive = side(sweep, "inp", "sourcep", "bufn")
+    negative = side(sweep, "inn", "sourcen", "bufp")
+    swing = (min(positive[1][inside].min(), negative[1][inside].min()),
+             max(positive[1][inside].max(), negative[1][inside].max()))
+    node_span = (swing[0] - NODE_MARGIN, swing[1] + NODE_MARGIN)
+    common_positive = side(common, "inp", "sourcep", "bufn")
+    common_negative = side(common, "inn", "sourcen", "bufp")
+    near = (common_positive[1] >= node_span[0]) & (common_positive[1] <= node_span[1])
+    if numpy.count_nonzero(near) < 12 or common_positive[1].min() > node_span[0] or common_positive[1].max() < node_span[1]:
+        raise MeasureError("input_common_dc.dat: the sweep does not cover the source nodes' span")
+
+    # pair: against its source-gate voltage x, with a drain-source term in its source node y,
+    # from both sweeps
+    x, y, current = (numpy.concatenate([positive[k][inside], negative[k][inside],
+                                        common_positive[k][near], common_negative[k][near]]) for k in range(3))
+    pair = fit.linear("pair fit", [x ** power for power in range(6)] + [y * x ** power for power in range(3)],
+                      current, PAIR_TOLERANCE)
+    for power in range(6):
+        parameters[f"pair_i{power}"] = pair[power]
+    for power in range(3):
+        parameters[f"pair_drain{power}"] = pair[6 + power]
+
+    # tail: against its source node, where it carries its own pair's current
+    tail = fit.polynomial(numpy.concatenate([common_positive[1][near], common_negative[1][near]]),
+                          numpy.concatenate([common_positive[2][near], common_negative[2][near]]),
+                          range(5), TAIL_TOLERANCE)
+    for power, value in enumerate(tail):
+        parameters[f"tail_i{power}"] = value
+
+    def tail_current(node):
+        return sum(value * node ** power for power, value in enumerate(tail))
+
+    # degeneration resistor, from the current that each tail leaves past its pair
+    through = numpy.concatenate([tail_current(positive[1]) - positive[2], tail_current(negative[1]) - negative[2]])[
+        numpy.concatenate([inside, inside])]
+    split = numpy.concatenate([sweep["sourcep"] - sweep["sourcen"], sweep["sourcen"] - sweep["sourcep"]])[
+        numpy.concatenate([inside, inside])]
+    (degeneration,) = fit.polynomial(through, split, [1], SPLIT_TOLERANCE)
+    joined = degeneration < JOINED_OHM
+    parameters["degeneration_r"] = 0.0 if joined else degeneration
+
+    # tails' transconductance from their shared gate
+    offset, gate_sweep = _input_sweep(folder / "tail_gate_dc.dat")
+    lost = [tail_current(data[0]) - data[1] for data in (side(gate_sweep, "inp", "sourcep", "bufn")[1:],
+                                                         side(gate_sweep, "inn", "sourcen", "bufp")[1:])]
+    if offset.min() > -0.005 or offset.max() < 0.005:
+        raise MeasureError("tail_gate_dc.dat: the sweep does not cover 5 mV either way")
+    parameters["tail_gate"] = fit.polynomial(numpy.concatenate([offset, offset]), numpy.concatenate(lost),
+                                             range(4), GATE_TOLERANCE)[1]
+    if not parameters["tail_gate"] > 0:
+        raise MeasureError(f"tail transconductance {parameters['tail_gate']:.3g} S is not positive")
+
+    # tails' gate-drain capacitance against the source node, from their gate driven at each level
+    files = _tail_gate_levels(folder)
+    nodes, capacitances = [], []
+    for level, path in sorted(files.items()):
+        if not levels.min() <= level <= levels.max():
+            raise MeasureError(f"{path.name}: level outside the common-mode sweep")
+        frequency, (gate, sourcep, sourcen, current) = waveform.read_complex(path, 4)
+        # ngspice gives vtailgate's current from its positive node, the input buffer's gate line
+        _, drain = fit.gate_line(frequency, gate, (sourcep + sourcen) / 2, -current, GATE_BAND)
+        nodes.append(numpy.interp(level, levels, (common["sourcep"] + common["sourcen"]) / 2) - source_quiet)
+        capacitances.append(drain)
+    nodes = numpy.array(nodes)
+    if len(nodes) < 8 or nodes.min() > swing[0] or nodes.max() < swing[1]:
+        raise MeasureError(f"{len(nodes)} tail gate levels, which do not span the source nodes' swing")
+    tail_c = fit.polynomial(nodes, capacitances, range(4), TAIL_C_TOLERANCE)
+    for power, value in enumerate(tail_c):
+        parameters[f"tail_c{power}"] = value
+
+    # pins, shared gate and source nodes in AC
+    frequency, (inp, inn, sourcep, sourcen, bufp, bufn) = waveform.read_complex(folder / "input_ac.dat", 6)
     # the source is one volt differential open circuit, so the pins see half of it
-    gain, parameters["input_tau"], parameters["input_zero"] = fit.pole_zero(frequency, pins_ac / 0.5, POLE_BAND)
+    gain, parameters["input_tau"], parameters["input_zero"] = fit.pole_zero(frequency, (inp - inn) / 0.5, POLE_BAND)
+    (parameters["input_gain"],) = fit.polynomial(swept[inside], pins, [1], 1e-3)
     if abs(gain / parameters["input_gain"] - 1) > 0.01:
         raise MeasureError(f"input gain {gain:.4f} in AC against {parameters['input_gain']:.4f} in DC")
-    loop_gain = parameters["drive_d1"] * parameters["degeneration_q1"]
-    if abs(loop_gain) < UNDEGENERATED:
-        # a pair whose sources are joined has no source node to step
-        parameters["tau_z"] = parameters["tau_g"] = 0.0
-    else:
-        t1, parameters["tau_z"], parameters["tau_g"] = fit.degeneration(
-            frequency, degeneration_ac / pins_ac, LOOP_BAND)
-        if abs(t1 / loop_gain - 1) > 0.03:
-            raise MeasureError(f"loop gain {t1:.4f} in AC against {loop_gain:.4f} in DC")
-    gain, *shape = fit.biquad(frequency, output_ac / (pins_ac - degeneration_ac), POLE_BAND)
+    difference = ((sourcep - sourcen) / (inp - inn), (bufp - bufn) / (inp - inn))
+    common_frequency, (inp_c, inn_c, sourcep_c, sourcen_c, bufp_c, bufn_c, shared) = waveform.read_complex(
+        folder / "input_common_ac.dat", 7)
+    if len(common_frequency) != len(frequency) or numpy.any(common_frequency != frequency):
+        raise MeasureError("input_common_ac.dat: frequencies differ from input_ac.dat")
+    source_c = (sourcep_c + sourcen_c) / 2
+    if joined:
+        # one node carries both tails and both halves, and the other hangs on it through the
+        # degeneration resistor and bypass, so it lags; the model's node is the leading one
+        top = int(numpy.argmax(frequency * (frequency <= LOOP_BAND[1])))
+        source_c = sourcep_c if abs(sourcep_c[top]) >= abs(sourcen_c[top]) else sourcen_c
+    share, tau = fit.high_pass(frequency, shared / source_c, LOOP_BAND)
+    parameters["bias_g"] = 2 * tail_c[0] / (share * tau)
+    parameters["bias_c"] = tau * parameters["bias_g"] - 2 * tail_c[0]
+    if not parameters["bias_c"] > 0:
+        raise MeasureError(f"tails' gate line: {share:.3g} of the source nodes, which their capacitance can't give")
+    gate_c = (inp_c + inn_c) / 2
+    s = 2j * math.pi * frequency
+    conductance = (pair[1], pair[6], tail[1], parameters["tail_gate"], tail_c[0], None if joined else degeneration)
+    capacitances = fit.source_nodes(
+        frequency, (source_c / gate_c, (bufp_c + bufn_c) / 2 / gate_c, share * s * tau / (1 + s * tau)),
+        None if joined else difference, conductance, LOOP_BAND)
+    for name, value in zip(("source_c", "bypass_c", "gate_c", "drain_c"), capacitances):
+        parameters[name] = value
+
+    # load: output over the pair's drive, R (I_n - I_p)
+    drive = resistance * (pair[1] * (inp - inn - (sourcep - sourcen)) - pair[6] * (sourcep - sourcen))
+    gain, *shape = fit.biquad(frequency, (bufp - bufn) / drive, POLE_BAND)
     parameters.update(zip(("load_num1", "load_num2", "load_den1", "load_den2"), shape))
-    if abs(gain / parameters["drive_d1"] - 1) > 0.02:
-        raise MeasureError(f"pair gain {gain:.4f} in AC against {parameters['drive_d1']:.4f} in DC")
+    if abs(gain - 1) > 0.02:
+        raise MeasureError(f"load gain {gain:.4f} in AC against the pair's drive")
+    output_common = ((sweep["bufp"] + sweep["bufn"]) / 2)[inside]
+    for power, value in zip((0, 2, 4), fit.polynomial(pins, output_common, [0, 2, 4], 2e-5)):
+        parameters[f"common_c{power}"] = value
 
     # output impedance of one side, sampler in hold
     frequency, (impedance,) = waveform.read_complex(folder / "output_impedance.dat", 1)

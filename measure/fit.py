@@ -1,4 +1,4 @@
-"""Least-squares fits of the model's parameters: polynomials, a pole with a zero, and the degeneration loop."""
+"""Least-squares fits of the model's parameters: polynomials, block responses and the source nodes' capacitances."""
 
 import math
 
@@ -33,6 +33,24 @@ def polynomial(x, y, powers, tolerance):
     return [float(value) for value in coefficients]
 
 
+def linear(name, columns, y, tolerance):
+    """Coefficients of sum(c_k column_k), for a fit in more than one variable.
+
+    Like polynomial(), the fit fails when its largest residual exceeds `tolerance`.
+    """
+    columns = [numpy.asarray(column, dtype=float) for column in columns]
+    y = numpy.asarray(y, dtype=float)
+    _finite(name, y, *columns)
+    if any(len(column) != len(y) for column in columns) or len(y) < 2 * len(columns):
+        raise MeasureError(f"{name}: {len(y)} points for {len(columns)} coefficients")
+    basis = numpy.column_stack(columns)
+    coefficients, *_ = numpy.linalg.lstsq(basis, y, rcond=None)
+    residual = numpy.max(numpy.abs(basis @ coefficients - y))
+    if not residual <= tolerance:
+        raise MeasureError(f"{name}: residual {residual:.3g} over {tolerance:.3g}")
+    return [float(value) for value in coefficients]
+
+
 def _in_band(name, frequency, response, band):
     """The points of a response inside the band, at least six of them, all finite."""
     frequency = numpy.asarray(frequency, dtype=float)
@@ -48,29 +66,6 @@ def _check_response(name, response, fitted, inside, tolerance):
     error = numpy.max(numpy.abs(fitted[inside] / response[inside] - 1))
     if not error <= tolerance:
         raise MeasureError(f"{name}: fit differs from the response by {error:.3g} in the band")
-
-
-def degeneration(frequency, ratio, band, tolerance=0.02):
-    """Loop gain t1 and time constants tau_z, tau_g of a source-degenerated pair.
-
-    `ratio` is the source node over the gate, S / G = (t1 + s tau_g) / (1 + t1 + s (tau_z + tau_g)),
-    where tau_z is the degeneration resistor times the source node's capacitance and tau_g the
-    same resistor times the gate-source capacitance.
-    """
-    frequency, ratio, inside = _in_band("degeneration fit", frequency, ratio, band)
-    omega = 2 * math.pi * frequency[inside]
-    h = ratio[inside]
-    # t1 (H - 1) + tau_z (j w H) + tau_g (j w (H - 1)) = -H
-    columns = numpy.column_stack([h - 1, 1j * omega * h, 1j * omega * (h - 1)])
-    basis = numpy.concatenate([columns.real, columns.imag])
-    target = numpy.concatenate([-h.real, -h.imag])
-    (t1, tau_z, tau_g), *_ = numpy.linalg.lstsq(basis, target, rcond=None)
-    if not (t1 > 0 and tau_z > 0 and tau_g >= 0):
-        raise MeasureError(f"degeneration fit: t1 {t1:.3g}, tau_z {tau_z:.3g} s, tau_g {tau_g:.3g} s")
-    s = 2j * math.pi * frequency
-    fitted = (t1 + s * tau_g) / (1 + t1 + s * (tau_z + tau_g))
-    _check_response("degeneration fit", ratio, fitted, inside, tolerance)
-    return float(t1), float(tau_z), float(tau_g)
 
 
 def pole_zero(frequency, response, band, tolerance=0.02):
@@ -128,3 +123,99 @@ def biquad(frequency, response, band, tolerance=0.02):
     fitted = gain * (1 + n1 * s + n2 * s * s) / (1 + d1 * s + d2 * s * s)
     _check_response("biquad fit", response, fitted, inside, tolerance)
     return float(gain), float(n1), float(n2), float(d1), float(d2)
+
+
+def high_pass(frequency, response, band, tolerance=0.02):
+    """Gain above the corner and time constant of g s tau / (1 + s tau)."""
+    frequency, response, inside = _in_band("high-pass fit", frequency, response, band)
+    s = 2j * math.pi * frequency[inside]
+    h = response[inside]
+    # H = (g tau) s - tau s H, each row over H so that relative error weighs evenly
+    columns = numpy.column_stack([s, -s * h]) / h[:, None]
+    basis = numpy.concatenate([columns.real, columns.imag])
+    target = numpy.concatenate([numpy.ones(len(h)), numpy.zeros(len(h))])
+    (product, tau), *_ = numpy.linalg.lstsq(basis, target, rcond=None)
+    if not (tau > 0 and product > 0):
+        raise MeasureError(f"high-pass fit: gain times tau {product:.3g} s, tau {tau:.3g} s")
+    s = 2j * math.pi * frequency
+    _check_response("high-pass fit", response, product * s / (1 + s * tau), inside, tolerance)
+    return float(product / tau), float(tau)
+
+
+def gate_line(frequency, gate, source, current, band, tolerance=0.02):
+    """Capacitance of a gate line to AC ground and to each of two drains that move together.
+
+    `current` flows into the line, which is driven to `gate` while the drains follow to `source`:
+    I = s (c_line gate + 2 c_drain (gate - source)). Returns (c_line, c_drain).
+    """
+    frequency, current, inside = _in_band("gate line fit", frequency, current, band)
+    gate = numpy.asarray(gate, dtype=complex)
+    source = numpy.asarray(source, dtype=complex)
+    _finite("gate line fit", gate.real, gate.imag, source.real, source.imag)
+    s = 2j * math.pi * frequency
+    columns = numpy.column_stack([s * gate, 2 * s * (gate - source)])[inside]
+    h = current[inside]
+    basis = numpy.concatenate([columns.real, columns.imag]) / numpy.concatenate([abs(h), abs(h)])[:, None]
+    target = numpy.concatenate([h.real, h.imag]) / numpy.concatenate([abs(h), abs(h)])
+    (line, drain), *_ = numpy.linalg.lstsq(basis, target, rcond=None)
+    if not (line > 0 and drain > 0):
+        raise MeasureError(f"gate line fit: {line:.3g} F to ground, {drain:.3g} F to each drain")
+    fitted = s * (line * gate + 2 * drain * (gate - source))
+    _check_response("gate line fit", current, fitted, inside, tolerance)
+    return float(line), float(drain)
+
+
+def source_nodes(frequency, common, difference, conductance, band, tolerance=0.02):
+    """Capacitances of the pair's two source nodes, from their common-mode and differential responses.
+
+    Each side's source node y takes the pair's current against its gate g and its drain b,
+    the tail's against the tails' shared gate v, and the degeneration resistor's:
+      (c_source + c_tail) y' + c_bypass (y - y~)' + c_gate (y - g)' + c_drain (y - b)' - c_tail v'
+        = -g_node y + g_pair g - g_tail v - (y - y~) / r
+    with g_node = g_pair + g_drain - g_tail_source. `common` is (source / gate, drain / gate,
+    v / source) for a common-mode input, `difference` is (source / gate, drain / gate) for a
+    differential one, or None when the sources are joined, and `conductance` holds g_pair,
+    g_drain, g_tail_source, g_tail, c_tail and r (None when joined). Returns (c_source, c_bypass,
+    c_gate, c_drain), with c_bypass zero when joined.
+    """
+    g_pair, g_drain, g_tail_source, g_tail, c_tail, resistance = conductance
+    g_node = g_pair + g_drain - g_tail_source
+    frequency, source, inside = _in_band("source node fit", frequency, common[0], band)
+    responses = [numpy.asarray(response, dtype=complex) for response in (*common[1:], *(difference or ()))]
+    _finite("source node fit", *[part for response in responses for part in (response.real, response.imag)])
+    s = 2j * math.pi * frequency
+    drain, bias = responses[0], responses[1]
+
+    # common mode: c (s (c_source + c_gate + c_drain + c_tail (1 - v/c)) + g_node + g_tail v/c)
+    #   = g (g_pair + s c_gate) + s c_drain b
+    rows = [numpy.column_stack([source * s, 0 * s, (source - 1) * s, (source - drain) * s]) / source[:, None]]
+    targets = [(g_pair - source * (g_node + g_tail * bias + s * c_tail * (1 - bias))) / source]
+    if difference is not None:
+        if resistance is None or not resistance > 0:
+            raise MeasureError("source node fit: a differential response needs the degeneration resistor")
+        split, output = responses[2], responses[3]
+        # difference: d (s (c_source + 2 c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / r)
+        #   = g (g_pair + s c_gate) - s c_drain o
+        rows.append(numpy.column_stack([split * s, 2 * split * s, (split - 1) * s, (split + output) * s]) / split[:, None])
+        targets.append((g_pair - split * (g_node + 2 / resistance + s * c_tail)) / split)
+    basis = numpy.concatenate([row[inside] for row in rows])
+    target = numpy.concatenate([value[inside] for value in targets])
+    if difference is None:
+        basis = basis[:, [0, 2, 3]]
+    solution, *_ = numpy.linalg.lstsq(numpy.concatenate([basis.real, basis.imag]),
+                                      numpy.concatenate([target.real, target.imag]), rcond=None)
+    if difference is None:
+        solution = numpy.insert(solution, 1, 0.0)
+    c_source, c_bypass, c_gate, c_drain = (float(value) for value in solution)
+    if not (c_source > 0 and c_bypass >= 0 and c_gate >= 0 and c_drain >= 0):
+        raise MeasureError(f"source node fit: {c_source:.3g} F to the supplies, {c_bypass:.3g} F between, "
+                           f"{c_gate:.3g} F to the gate, {c_drain:.3g} F to the drain")
+
+    fitted = (g_pair + s * c_gate + s * c_drain * drain) / (
+        s * (c_source + c_gate + c_drain + c_tail * (1 - bias)) + g_node + g_tail * bias)
+    _check_response("source node fit, common mode", source, fitted, inside, tolerance)
+    if difference is not None:
+        fitted = (g_pair + s * c_gate - s * c_drain * output) / (
+            s * (c_source + 2 * c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / resistance)
+        _check_response("source node fit, differential", split, fitted, inside, tolerance)
+    return c_source, c_bypass, c_gate, c_drain

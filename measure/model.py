@@ -196,9 +196,11 @@ def bench(folder, header, netlist, vdd):
     figures["nyquist_error_db"] = abs(nyquist["sfdr_dbc"] - anchor["sfdr_dbc"])
 
     # a few parameters in readable units, for the design review
-    figures["loop_gain"] = parameters["drive_d1"] * parameters["degeneration_q1"]
-    figures["tau_z_ps"] = parameters["tau_z"] * 1e12
-    figures["tau_g_ps"] = parameters["tau_g"] * 1e12
+    figures["pair_gm_ms"] = parameters["pair_i1"] * 1e3
+    figures["tail_conductance_ms"] = -parameters["tail_i1"] * 1e3
+    figures["tail_gate_drain_ff"] = parameters["tail_c0"] * 1e15
+    figures["source_c_ff"] = parameters["source_c"] * 1e15
+    figures["degeneration_ohm"] = parameters["degeneration_r"]
     figures["hold_common_v"] = parameters["hold_centre"]
     figures["switch_gate_v"] = phi_track
     figures["switch_on_ohm"] = 1 / parameters["switch_g0"]

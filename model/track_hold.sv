@@ -9,22 +9,40 @@ module track_hold #(
   parameter real INPUT_TAU = 9.41e-12,       // termination against the pair's gates
   parameter real INPUT_ZERO = 0.0,
 
-  // DEGENERATED PAIR
-  // pair current times the load, against gate-source voltage (differential)
-  parameter real DRIVE_D1 = 1.3377,
-  parameter real DRIVE_D3 = -2.63,
-  parameter real DRIVE_D5 = -1.7,
-  parameter real DRIVE_D7 = 40.0,
-  // source nodes against that drive: pair current times the degeneration resistor
-  parameter real DEGENERATION_Q1 = 0.6793,
-  parameter real DEGENERATION_Q3 = -0.03,
-  parameter real DEGENERATION_Q5 = -0.05,
-  parameter real TAU_Z = 32.36e-12,          // resistor times the source nodes' capacitance
-  parameter real TAU_G = 4.13e-12,           // resistor times the gate-source capacitance
+  // INPUT PAIR AND TAILS
+  // a side, in amperes against offsets from the quiet point: x is the pair's source-gate voltage
+  // and y its source node
+  parameter real LOAD_R = 26.82,             // each load resistor
+  parameter real PAIR_I0 = 9.08e-3,          // pair current against x
+  parameter real PAIR_I1 = 52.4e-3,
+  parameter real PAIR_I2 = 0.109,
+  parameter real PAIR_I3 = -0.142,
+  parameter real PAIR_I4 = -0.72,
+  parameter real PAIR_I5 = -1.3,
+  parameter real PAIR_DRAIN0 = 3.0e-3,       // and per volt of y at fixed x, the drain-source term
+  parameter real PAIR_DRAIN1 = 15.0e-3,
+  parameter real PAIR_DRAIN2 = 0.0,
+  parameter real TAIL_I0 = 9.08e-3,          // tail current against y
+  parameter real TAIL_I1 = -8.0e-3,
+  parameter real TAIL_I2 = -40.0e-3,
+  parameter real TAIL_I3 = -0.16,
+  parameter real TAIL_I4 = -0.3,
+  parameter real TAIL_GATE = 60.0e-3,        // tail current lost per volt on VBPI, the tails' shared gate
+  parameter real TAIL_C0 = 380.0e-15,        // tail gate-drain capacitance against y - v
+  parameter real TAIL_C1 = 1.0e-12,
+  parameter real TAIL_C2 = 5.0e-12,
+  parameter real TAIL_C3 = 10.0e-12,
+  parameter real DEGENERATION_R = 48.6,      // between the source nodes; zero where they are joined
+  parameter real SOURCE_C = 450.0e-15,       // each source node to the supplies
+  parameter real BYPASS_C = 670.0e-15,       // between the source nodes
+  parameter real GATE_C = 190.0e-15,         // each half's gate to its source node
+  parameter real DRAIN_C = 90.0e-15,         // each source node to its own half's drain
+  parameter real BIAS_C = 3.2e-12,           // VBPI to the supplies
+  parameter real BIAS_G = 1.6e-3,            // the bias diode's conductance at VBPI
 
   // LOAD
-  // pair drive to output, (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2); the negative NUM2 is
-  // the right-half-plane zero through the gate-drain capacitance
+  // pair drive, LOAD_R (I_n - I_p), to output, (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2);
+  // the negative NUM2 is the right-half-plane zero through the gate-drain capacitance
   parameter real LOAD_NUM1 = 15.51e-12,
   parameter real LOAD_NUM2 = -6.07e-23,
   parameter real LOAD_DEN1 = 40.43e-12,
@@ -87,7 +105,7 @@ module track_hold #(
 
   localparam real STEP = 1e-12;
 
-  real gate, gate_lag, source, drive, load, load_first, load_second, common;
+  real gate, gate_lag, sourcep, sourcen, bias, drive, load, load_first, load_second, common;
   real bufp, bufn, bufp_last, bufn_last;
   real holdp, holdn, outp_lag, outn_lag;
   real linearp, linearn;                      // hold nodes of the linear sampler that the load fit saw
@@ -95,22 +113,59 @@ module track_hold #(
   real sagp, sagn, sagp_first, sagp_second, sagn_first, sagn_second;
   logic phi_last;
 
-  // PAIR
-  function automatic real pair(input real u);
-    return u * (DRIVE_D1 + u * u * (DRIVE_D3 + u * u * (DRIVE_D5 + u * u * DRIVE_D7)));
+  // PAIR AND TAILS
+  function automatic real pair(input real x, input real y);
+    return PAIR_I0 + x * (PAIR_I1 + x * (PAIR_I2 + x * (PAIR_I3 + x * (PAIR_I4 + x * PAIR_I5))))
+           + y * (PAIR_DRAIN0 + x * (PAIR_DRAIN1 + x * PAIR_DRAIN2));
   endfunction
 
-  function automatic real pair_slope(input real u);
-    return DRIVE_D1 + u * u * (3 * DRIVE_D3 + u * u * (5 * DRIVE_D5 + u * u * 7 * DRIVE_D7));
+  function automatic real tail(input real y);
+    return TAIL_I0 + y * (TAIL_I1 + y * (TAIL_I2 + y * (TAIL_I3 + y * TAIL_I4)));
   endfunction
 
-  function automatic real degeneration(input real drive);
-    return drive * (DEGENERATION_Q1 + drive * drive * (DEGENERATION_Q3 + drive * drive * DEGENERATION_Q5));
+  function automatic real tail_c(input real u);
+    return TAIL_C0 + u * (TAIL_C1 + u * (TAIL_C2 + u * TAIL_C3));
   endfunction
 
-  function automatic real degeneration_slope(input real drive);
-    return DEGENERATION_Q1 + drive * drive * (3 * DEGENERATION_Q3 + drive * drive * 5 * DEGENERATION_Q5);
-  endfunction
+  // SOURCE NODES
+  // Each side's source node y, with g its gate, b its half's drain (the opposite buffer output),
+  // y~ the other side's node and v the tails' shared gate:
+  //   SOURCE_C y' + BYPASS_C (y - y~)' + GATE_C (y - g)' + DRAIN_C (y - b)' + tail_c(y - v) (y - v)'
+  //     = tail(y) - TAIL_GATE v - pair(y - g, y) - (y - y~) / DEGENERATION_R
+  //   BIAS_C v' + sum over both sides of tail_c(y - v) (v - y)' = -BIAS_G v
+  // The task solves these for the three slopes, given the gates' and drains' slopes. With the
+  // sources joined both sides share one node.
+  task automatic source_slopes(input real yp, input real yn, input real v, input real g, input real gate_slope,
+                               input real bufp_slope, input real bufn_slope,
+                               output real slopep, output real slopen, output real slopev);
+    real currentp, currentn, tailp, tailn, line, own, ownp, ownn, across, det;
+    currentp = tail(yp) - TAIL_GATE * v - pair(yp - g / 2, yp) + GATE_C * gate_slope / 2 + DRAIN_C * bufn_slope;
+    currentn = tail(yn) - TAIL_GATE * v - pair(yn + g / 2, yn) - GATE_C * gate_slope / 2 + DRAIN_C * bufp_slope;
+    if (DEGENERATION_R > 0.0) begin
+      currentp = currentp - (yp - yn) / DEGENERATION_R;
+      currentn = currentn - (yn - yp) / DEGENERATION_R;
+    end
+
+    // v' = (tailp yp' + tailn yn' - BIAS_G v) / line, put into each side
+    tailp = tail_c(yp - v);
+    tailn = tail_c(yn - v);
+    line = BIAS_C + tailp + tailn;
+    own = SOURCE_C + BYPASS_C + GATE_C + DRAIN_C;
+    ownp = own + tailp - tailp * tailp / line;
+    ownn = own + tailn - tailn * tailn / line;
+    across = -BYPASS_C - tailp * tailn / line;
+    currentp = currentp - tailp * BIAS_G * v / line;
+    currentn = currentn - tailn * BIAS_G * v / line;
+    if (DEGENERATION_R > 0.0) begin
+      det = ownp * ownn - across * across;
+      slopep = (currentp * ownn - across * currentn) / det;
+      slopen = (ownp * currentn - across * currentp) / det;
+    end else begin
+      slopep = (currentp + currentn) / (ownp + 2.0 * across + ownn);
+      slopen = slopep;
+    end
+    slopev = (tailp * slopep + tailn * slopen - BIAS_G * v) / line;
+  endtask
 
   // SAMPLER
   function automatic real cubic(input real v, input real c0, input real c1, input real c2, input real c3);
@@ -161,13 +216,24 @@ module track_hold #(
   endtask
 
   initial begin
+    // The source nodes take explicit steps, which hold only while their fastest time constant is
+    // well above a step.
+    if (!(SOURCE_C > 0.0 && GATE_C >= 0.0 && DRAIN_C >= 0.0 && BYPASS_C >= 0.0 && BIAS_C > 0.0 && DEGENERATION_R >= 0.0)
+        || STEP * (PAIR_I1 + PAIR_DRAIN0 - TAIL_I1 + TAIL_GATE + (DEGENERATION_R > 0.0 ? 2.0 / DEGENERATION_R : 0.0))
+           > 0.5 * (SOURCE_C + GATE_C + DRAIN_C))
+      $fatal(1, "track_hold: the source nodes' capacitances or conductances can't be stepped at %g s", STEP);
+
     gate = 0.0;
     gate_lag = 0.0;
-    source = 0.0;
+    sourcep = 0.0;
+    sourcen = 0.0;
+    bias = 0.0;
     load_first = 0.0;
     load_second = 0.0;
     bufp = COMMON_C0;
     bufn = COMMON_C0;
+    bufp_last = COMMON_C0;
+    bufn_last = COMMON_C0;
     holdp = COMMON_C0;
     holdn = COMMON_C0;
     linearp = COMMON_C0;
@@ -186,23 +252,24 @@ module track_hold #(
   end
 
   always #1 begin
-    real gate_next, u, rate, decay, hold_static, linear_next, hold_next;
+    real gate_next, gate_slope, slopep, slopen, slopev, endp, endn, endv, hold_static, linear_next, hold_next;
 
     // INPUT NETWORK
     // pole and zero, as a direct part and a lagged part like the load below
     gate_lag = gate_lag + ((1.0 - INPUT_ZERO / INPUT_TAU) * INPUT_GAIN * vin - gate_lag) * settle(INPUT_TAU);
     gate_next = INPUT_ZERO / INPUT_TAU * INPUT_GAIN * vin + gate_lag;
 
-    // DEGENERATED PAIR
-    // (TAU_Z + TAU_G) ds/dt = q(d(u)) - s + TAU_G dg/dt with u = g - s, one exponential Euler step.
-    // A pair whose sources are joined has TAU_Z = TAU_G = 0 and no source node.
-    u = gate - source;
-    drive = pair(u);
-    if (TAU_Z + TAU_G > 0.0) begin
-      rate = (degeneration(drive) - source + TAU_G * (gate_next - gate) / STEP) / (TAU_Z + TAU_G);
-      decay = (1.0 + degeneration_slope(drive) * pair_slope(u)) / (TAU_Z + TAU_G);
-      source = source + rate * (1.0 - $exp(-decay * STEP)) / decay;
-    end
+    // INPUT PAIR
+    // one explicit trapezoidal step, with the gate's slope over this step and the drains' over the last
+    drive = LOAD_R * (pair(sourcen + gate / 2, sourcen) - pair(sourcep - gate / 2, sourcep));
+    gate_slope = (gate_next - gate) / STEP;
+    source_slopes(sourcep, sourcen, bias, gate, gate_slope, (bufp - bufp_last) / STEP, (bufn - bufn_last) / STEP,
+                  slopep, slopen, slopev);
+    source_slopes(sourcep + STEP * slopep, sourcen + STEP * slopen, bias + STEP * slopev, gate_next, gate_slope,
+                  (bufp - bufp_last) / STEP, (bufn - bufn_last) / STEP, endp, endn, endv);
+    sourcep = sourcep + STEP * (slopep + endp) / 2;
+    sourcen = sourcen + STEP * (slopen + endn) / 2;
+    bias = bias + STEP * (slopev + endv) / 2;
     gate = gate_next;
 
     // LOAD

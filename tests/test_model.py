@@ -6,7 +6,7 @@ import unittest
 
 import numpy
 
-from measure import MeasureError, blocks, fit, model, spectrum
+from measure import MeasureError, blocks, fit, model, spectrum, waveform
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -118,106 +118,280 @@ class FitTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             fit.biquad(frequency, response, (1e8, 6e9))
 
-    def test_degeneration_recovered(self):
+    def test_linear_fit_in_two_variables(self):
+        x = numpy.tile(numpy.linspace(-0.1, 0.1, 21), 5)
+        y = numpy.repeat(numpy.linspace(-0.05, 0.05, 5), 21)
+        z = 0.009 + 0.044 * x - 0.1 * x ** 3 + y * (0.003 + 0.015 * x)
+        found = fit.linear("test", [x ** 0, x, x ** 3, y, x * y], z, 1e-12)
+        numpy.testing.assert_allclose(found, [0.009, 0.044, -0.1, 0.003, 0.015], rtol=1e-6)
+        with self.assertRaises(MeasureError):
+            fit.linear("test", [x ** 0, x, x ** 3, y], z, 1e-6)
+        z[7] = numpy.nan
+        with self.assertRaises(MeasureError):
+            fit.linear("test", [x ** 0, x, x ** 3, y, x * y], z, 1e-6)
+
+    def test_high_pass_recovered_and_low_pass_refused(self):
         frequency = numpy.logspace(8, 10.5, 80)
         s = 2j * math.pi * frequency
-        ratio = (0.9 + s * 4e-12) / (1.9 + s * 36e-12)
-        t1, tau_z, tau_g = fit.degeneration(frequency, ratio, (1e8, 8e9))
-        self.assertAlmostEqual(t1, 0.9, delta=1e-9)
-        self.assertAlmostEqual(tau_z * 1e12, 32.0, delta=1e-6)
-        self.assertAlmostEqual(tau_g * 1e12, 4.0, delta=1e-6)
+        for share, tau in ((0.233, 2.6e-9), (0.117, 0.4e-9)):
+            found = fit.high_pass(frequency, share * s * tau / (1 + s * tau), (1e8, 8e9))
+            numpy.testing.assert_allclose(found, (share, tau), rtol=1e-6)
+        with self.assertRaises(MeasureError):
+            fit.high_pass(frequency, 0.233 / (1 + s * 2.6e-9), (1e8, 8e9))
+
+    def test_gate_line_recovered_and_a_swapped_current_refused(self):
+        frequency = numpy.logspace(9, 10, 21)
+        s = 2j * math.pi * frequency
+        gate = numpy.full(len(s), 1.0 + 0.01j)
+        source = -0.9 + 0.29j + 0 * s
+        current = s * (2.52e-12 * gate + 2 * 489e-15 * (gate - source))
+        line, drain = fit.gate_line(frequency, gate, source, current, (1e9, 1e10))
+        self.assertAlmostEqual(line * 1e15, 2520.0, delta=1e-6)
+        self.assertAlmostEqual(drain * 1e15, 489.0, delta=1e-6)
+        with self.assertRaises(MeasureError):
+            fit.gate_line(frequency, gate, source, -current, (1e9, 1e10))
+
+
+class SourceNodeFitTest(unittest.TestCase):
+    """Responses of the source-node equations with known capacitances, as fit.source_nodes takes them."""
+
+    conductance = (0.0438, 0.0029, -0.0142, 0.0532, 489e-15, 52.7)
+    capacitance = (457e-15, 666e-15, 191e-15, 89e-15)  # source, bypass, gate, drain
+
+    def responses(self, capacitance, conductance):
+        c_source, c_bypass, c_gate, c_drain = capacitance
+        g_pair, g_drain, g_tail_source, g_tail, c_tail, resistance = conductance
+        g_node = g_pair + g_drain - g_tail_source
+        frequency = numpy.logspace(8, 10.6, 105)
+        s = 2j * math.pi * frequency
+        bias = 0.233 * s * 2.6e-9 / (1 + s * 2.6e-9)
+        drain = -0.8 / (1 + s * 30e-12)
+        output = 1.2 / (1 + s * 40e-12)
+        common = (g_pair + s * c_gate + s * c_drain * drain) / (
+            s * (c_source + c_gate + c_drain + c_tail * (1 - bias)) + g_node + g_tail * bias)
+        difference = (g_pair + s * c_gate - s * c_drain * output) / (
+            s * (c_source + 2 * c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / resistance)
+        return frequency, (common, drain, bias), (difference, output)
+
+    def test_capacitances_recovered(self):
+        frequency, common, difference = self.responses(self.capacitance, self.conductance)
+        found = fit.source_nodes(frequency, common, difference, self.conductance, (1e8, 8e9))
+        numpy.testing.assert_allclose(found, self.capacitance, rtol=1e-6)
+
+    def test_joined_sources_take_the_common_mode_alone(self):
+        capacitance = (914e-15, 0.0, 382e-15, 178e-15)
+        conductance = self.conductance[:5] + (None,)
+        frequency, common, _ = self.responses(capacitance, self.conductance)
+        found = fit.source_nodes(frequency, common, None, conductance, (1e8, 8e9))
+        numpy.testing.assert_allclose(found, capacitance, rtol=1e-6, atol=1e-21)
+        with self.assertRaises(MeasureError):
+            fit.source_nodes(frequency, common, (common[0], common[1]), conductance, (1e8, 8e9))
+
+    def test_either_response_off_its_equation_fails(self):
+        frequency, common, difference = self.responses(self.capacitance, self.conductance)
+        s = 2j * math.pi * frequency
+        # an extra pole at 20 GHz in one response and then in the other
+        lagged = (common[0] / (1 + s * 8e-12), *common[1:])
+        with self.assertRaises(MeasureError):
+            fit.source_nodes(frequency, lagged, difference, self.conductance, (1e8, 8e9))
+        lagged = (difference[0] / (1 + s * 8e-12), difference[1])
+        with self.assertRaises(MeasureError):
+            fit.source_nodes(frequency, common, lagged, self.conductance, (1e8, 8e9))
+
+    def test_nan_response_fails(self):
+        frequency, common, difference = self.responses(self.capacitance, self.conductance)
+        broken = difference[1].copy()
+        broken[40] = numpy.nan
+        with self.assertRaises(MeasureError):
+            fit.source_nodes(frequency, common, (difference[0], broken), self.conductance, (1e8, 8e9))
 
 
 class InputBufferTest(unittest.TestCase):
-    """A synthetic degenerated pair whose parameters are known, written as the deck writes them."""
+    """A synthetic input buffer whose parameters are known, written as the deck writes it."""
 
-    drive = (1.33, -2.6, 0.0, 0.0)
-    degeneration = (0.68, -0.03, 0.0)
-    tau_z, tau_g, tau_in = 32e-12, 4e-12, 9e-12
+    load_r, degeneration_r, tail_gate = 25.0, 50.0, 0.05
+    pair = (0.008, 0.045, 0.06, -0.1, 0.0, 0.0, 0.003, 0.015, 0.0)  # x^0 to x^5, then y x^0 to y x^2
+    tail = (0.008, -0.015, -0.08, 0.0, 0.0)
+    tail_c = (480e-15, 1.9e-12, 9.8e-12, 0.0)
+    capacitance = (457e-15, 666e-15, 191e-15, 89e-15)  # source, bypass, gate, drain
+    share, bias_tau = 0.233, 2.6e-9
+    gain, tau_in = 0.997, 9e-12
     load = (12.4e-12, -5.5e-23, 40.2e-12, 2.96e-22)  # num1, num2, den1, den2
-    resistance, impedance = 29.0, (31.2e-12, 7.7e-23, 44.0e-12, 5.28e-22)
+    impedance_r, impedance = 29.0, (31.2e-12, 7.7e-23, 44.0e-12, 5.28e-22)
+    gate_quiet, source_quiet = 0.15, 0.9
+    levels = numpy.arange(0.03, 0.2701, 0.02)
 
     @staticmethod
     def shape(s, num1, num2, den1, den2):
         return (1 + num1 * s + num2 * s * s) / (1 + den1 * s + den2 * s * s)
 
-    def pair(self, u):
-        return sum(c * u ** p for c, p in zip(self.drive, (1, 3, 5, 7)))
+    def pair_current(self, x, y):
+        return sum(self.pair[k] * x ** k for k in range(6)) + y * sum(self.pair[6 + k] * x ** k for k in range(3))
 
-    def node(self, y):
-        return sum(c * y ** p for c, p in zip(self.degeneration, (1, 3, 5)))
+    def tail_current(self, y):
+        return sum(value * y ** power for power, value in enumerate(self.tail))
+
+    def solve(self, gatep, gaten, shift=0.0):
+        """Both source nodes at DC for gate offsets and a tails' gate offset, by Newton's method."""
+        joined = self.degeneration_r == 0
+
+        def residual(y):
+            yp, yn = (y[0], y[0]) if joined else y
+            currentp = self.tail_current(yp) - self.tail_gate * shift - self.pair_current(yp - gatep, yp)
+            currentn = self.tail_current(yn) - self.tail_gate * shift - self.pair_current(yn - gaten, yn)
+            if joined:
+                return numpy.array([currentp + currentn])
+            return numpy.array([currentp - (yp - yn) / self.degeneration_r, currentn - (yn - yp) / self.degeneration_r])
+
+        y = numpy.zeros(1 if joined else 2)
+        for _ in range(40):
+            jacobian = numpy.column_stack([(residual(y + step) - residual(y)) / 1e-8 for step in numpy.eye(len(y)) * 1e-8])
+            y = y - numpy.linalg.solve(jacobian, residual(y))
+        return (y[0], y[0]) if joined else (y[0], y[1])
+
+    def sweep_rows(self, gatesp, gatesn, shifts):
+        rows = []
+        for gatep, gaten, shift in zip(gatesp, gatesn, shifts):
+            yp, yn = self.solve(gatep, gaten, shift)
+            currentp, currentn = self.pair_current(yp - gatep, yp), self.pair_current(yn - gaten, yn)
+            rows.append((self.gate_quiet + gatep, self.gate_quiet + gaten, self.source_quiet + yp, self.source_quiet + yn,
+                         self.load_r * currentn, self.load_r * currentp, -(currentp + currentn)))
+        return [numpy.array(column) for column in zip(*rows)]
 
     def write(self, folder):
-        source = numpy.linspace(-0.7, 0.7, 141)
-        pins = 0.997 * source / 2
-        gate_source = []
-        for target in pins:
-            u = target / 2
-            for _ in range(60):
-                error = u + self.node(self.pair(u)) - target
-                u -= error / (1 + 0.68 * 1.33)
-            gate_source.append(u)
-        gate_source = numpy.array(gate_source)
-        output = self.pair(gate_source)
-        common = 0.245 - 0.007 * pins ** 2
-        write_real(folder / "input_dc.dat", source / 2 + 0.15,
-                   [source, pins, self.node(output), common + output / 2, common - output / 2])
+        swept = numpy.linspace(-0.35, 0.35, 141)
+        write_real(folder / "input_dc.dat", swept,
+                   self.sweep_rows(self.gain * swept / 2, -self.gain * swept / 2, 0 * swept))
+        common = numpy.linspace(-0.05, 0.35, 161)
+        common_rows = self.sweep_rows(common - 0.15, common - 0.15, 0 * common)
+        write_real(folder / "input_common_dc.dat", common, common_rows)
+        offset = numpy.linspace(-0.01, 0.01, 21)
+        write_real(folder / "tail_gate_dc.dat", offset, self.sweep_rows(0 * offset, 0 * offset, offset))
+
+        # tails' gate driven at each common-mode level
+        frequency = numpy.logspace(9, 10, 21)
+        s = 2j * math.pi * frequency
+        for level in self.levels:
+            y = numpy.interp(level, common, common_rows[2]) - self.source_quiet
+            c_drain = sum(value * y ** power for power, value in enumerate(self.tail_c))
+            gate = 1.0 + 0.01j + 0 * s
+            source = (-0.9 + 0.29j) / (1 + s * 5e-12)
+            current = s * (2.52e-12 * gate + 2 * c_drain * (gate - source))
+            write_complex(folder / f"tail_gate_ac_{level:.2f}.dat", frequency, [gate, source, source, -current])
+
+        # small-signal responses at the quiet point
+        c_source, c_bypass, c_gate, c_drain = self.capacitance
+        g_pair, g_drain, g_tail_source = self.pair[1], self.pair[6], self.tail[1]
+        g_node = g_pair + g_drain - g_tail_source
         frequency = numpy.logspace(8, 10.6, 105)
         s = 2j * math.pi * frequency
-        t1 = self.drive[0] * self.degeneration[0]
-        pins_ac = 0.5 * 0.997 / (1 + s * self.tau_in)
-        node_ac = pins_ac * (t1 + s * self.tau_g) / (1 + t1 + s * (self.tau_z + self.tau_g))
-        output_ac = self.drive[0] * (pins_ac - node_ac) * self.shape(s, *self.load)
-        write_complex(folder / "input_ac.dat", frequency, [pins_ac, node_ac, output_ac])
-        impedance = self.resistance * self.shape(s, *self.impedance)
-        write_complex(folder / "output_impedance.dat", frequency, [impedance])
+        load = self.shape(s, *self.load)
+        pins = 0.5 * self.gain / (1 + s * self.tau_in)
+        # d D = g (g_pair + s c_gate) - s c_drain o, with o = load R (g_pair (g - d) - g_drain d)
+        denominator = s * (c_source + 2 * c_bypass + c_gate + c_drain + self.tail_c[0]) + g_node + 2 / self.degeneration_r
+        split = pins * (g_pair + s * c_gate - s * c_drain * load * self.load_r * g_pair) / (
+            denominator - s * c_drain * load * self.load_r * (g_pair + g_drain))
+        output = load * self.load_r * (g_pair * (pins - split) - g_drain * split)
+        write_complex(folder / "input_ac.dat", frequency, [pins / 2, -pins / 2, split / 2, -split / 2, output / 2, -output / 2])
+        gate = 1 / (1 + s * 6e-12)
+        drain = -0.8 * gate / (1 + s * 30e-12)
+        bias = self.share * s * self.bias_tau / (1 + s * self.bias_tau)
+        source = gate * (g_pair + s * c_gate) + s * c_drain * drain
+        source = source / (s * (c_source + c_gate + c_drain + self.tail_c[0] * (1 - bias)) + g_node + self.tail_gate * bias)
+        write_complex(folder / "input_common_ac.dat", frequency, [gate, gate, source, source, drain, drain, bias * source])
+        write_complex(folder / "output_impedance.dat", frequency, [self.impedance_r * self.shape(s, *self.impedance)])
 
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.folder)
         self.write(self.folder)
 
-    def test_known_pair_recovered(self):
+    def test_known_buffer_recovered(self):
         found = blocks.input_buffer(self.folder)
+        self.assertAlmostEqual(found["load_r"], 25.0, delta=1e-6)
+        self.assertAlmostEqual(found["degeneration_r"], 50.0, delta=1e-3)
+        self.assertAlmostEqual(found["tail_gate"] * 1e3, 50.0, delta=1e-3)
+        for power in range(4):
+            self.assertAlmostEqual(found[f"pair_i{power}"], self.pair[power], delta=1e-5 * 10 ** power)
+        for power in range(2):
+            self.assertAlmostEqual(found[f"pair_drain{power}"], self.pair[6 + power], delta=1e-6 * 10 ** power)
+        for power in range(3):
+            self.assertAlmostEqual(found[f"tail_i{power}"], self.tail[power], delta=1e-6 * 10 ** power)
+        self.assertAlmostEqual(found["tail_c0"] * 1e15, 480.0, delta=0.01)
+        self.assertAlmostEqual(found["tail_c1"] * 1e12, 1.9, delta=1e-3)
+        for name, known in zip(("source_c", "bypass_c", "gate_c", "drain_c"), self.capacitance):
+            self.assertAlmostEqual(found[name] / known, 1, delta=1e-4)
+        # the tails' gate line: share = 2 c_tail / (bias_c + 2 c_tail), bias_tau = (bias_c + 2 c_tail) / bias_g
+        total = 2 * 480e-15 / self.share
+        self.assertAlmostEqual(found["bias_c"] / (total - 2 * 480e-15), 1, delta=1e-4)
+        self.assertAlmostEqual(found["bias_g"] / (total / self.bias_tau), 1, delta=1e-4)
         self.assertAlmostEqual(found["input_gain"], 0.997, delta=1e-6)
-        self.assertAlmostEqual(found["drive_d1"], 1.33, delta=1e-4)
-        self.assertAlmostEqual(found["drive_d3"], -2.6, delta=0.02)
-        self.assertAlmostEqual(found["degeneration_q1"], 0.68, delta=1e-4)
-        self.assertAlmostEqual(found["common_c0"], 0.245, delta=1e-6)
-        self.assertAlmostEqual(found["common_c2"], -0.007, delta=1e-5)
-        self.assertAlmostEqual(found["tau_z"] * 1e12, 32.0, delta=0.01)
-        self.assertAlmostEqual(found["tau_g"] * 1e12, 4.0, delta=0.01)
         self.assertAlmostEqual(found["input_tau"] * 1e12, 9.0, delta=0.01)
+        self.assertAlmostEqual(found["common_c0"], 0.2, delta=1e-4)
         for name, known in zip(("num1", "num2", "den1", "den2"), self.load):
             self.assertAlmostEqual(found[f"load_{name}"] / known, 1, delta=1e-3)
         self.assertAlmostEqual(found["buffer_r"], 29.0, delta=0.01)
-        for name, known in zip(("num1", "num2", "den1", "den2"), self.impedance):
-            self.assertAlmostEqual(found[f"buffer_{name}"] / known, 1, delta=1e-3)
+
+    def test_joined_sources_leave_one_node(self):
+        self.degeneration_r = 0
+        # the differential AC response is still written, but with no resistor between the nodes
+        self.write_joined()
+        found = blocks.input_buffer(self.folder)
+        self.assertEqual(found["degeneration_r"], 0.0)
+        self.assertEqual(found["bypass_c"], 0.0)
+        self.assertAlmostEqual(found["pair_i3"], -0.1, delta=1e-3)
+        self.assertAlmostEqual(found["source_c"] / self.capacitance[0], 1, delta=1e-4)
+
+    def write_joined(self):
+        # as write(), with the difference's split zero
+        self.degeneration_r, resistor = 50.0, self.degeneration_r
+        self.write(self.folder)
+        self.degeneration_r = resistor
+        swept = numpy.linspace(-0.35, 0.35, 141)
+        write_real(self.folder / "input_dc.dat", swept,
+                   self.sweep_rows(self.gain * swept / 2, -self.gain * swept / 2, 0 * swept))
+        frequency, (inp, inn, sourcep, sourcen, bufp, bufn) = waveform.read_complex(self.folder / "input_ac.dat", 6)
+        s = 2j * math.pi * frequency
+        output = self.shape(s, *self.load) * self.load_r * self.pair[1] * (inp - inn)
+        write_complex(self.folder / "input_ac.dat", frequency, [inp, inn, 0 * inp, 0 * inp, output / 2, -output / 2])
+
+    def test_unequal_loads_fail_either_way(self):
+        for side in (4, 5):
+            with self.subTest(side=side):
+                data = numpy.loadtxt(self.folder / "input_common_dc.dat")
+                data[:, 2 * side + 1] *= numpy.linspace(1.0, 1.01, len(data))
+                numpy.savetxt(self.folder / "input_common_dc.dat", data)
+                with self.assertRaises(MeasureError):
+                    blocks.input_buffer(self.folder)
+                self.write(self.folder)
+
+    def test_tail_gate_levels_short_of_either_end_fail(self):
+        # the differential sweep takes the source nodes from -76 to +53 mV, and the levels below
+        # 0.06 V and above 0.22 V are the only ones past either end
+        for cut in (self.levels[self.levels < 0.06], self.levels[self.levels > 0.22]):
+            with self.subTest(cut=cut):
+                for level in cut:
+                    (self.folder / f"tail_gate_ac_{level:.2f}.dat").unlink()
+                with self.assertRaises(MeasureError):
+                    blocks.input_buffer(self.folder)
+                self.write(self.folder)
 
     def test_missing_or_negative_output_impedance_fails(self):
         (self.folder / "output_impedance.dat").unlink()
         with self.assertRaises(MeasureError):
             blocks.input_buffer(self.folder)
-        self.resistance = -29.0
+        self.impedance_r = -29.0
         self.write(self.folder)
         with self.assertRaises(MeasureError):
             blocks.input_buffer(self.folder)
 
-    def test_joined_sources_leave_no_source_node(self):
-        self.degeneration = (0.0, 0.0, 0.0)
-        self.tau_g = 0.0
-        self.write(self.folder)
-        found = blocks.input_buffer(self.folder)
-        self.assertEqual(found["tau_z"], 0.0)
-        self.assertEqual(found["tau_g"], 0.0)
-        self.assertAlmostEqual(found["degeneration_q1"], 0.0, delta=1e-12)
-        self.assertAlmostEqual(found["drive_d3"], -2.6, delta=0.02)
-
-    def test_missing_and_garbled_output_fail(self):
-        (self.folder / "input_ac.dat").unlink()
-        with self.assertRaises(MeasureError):
-            blocks.input_buffer(self.folder)
-        self.write(self.folder)
+    def test_missing_and_garbled_files_fail(self):
+        for name in ("input_ac.dat", "input_common_ac.dat", "tail_gate_dc.dat", "input_common_dc.dat"):
+            with self.subTest(name=name):
+                (self.folder / name).unlink()
+                with self.assertRaises(MeasureError):
+                    blocks.input_buffer(self.folder)
+                self.write(self.folder)
         shutil.copy(CASES / "garbled.dat", self.folder / "input_dc.dat")
         with self.assertRaises(MeasureError):
             blocks.input_buffer(self.folder)
@@ -402,8 +576,13 @@ class ModelTest(unittest.TestCase):
 
     linear = {
         "input_gain": 1.0, "input_tau": 1e-15, "input_zero": 0.0,
-        "drive_d1": 0.7, "drive_d3": 0.0, "drive_d5": 0.0, "drive_d7": 0.0,
-        "degeneration_q1": 0.0, "degeneration_q3": 0.0, "degeneration_q5": 0.0, "tau_z": 0.0, "tau_g": 0.0,
+        # a pair of 0.7 S on a one-ohm load, its sources joined, so a differential input leaves
+        # the source node still
+        "load_r": 1.0, "pair_i0": 0.01, "pair_i1": 0.7, "pair_i2": 0.0, "pair_i3": 0.0, "pair_i4": 0.0, "pair_i5": 0.0,
+        "pair_drain0": 0.0, "pair_drain1": 0.0, "pair_drain2": 0.0,
+        "tail_i0": 0.01, "tail_i1": 0.0, "tail_i2": 0.0, "tail_i3": 0.0, "tail_i4": 0.0, "tail_gate": 0.0,
+        "tail_c0": 0.0, "tail_c1": 0.0, "tail_c2": 0.0, "tail_c3": 0.0, "degeneration_r": 0.0,
+        "source_c": 4e-12, "bypass_c": 0.0, "gate_c": 0.0, "drain_c": 0.0, "bias_c": 1e-12, "bias_g": 0.0,
         # two poles of 1 ps stand for an instant load and buffer impedance, since the model's
         # second-order sections refuse a pole faster than half a step
         "load_num1": 0.0, "load_num2": 0.0, "load_den1": 2e-12, "load_den2": 1e-24, "common_c0": 0.25, "common_c2": 0.0, "common_c4": 0.0,
@@ -476,6 +655,39 @@ class ModelTest(unittest.TestCase):
         figures = spectrum.sfdr(model.run_model(parameters, self.folder, 63), 63)
         self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=5e-4)
 
+    def test_degenerated_pair_gain_at_the_tone(self):
+        # ideal tails, so the source nodes follow d (s c_diff + g + 2 / r) = gate (g + s c_gate)
+        # with c_diff = c_source + 2 c_bypass + c_gate, and the drive is the load times g (gate - d)
+        capacitance = {"source_c": 0.5e-12, "bypass_c": 0.7e-12, "gate_c": 0.2e-12}
+        parameters = dict(self.linear, load_r=25.0, pair_i1=0.045, degeneration_r=50.0, **capacitance)
+        for tone_bin in (31, 63):
+            s = 2j * math.pi * tone_bin / 128 * 4e9
+            split = (0.045 + s * 0.2e-12) / (s * (0.5e-12 + 1.4e-12 + 0.2e-12) + 0.045 + 2 / 50.0)
+            # the instant load's two 1 ps poles included
+            expected = 0.2 * abs(25.0 * 0.045 * (1 - split)) * 0.5 / abs(1 + s * 1e-12) ** 2
+            figures = spectrum.sfdr(model.run_model(parameters, self.folder, tone_bin), tone_bin)
+            self.assertAlmostEqual(figures["amplitude_v"] / expected, 1, delta=5e-4)
+
+    def test_tail_conductance_sets_the_common_mode_third_harmonic(self):
+        # With the sources joined, a pair current I0 + g x + a x^2 a side and a tail I0 + t y hold
+        # the source node at 2 a y^2 - 2 (t - g) y + a v^2 / 2 = 0 for a differential gate v, and
+        # the drive is g v + 2 a y v. The source node's 4 ps time constant is left out.
+        phase = numpy.linspace(0, 2 * math.pi, 4096, endpoint=False)
+        gate = 0.2 * numpy.sin(phase)
+        for tail_slope in (-0.3, 0.0):
+            with self.subTest(tail_slope=tail_slope):
+                node = (tail_slope - 0.7 + numpy.sqrt((tail_slope - 0.7) ** 2 - gate ** 2)) / 2
+                harmonics = numpy.abs(numpy.fft.rfft(0.7 * gate + 2 * node * gate))
+                expected = 20 * math.log10(harmonics[3] / harmonics[1])
+                parameters = dict(self.linear, pair_i2=1.0, tail_i1=tail_slope)
+                figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
+                self.assertAlmostEqual(figures["hd3_dbc"], expected, delta=0.05)
+
+    def test_source_nodes_that_cant_be_stepped_stop_the_model(self):
+        for change in ({"source_c": 0.2e-12}, {"source_c": -4e-12}, {"bias_c": 0.0}):
+            with self.subTest(change=change), self.assertRaises(MeasureError):
+                model.run_model(dict(self.linear, **change), self.folder, 31)
+
     def test_pole_faster_than_half_a_step_stops_the_model(self):
         for den1, den2 in ((0.4e-12, 0.04e-24), (0.4e-12, 0.0), (-20e-12, 0.0)):
             with self.subTest(den1=den1, den2=den2), self.assertRaises(MeasureError):
@@ -485,7 +697,7 @@ class ModelTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.run_model(self.linear, self.folder, 32)
         with self.assertRaises(MeasureError):
-            model.run_model(dict(self.linear, drive_d1=float("nan")), self.folder, 31)
+            model.run_model(dict(self.linear, pair_i1=float("nan")), self.folder, 31)
         with self.assertRaises(MeasureError):
             model.run_model(dict(self.linear, no_such_parameter=1.0), self.folder, 31)
 
