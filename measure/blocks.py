@@ -17,8 +17,9 @@ HOLD_SPAN = 0.15  # volts either side of the hold common mode, past the 0.07 V s
 LOOP_BAND = (1e8, 8e9)
 POLE_BAND = (1e8, 6e9)
 GATE_BAND = (1e9, 1e10)
-LOAD_SPREAD = 1e-3  # the two loads carry the supply current alone, so their ratio holds to this
+LOAD_SPREAD = 1e-3  # spread of the load resistance over the common-mode sweep
 NODE_MARGIN = 0.02  # volts past the source nodes' swing in the differential sweep, for the DC fits
+PAIR_TERMS = [(i, j) for j in range(7) for i in range(7 - j)]  # x^i z^j, to the sixth degree
 PAIR_TOLERANCE = 1e-6  # amperes
 TAIL_TOLERANCE = 1e-6
 GATE_TOLERANCE = 1e-7
@@ -42,6 +43,16 @@ def _input_sweep(path):
     scale, columns = waveform.read(path, 7)
     names = ("inp", "inn", "sourcep", "sourcen", "bufp", "bufn", "supply")
     return scale, dict(zip(names, columns))
+
+
+def _shifted_sweeps(folder):
+    found = {}
+    for path in pathlib.Path(folder).glob("input_dc_*.dat"):
+        match = re.fullmatch(r"input_dc_(-?[0-9.]+)\.dat", path.name)
+        if not match:
+            raise MeasureError(f"{path.name}: level not read from the name")
+        found[float(match[1])] = _input_sweep(path)
+    return found
 
 
 def _tail_gate_levels(folder):
@@ -78,38 +89,47 @@ def input_buffer(folder):
         raise MeasureError(f"input_common_dc.dat: load resistance {load.min():.4g} to {load.max():.4g} ohm")
     parameters["load_r"] = resistance = float(numpy.mean(load))
 
-    # quiet point, and the span of each side's source node and source-gate voltage
+    # quiet point, and the span of each side's source node
     gate_quiet = (sweep["inp"][quiet] + sweep["inn"][quiet]) / 2
     source_quiet = (sweep["sourcep"][quiet] + sweep["sourcen"][quiet]) / 2
+    drain_quiet = (sweep["bufp"][quiet] + sweep["bufn"][quiet]) / 2
 
     def side(data, gate, source, drain):
+        """Source-gate voltage, source-drain voltage, current and source node of one half."""
         node = data[source] - source_quiet
-        return data[source] - data[gate] - (source_quiet - gate_quiet), node, data[drain] / resistance
+        return (data[source] - data[gate] - (source_quiet - gate_quiet),
+                data[source] - data[drain] - (source_quiet - drain_quiet), data[drain] / resistance, node)
 
     positive = side(sweep, "inp", "sourcep", "bufn")
     negative = side(sweep, "inn", "sourcen", "bufp")
-    swing = (min(positive[1][inside].min(), negative[1][inside].min()),
-             max(positive[1][inside].max(), negative[1][inside].max()))
+    swing = (min(positive[3][inside].min(), negative[3][inside].min()),
+             max(positive[3][inside].max(), negative[3][inside].max()))
     node_span = (swing[0] - NODE_MARGIN, swing[1] + NODE_MARGIN)
     common_positive = side(common, "inp", "sourcep", "bufn")
     common_negative = side(common, "inn", "sourcen", "bufp")
-    near = (common_positive[1] >= node_span[0]) & (common_positive[1] <= node_span[1])
-    if numpy.count_nonzero(near) < 12 or common_positive[1].min() > node_span[0] or common_positive[1].max() < node_span[1]:
+    near = (common_positive[3] >= node_span[0]) & (common_positive[3] <= node_span[1])
+    if numpy.count_nonzero(near) < 12 or common_positive[3].min() > node_span[0] or common_positive[3].max() < node_span[1]:
         raise MeasureError("input_common_dc.dat: the sweep does not cover the source nodes' span")
 
-    # pair: against its source-gate voltage x, with a drain-source term in its source node y,
-    # from both sweeps
-    x, y, current = (numpy.concatenate([positive[k][inside], negative[k][inside],
-                                        common_positive[k][near], common_negative[k][near]]) for k in range(3))
-    pair = fit.linear("pair fit", [x ** power for power in range(6)] + [y * x ** power for power in range(3)],
-                      current, PAIR_TOLERANCE)
-    for power in range(6):
-        parameters[f"pair_i{power}"] = pair[power]
-    for power in range(3):
-        parameters[f"pair_drain{power}"] = pair[6 + power]
+    # pair: against its source-gate voltage x and source-drain voltage z, as its body is tied to
+    # its source, from the differential sweeps at each common-mode level and the common-mode sweep
+    halves = [positive, negative]
+    shifted = _shifted_sweeps(folder)
+    if sum(level < gate_quiet for level in shifted) < 2 or sum(level > gate_quiet for level in shifted) < 2:
+        raise MeasureError(f"differential sweeps at {sorted(shifted)} V, need two either side of {gate_quiet:.3f} V")
+    for level, (other, data) in sorted(shifted.items()):
+        if len(other) != len(swept) or numpy.any(other != swept):
+            raise MeasureError(f"input_dc_{level}.dat: the sweep differs from input_dc.dat")
+        halves += [side(data, "inp", "sourcep", "bufn"), side(data, "inn", "sourcen", "bufp")]
+    x, z, current = (numpy.concatenate([half[k][inside] for half in halves]
+                                       + [common_positive[k][near], common_negative[k][near]]) for k in range(3))
+    pair = fit.linear("pair fit", [x ** i * z ** j for i, j in PAIR_TERMS], current, PAIR_TOLERANCE)
+    for (i, j), value in zip(PAIR_TERMS, pair):
+        parameters[f"pair_i{i}{j}"] = value
+    slope, drain_slope = pair[PAIR_TERMS.index((1, 0))], pair[PAIR_TERMS.index((0, 1))]
 
     # tail: against its source node, where it carries its own pair's current
-    tail = fit.polynomial(numpy.concatenate([common_positive[1][near], common_negative[1][near]]),
+    tail = fit.polynomial(numpy.concatenate([common_positive[3][near], common_negative[3][near]]),
                           numpy.concatenate([common_positive[2][near], common_negative[2][near]]),
                           range(5), TAIL_TOLERANCE)
     for power, value in enumerate(tail):
@@ -119,7 +139,7 @@ def input_buffer(folder):
         return sum(value * node ** power for power, value in enumerate(tail))
 
     # degeneration resistor, from the current that each tail leaves past its pair
-    through = numpy.concatenate([tail_current(positive[1]) - positive[2], tail_current(negative[1]) - negative[2]])[
+    through = numpy.concatenate([tail_current(positive[3]) - positive[2], tail_current(negative[3]) - negative[2]])[
         numpy.concatenate([inside, inside])]
     split = numpy.concatenate([sweep["sourcep"] - sweep["sourcen"], sweep["sourcen"] - sweep["sourcep"]])[
         numpy.concatenate([inside, inside])]
@@ -129,8 +149,8 @@ def input_buffer(folder):
 
     # tails' transconductance from their shared gate
     offset, gate_sweep = _input_sweep(folder / "tail_gate_dc.dat")
-    lost = [tail_current(data[0]) - data[1] for data in (side(gate_sweep, "inp", "sourcep", "bufn")[1:],
-                                                         side(gate_sweep, "inn", "sourcen", "bufp")[1:])]
+    lost = [tail_current(half[3]) - half[2] for half in (side(gate_sweep, "inp", "sourcep", "bufn"),
+                                                         side(gate_sweep, "inn", "sourcen", "bufp"))]
     if offset.min() > -0.005 or offset.max() < 0.005:
         raise MeasureError("tail_gate_dc.dat: the sweep does not cover 5 mV either way")
     parameters["tail_gate"] = fit.polynomial(numpy.concatenate([offset, offset]), numpy.concatenate(lost),
@@ -181,15 +201,16 @@ def input_buffer(folder):
         raise MeasureError(f"tails' gate line: {share:.3g} of the source nodes, which their capacitance can't give")
     gate_c = (inp_c + inn_c) / 2
     s = 2j * math.pi * frequency
-    conductance = (pair[1], pair[6], tail[1], parameters["tail_gate"], tail_c[0], None if joined else degeneration)
+    conductance = (slope, drain_slope, tail[1], parameters["tail_gate"], tail_c[0], None if joined else degeneration)
     capacitances = fit.source_nodes(
         frequency, (source_c / gate_c, (bufp_c + bufn_c) / 2 / gate_c, share * s * tau / (1 + s * tau)),
         None if joined else difference, conductance, LOOP_BAND)
     for name, value in zip(("source_c", "bypass_c", "gate_c", "drain_c"), capacitances):
         parameters[name] = value
 
-    # load: output over the pair's drive, R (I_n - I_p)
-    drive = resistance * (pair[1] * (inp - inn - (sourcep - sourcen)) - pair[6] * (sourcep - sourcen))
+    # load: output over the pair's drive, R (I_n - I_p), where each half's source-drain voltage
+    # takes the other side's output
+    drive = resistance * (slope * (inp - inn - (sourcep - sourcen)) - drain_slope * (sourcep - sourcen + bufp - bufn))
     gain, *shape = fit.biquad(frequency, (bufp - bufn) / drive, POLE_BAND)
     parameters.update(zip(("load_num1", "load_num2", "load_den1", "load_den2"), shape))
     if abs(gain - 1) > 0.02:

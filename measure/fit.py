@@ -171,12 +171,13 @@ def source_nodes(frequency, common, difference, conductance, band, tolerance=0.0
     Each side's source node y takes the pair's current against its gate g and its drain b,
     the tail's against the tails' shared gate v, and the degeneration resistor's:
       (c_source + c_tail) y' + c_bypass (y - y~)' + c_gate (y - g)' + c_drain (y - b)' - c_tail v'
-        = -g_node y + g_pair g - g_tail v - (y - y~) / r
-    with g_node = g_pair + g_drain - g_tail_source. `common` is (source / gate, drain / gate,
-    v / source) for a common-mode input, `difference` is (source / gate, drain / gate) for a
-    differential one, or None when the sources are joined, and `conductance` holds g_pair,
-    g_drain, g_tail_source, g_tail, c_tail and r (None when joined). Returns (c_source, c_bypass,
-    c_gate, c_drain), with c_bypass zero when joined.
+        = -g_node y + g_pair g + g_drain b - g_tail v - (y - y~) / r
+    with g_node = g_pair + g_drain - g_tail_source, where g_drain is the pair's source-drain
+    conductance. `common` is (source / gate, drain / gate, v / source) for a common-mode input,
+    `difference` is (source / gate, output / gate) for a differential one, the output being the
+    second side's drain less the first's, or None when the sources are joined. `conductance` holds
+    g_pair, g_drain, g_tail_source, g_tail, c_tail and r (None when joined). Returns (c_source,
+    c_bypass, c_gate, c_drain), with c_bypass zero when joined.
     """
     g_pair, g_drain, g_tail_source, g_tail, c_tail, resistance = conductance
     g_node = g_pair + g_drain - g_tail_source
@@ -187,17 +188,17 @@ def source_nodes(frequency, common, difference, conductance, band, tolerance=0.0
     drain, bias = responses[0], responses[1]
 
     # common mode: c (s (c_source + c_gate + c_drain + c_tail (1 - v/c)) + g_node + g_tail v/c)
-    #   = g (g_pair + s c_gate) + s c_drain b
+    #   = g (g_pair + s c_gate) + (g_drain + s c_drain) b
     rows = [numpy.column_stack([source * s, 0 * s, (source - 1) * s, (source - drain) * s]) / source[:, None]]
-    targets = [(g_pair - source * (g_node + g_tail * bias + s * c_tail * (1 - bias))) / source]
+    targets = [(g_pair + g_drain * drain - source * (g_node + g_tail * bias + s * c_tail * (1 - bias))) / source]
     if difference is not None:
         if resistance is None or not resistance > 0:
             raise MeasureError("source node fit: a differential response needs the degeneration resistor")
         split, output = responses[2], responses[3]
         # difference: d (s (c_source + 2 c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / r)
-        #   = g (g_pair + s c_gate) - s c_drain o
+        #   = g (g_pair + s c_gate) - (g_drain + s c_drain) o
         rows.append(numpy.column_stack([split * s, 2 * split * s, (split - 1) * s, (split + output) * s]) / split[:, None])
-        targets.append((g_pair - split * (g_node + 2 / resistance + s * c_tail)) / split)
+        targets.append((g_pair - g_drain * output - split * (g_node + 2 / resistance + s * c_tail)) / split)
     basis = numpy.concatenate([row[inside] for row in rows])
     target = numpy.concatenate([value[inside] for value in targets])
     if difference is None:
@@ -211,11 +212,11 @@ def source_nodes(frequency, common, difference, conductance, band, tolerance=0.0
         raise MeasureError(f"source node fit: {c_source:.3g} F to the supplies, {c_bypass:.3g} F between, "
                            f"{c_gate:.3g} F to the gate, {c_drain:.3g} F to the drain")
 
-    fitted = (g_pair + s * c_gate + s * c_drain * drain) / (
+    fitted = (g_pair + s * c_gate + (g_drain + s * c_drain) * drain) / (
         s * (c_source + c_gate + c_drain + c_tail * (1 - bias)) + g_node + g_tail * bias)
     _check_response("source node fit, common mode", source, fitted, inside, tolerance)
     if difference is not None:
-        fitted = (g_pair + s * c_gate - s * c_drain * output) / (
+        fitted = (g_pair + s * c_gate - (g_drain + s * c_drain) * output) / (
             s * (c_source + 2 * c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / resistance)
         _check_response("source node fit, differential", split, fitted, inside, tolerance)
     return c_source, c_bypass, c_gate, c_drain

@@ -196,7 +196,8 @@ def bench(folder, header, netlist, vdd):
     figures["nyquist_error_db"] = abs(nyquist["sfdr_dbc"] - anchor["sfdr_dbc"])
 
     # a few parameters in readable units, for the design review
-    figures["pair_gm_ms"] = parameters["pair_i1"] * 1e3
+    figures["pair_gm_ms"] = parameters["pair_i10"] * 1e3
+    figures["pair_gds_ms"] = parameters["pair_i01"] * 1e3
     figures["tail_conductance_ms"] = -parameters["tail_i1"] * 1e3
     figures["tail_gate_drain_ff"] = parameters["tail_c0"] * 1e15
     figures["source_c_ff"] = parameters["source_c"] * 1e15

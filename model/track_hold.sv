@@ -5,97 +5,116 @@ module track_hold #(
   // defaults are the model bench's fit at typ_1p20V_27C; the bench overrides every one at its corner
 
   // INPUT NETWORK
-  parameter real INPUT_GAIN = 0.99724,       // pins over half the open-circuit source
-  parameter real INPUT_TAU = 9.41e-12,       // termination against the pair's gates
-  parameter real INPUT_ZERO = 0.0,
+  parameter real INPUT_GAIN = 0.9972,        // pins over half the open-circuit source
+  parameter real INPUT_TAU = 6.59e-12,       // termination against the pair's gates
+  parameter real INPUT_ZERO = -2.095e-12,
 
   // INPUT PAIR AND TAILS
-  // a side, in amperes against offsets from the quiet point: x is the pair's source-gate voltage
-  // and y its source node
-  parameter real LOAD_R = 26.82,             // each load resistor
-  parameter real PAIR_I0 = 9.08e-3,          // pair current against x
-  parameter real PAIR_I1 = 52.4e-3,
-  parameter real PAIR_I2 = 0.109,
-  parameter real PAIR_I3 = -0.142,
-  parameter real PAIR_I4 = -0.72,
-  parameter real PAIR_I5 = -1.3,
-  parameter real PAIR_DRAIN0 = 3.0e-3,       // and per volt of y at fixed x, the drain-source term
-  parameter real PAIR_DRAIN1 = 15.0e-3,
-  parameter real PAIR_DRAIN2 = 0.0,
-  parameter real TAIL_I0 = 9.08e-3,          // tail current against y
-  parameter real TAIL_I1 = -8.0e-3,
-  parameter real TAIL_I2 = -40.0e-3,
-  parameter real TAIL_I3 = -0.16,
-  parameter real TAIL_I4 = -0.3,
-  parameter real TAIL_GATE = 60.0e-3,        // tail current lost per volt on VBPI, the tails' shared gate
-  parameter real TAIL_C0 = 380.0e-15,        // tail gate-drain capacitance against y - v
-  parameter real TAIL_C1 = 1.0e-12,
-  parameter real TAIL_C2 = 5.0e-12,
-  parameter real TAIL_C3 = 10.0e-12,
-  parameter real DEGENERATION_R = 48.6,      // between the source nodes; zero where they are joined
-  parameter real SOURCE_C = 450.0e-15,       // each source node to the supplies
-  parameter real BYPASS_C = 670.0e-15,       // between the source nodes
-  parameter real GATE_C = 190.0e-15,         // each half's gate to its source node
-  parameter real DRAIN_C = 90.0e-15,         // each source node to its own half's drain
-  parameter real BIAS_C = 3.2e-12,           // VBPI to the supplies
-  parameter real BIAS_G = 1.6e-3,            // the bias diode's conductance at VBPI
+  // a side, in amperes against offsets from the quiet point: x is the pair's source-gate voltage,
+  // z its source-drain voltage and y its source node
+  parameter real LOAD_R = 26.84,             // each load resistor
+  parameter real PAIR_I00 = 0.00913,         // pair current, PAIR_Iij x^i z^j summed
+  parameter real PAIR_I10 = 0.05252,
+  parameter real PAIR_I20 = 0.07502,
+  parameter real PAIR_I30 = -0.03521,
+  parameter real PAIR_I40 = 0.2509,
+  parameter real PAIR_I50 = 2.574,
+  parameter real PAIR_I60 = -366.7,
+  parameter real PAIR_I01 = 0.003874,
+  parameter real PAIR_I11 = 0.0177,
+  parameter real PAIR_I21 = 0.03221,
+  parameter real PAIR_I31 = 0.6894,
+  parameter real PAIR_I41 = 6.375,
+  parameter real PAIR_I51 = -1000.0,
+  parameter real PAIR_I02 = -0.001504,
+  parameter real PAIR_I12 = -0.01524,
+  parameter real PAIR_I22 = 0.3959,
+  parameter real PAIR_I32 = 5.521,
+  parameter real PAIR_I42 = -1141.0,
+  parameter real PAIR_I03 = 0.002591,
+  parameter real PAIR_I13 = 0.193,
+  parameter real PAIR_I23 = 2.559,
+  parameter real PAIR_I33 = -696.4,
+  parameter real PAIR_I04 = 0.01744,
+  parameter real PAIR_I14 = 0.421,
+  parameter real PAIR_I24 = -240.8,
+  parameter real PAIR_I05 = 0.04988,
+  parameter real PAIR_I15 = -44.84,
+  parameter real PAIR_I06 = -3.61,
+  parameter real TAIL_I0 = 0.009131,         // tail current against y
+  parameter real TAIL_I1 = -0.005493,
+  parameter real TAIL_I2 = -0.01475,
+  parameter real TAIL_I3 = -0.06402,
+  parameter real TAIL_I4 = -0.2144,
+  parameter real TAIL_GATE = 0.06614,        // tail current lost per volt on VBPI, the tails' shared gate
+  parameter real TAIL_C0 = 3.859e-13,        // tail gate-drain capacitance against y - v
+  parameter real TAIL_C1 = 4.456e-13,
+  parameter real TAIL_C2 = 2.553e-12,
+  parameter real TAIL_C3 = 9.905e-12,
+  parameter real DEGENERATION_R = 48.55,     // between the source nodes; zero where they are joined
+  parameter real SOURCE_C = 4.299e-13,       // each source node to the supplies
+  parameter real BYPASS_C = 6.168e-13,       // between the source nodes
+  parameter real GATE_C = 1.898e-13,         // each half's gate to its source node
+  parameter real DRAIN_C = 1.443e-13,        // each source node to its own half's drain
+  parameter real BIAS_C = 3.215e-12,         // VBPI to the supplies
+  parameter real BIAS_G = 0.001575,          // the bias diode's conductance at VBPI
 
   // LOAD
   // pair drive, LOAD_R (I_n - I_p), to output, (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2);
   // the negative NUM2 is the right-half-plane zero through the gate-drain capacitance
-  parameter real LOAD_NUM1 = 15.51e-12,
-  parameter real LOAD_NUM2 = -6.07e-23,
-  parameter real LOAD_DEN1 = 40.43e-12,
-  parameter real LOAD_DEN2 = 3.47e-22,
-  parameter real COMMON_C0 = 0.24420,        // buffer output common mode against differential pins
-  parameter real COMMON_C2 = -0.00707,
-  parameter real COMMON_C4 = 0.00062,
+  parameter real LOAD_NUM1 = 3.317e-11,
+  parameter real LOAD_NUM2 = -8.193e-23,
+  parameter real LOAD_DEN1 = 5.963e-11,
+  parameter real LOAD_DEN2 = 7.3e-22,
+  parameter real COMMON_C0 = 0.2451,         // buffer output common mode against differential pins
+  parameter real COMMON_C2 = -0.01641,
+  parameter real COMMON_C4 = 0.0003954,
 
   // BUFFER OUTPUT
   // one side's output impedance with the sampler in hold, R (1 + s NUM1 + s^2 NUM2) / (1 + s DEN1 + s^2 DEN2)
-  parameter real BUFFER_R = 26.77,
-  parameter real BUFFER_NUM1 = 28.44e-12,
-  parameter real BUFFER_NUM2 = 7.04e-23,
-  parameter real BUFFER_DEN1 = 40.50e-12,
-  parameter real BUFFER_DEN2 = 4.53e-22,
+  parameter real BUFFER_R = 25.64,
+  parameter real BUFFER_NUM1 = 2.906e-11,
+  parameter real BUFFER_NUM2 = 6.419e-23,
+  parameter real BUFFER_DEN1 = 3.916e-11,
+  parameter real BUFFER_DEN2 = 3.936e-22,
 
   // SAMPLER
   // polynomials in the hold node's offset from HOLD_CENTRE; the track ones are taken with PHI at
   // its level at the end of the track phase, where the clock driver lifts it above the supply
-  parameter real HOLD_CENTRE = 0.24420,
-  parameter real SWITCH_G0 = 43.30e-3,       // switch conductance in track
-  parameter real SWITCH_G1 = -108.4e-3,
-  parameter real SWITCH_G2 = -30.3e-3,
-  parameter real SWITCH_G3 = 79.3e-3,
-  parameter real TRACK_C0 = 282.2e-15,       // hold node capacitance in track, buffer side held
-  parameter real TRACK_C1 = -14.8e-15,
-  parameter real TRACK_C2 = 29.1e-15,
-  parameter real TRACK_C3 = 4.1e-15,
-  parameter real HOLD_C0 = 285.3e-15,        // and in hold
-  parameter real HOLD_C1 = -15.8e-15,
-  parameter real HOLD_C2 = 27.7e-15,
-  parameter real HOLD_C3 = 1.4e-15,
-  parameter real HOLDP_PEDESTAL0 = -6.34e-3, // held less tracked level
-  parameter real HOLDP_PEDESTAL1 = 8.77e-3,
-  parameter real HOLDP_PEDESTAL2 = 23.7e-3,
-  parameter real HOLDP_PEDESTAL3 = 0.0,
-  parameter real HOLDN_PEDESTAL0 = -6.34e-3,
-  parameter real HOLDN_PEDESTAL1 = 8.77e-3,
-  parameter real HOLDN_PEDESTAL2 = 23.7e-3,
-  parameter real HOLDN_PEDESTAL3 = 0.0,
-  parameter real NEAR_C = 4.354e-15,         // hold node to its own buffer output, in hold
-  parameter real FAR_C = 4.336e-15,          // and to the opposite one, through the dummy
-  parameter real LEAK_I0 = 0.296e-9,         // current into the hold node with all ends level
-  parameter real LEAK_I1 = -1.41e-9,
-  parameter real LEAK_G = 66.8e-12,          // off conductance of the switch, and of the dummy
+  parameter real HOLD_CENTRE = 0.2451,
+  parameter real SWITCH_G0 = 0.05059,        // switch conductance in track
+  parameter real SWITCH_G1 = -0.1018,
+  parameter real SWITCH_G2 = -0.04331,
+  parameter real SWITCH_G3 = 0.044,
+  parameter real TRACK_C0 = 2.803e-13,       // hold node capacitance in track, buffer side held
+  parameter real TRACK_C1 = -1.19e-14,
+  parameter real TRACK_C2 = 2.761e-14,
+  parameter real TRACK_C3 = 7.692e-15,
+  parameter real HOLD_C0 = 2.849e-13,        // and in hold
+  parameter real HOLD_C1 = -1.399e-14,
+  parameter real HOLD_C2 = 2.383e-14,
+  parameter real HOLD_C3 = 1.88e-16,
+  parameter real HOLDP_PEDESTAL0 = 0.009183, // held less tracked level
+  parameter real HOLDP_PEDESTAL1 = -0.002089,
+  parameter real HOLDP_PEDESTAL2 = 0.01717,
+  parameter real HOLDP_PEDESTAL3 = 0.03618,
+  parameter real HOLDN_PEDESTAL0 = 0.009143,
+  parameter real HOLDN_PEDESTAL1 = -0.001858,
+  parameter real HOLDN_PEDESTAL2 = 0.01719,
+  parameter real HOLDN_PEDESTAL3 = 0.04806,
+  parameter real NEAR_C = 6.173e-15,         // hold node to its own buffer output, in hold
+  parameter real FAR_C = 6.137e-15,          // and to the opposite one, through the dummy
+  parameter real LEAK_I0 = 3.073e-10,        // current into the hold node with all ends level
+  parameter real LEAK_I1 = -1.458e-9,
+  parameter real LEAK_G = 6.684e-11,         // off conductance of the switch, and of the dummy
 
   // OUTPUT BUFFER
-  parameter real OUTPUT_O0 = 0.87493,        // follower output against hold node offset
-  parameter real OUTPUT_O1 = 0.68775,
-  parameter real OUTPUT_O2 = -0.10159,
-  parameter real OUTPUT_O3 = -0.10563,
-  parameter real OUTPUT_TAU = 9.64e-12,
-  parameter real OUTPUT_ZERO = 4.67e-12
+  parameter real OUTPUT_O0 = 0.8969,         // follower output against hold node offset
+  parameter real OUTPUT_O1 = 0.6589,
+  parameter real OUTPUT_O2 = -0.1086,
+  parameter real OUTPUT_O3 = -0.1156,
+  parameter real OUTPUT_TAU = 9.329e-12,
+  parameter real OUTPUT_ZERO = 4.538e-12
 ) (
   input real vin,                            // differential input at the pins, V
   input logic phi,                           // high to track
@@ -114,9 +133,14 @@ module track_hold #(
   logic phi_last;
 
   // PAIR AND TAILS
-  function automatic real pair(input real x, input real y);
-    return PAIR_I0 + x * (PAIR_I1 + x * (PAIR_I2 + x * (PAIR_I3 + x * (PAIR_I4 + x * PAIR_I5))))
-           + y * (PAIR_DRAIN0 + x * (PAIR_DRAIN1 + x * PAIR_DRAIN2));
+  function automatic real pair(input real x, input real z);
+    return PAIR_I00 + x * (PAIR_I10 + x * (PAIR_I20 + x * (PAIR_I30 + x * (PAIR_I40 + x * (PAIR_I50 + x * PAIR_I60)))))
+           + z * (PAIR_I01 + x * (PAIR_I11 + x * (PAIR_I21 + x * (PAIR_I31 + x * (PAIR_I41 + x * PAIR_I51))))
+           + z * (PAIR_I02 + x * (PAIR_I12 + x * (PAIR_I22 + x * (PAIR_I32 + x * PAIR_I42)))
+           + z * (PAIR_I03 + x * (PAIR_I13 + x * (PAIR_I23 + x * PAIR_I33))
+           + z * (PAIR_I04 + x * (PAIR_I14 + x * PAIR_I24)
+           + z * (PAIR_I05 + x * PAIR_I15
+           + z * PAIR_I06)))));
   endfunction
 
   function automatic real tail(input real y);
@@ -131,16 +155,16 @@ module track_hold #(
   // Each side's source node y, with g its gate, b its half's drain (the opposite buffer output),
   // y~ the other side's node and v the tails' shared gate:
   //   SOURCE_C y' + BYPASS_C (y - y~)' + GATE_C (y - g)' + DRAIN_C (y - b)' + tail_c(y - v) (y - v)'
-  //     = tail(y) - TAIL_GATE v - pair(y - g, y) - (y - y~) / DEGENERATION_R
+  //     = tail(y) - TAIL_GATE v - pair(y - g, y - b) - (y - y~) / DEGENERATION_R
   //   BIAS_C v' + sum over both sides of tail_c(y - v) (v - y)' = -BIAS_G v
-  // The task solves these for the three slopes, given the gates' and drains' slopes. With the
-  // sources joined both sides share one node.
+  // The task solves these for the three slopes, given the drains and the gates' and drains'
+  // slopes. With the sources joined both sides share one node.
   task automatic source_slopes(input real yp, input real yn, input real v, input real g, input real gate_slope,
-                               input real bufp_slope, input real bufn_slope,
+                               input real bp, input real bn, input real bufp_slope, input real bufn_slope,
                                output real slopep, output real slopen, output real slopev);
     real currentp, currentn, tailp, tailn, line, own, ownp, ownn, across, det;
-    currentp = tail(yp) - TAIL_GATE * v - pair(yp - g / 2, yp) + GATE_C * gate_slope / 2 + DRAIN_C * bufn_slope;
-    currentn = tail(yn) - TAIL_GATE * v - pair(yn + g / 2, yn) - GATE_C * gate_slope / 2 + DRAIN_C * bufp_slope;
+    currentp = tail(yp) - TAIL_GATE * v - pair(yp - g / 2, yp - bn) + GATE_C * gate_slope / 2 + DRAIN_C * bufn_slope;
+    currentn = tail(yn) - TAIL_GATE * v - pair(yn + g / 2, yn - bp) - GATE_C * gate_slope / 2 + DRAIN_C * bufp_slope;
     if (DEGENERATION_R > 0.0) begin
       currentp = currentp - (yp - yn) / DEGENERATION_R;
       currentn = currentn - (yn - yp) / DEGENERATION_R;
@@ -219,7 +243,7 @@ module track_hold #(
     // The source nodes take explicit steps, which hold only while their fastest time constant is
     // well above a step.
     if (!(SOURCE_C > 0.0 && GATE_C >= 0.0 && DRAIN_C >= 0.0 && BYPASS_C >= 0.0 && BIAS_C > 0.0 && DEGENERATION_R >= 0.0)
-        || STEP * (PAIR_I1 + PAIR_DRAIN0 - TAIL_I1 + TAIL_GATE + (DEGENERATION_R > 0.0 ? 2.0 / DEGENERATION_R : 0.0))
+        || STEP * (PAIR_I10 + PAIR_I01 - TAIL_I1 + TAIL_GATE + (DEGENERATION_R > 0.0 ? 2.0 / DEGENERATION_R : 0.0))
            > 0.5 * (SOURCE_C + GATE_C + DRAIN_C))
       $fatal(1, "track_hold: the source nodes' capacitances or conductances can't be stepped at %g s", STEP);
 
@@ -252,7 +276,8 @@ module track_hold #(
   end
 
   always #1 begin
-    real gate_next, gate_slope, slopep, slopen, slopev, endp, endn, endv, hold_static, linear_next, hold_next;
+    real gate_next, gate_slope, drainp, drainn, slopep, slopen, slopev, endp, endn, endv, hold_static, linear_next,
+         hold_next;
 
     // INPUT NETWORK
     // pole and zero, as a direct part and a lagged part like the load below
@@ -260,13 +285,16 @@ module track_hold #(
     gate_next = INPUT_ZERO / INPUT_TAU * INPUT_GAIN * vin + gate_lag;
 
     // INPUT PAIR
-    // one explicit trapezoidal step, with the gate's slope over this step and the drains' over the last
-    drive = LOAD_R * (pair(sourcen + gate / 2, sourcen) - pair(sourcep - gate / 2, sourcep));
+    // One explicit trapezoidal step, with the gate's slope over this step. The drains, the buffer
+    // outputs, are the last step's, and so is their slope.
+    drainp = bufp - COMMON_C0;
+    drainn = bufn - COMMON_C0;
+    drive = LOAD_R * (pair(sourcen + gate / 2, sourcen - drainp) - pair(sourcep - gate / 2, sourcep - drainn));
     gate_slope = (gate_next - gate) / STEP;
-    source_slopes(sourcep, sourcen, bias, gate, gate_slope, (bufp - bufp_last) / STEP, (bufn - bufn_last) / STEP,
-                  slopep, slopen, slopev);
+    source_slopes(sourcep, sourcen, bias, gate, gate_slope, drainp, drainn, (bufp - bufp_last) / STEP,
+                  (bufn - bufn_last) / STEP, slopep, slopen, slopev);
     source_slopes(sourcep + STEP * slopep, sourcen + STEP * slopen, bias + STEP * slopev, gate_next, gate_slope,
-                  (bufp - bufp_last) / STEP, (bufn - bufn_last) / STEP, endp, endn, endv);
+                  drainp, drainn, (bufp - bufp_last) / STEP, (bufn - bufn_last) / STEP, endp, endn, endv);
     sourcep = sourcep + STEP * (slopep + endp) / 2;
     sourcen = sourcen + STEP * (slopen + endn) / 2;
     bias = bias + STEP * (slopev + endv) / 2;

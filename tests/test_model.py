@@ -167,9 +167,9 @@ class SourceNodeFitTest(unittest.TestCase):
         bias = 0.233 * s * 2.6e-9 / (1 + s * 2.6e-9)
         drain = -0.8 / (1 + s * 30e-12)
         output = 1.2 / (1 + s * 40e-12)
-        common = (g_pair + s * c_gate + s * c_drain * drain) / (
+        common = (g_pair + s * c_gate + (g_drain + s * c_drain) * drain) / (
             s * (c_source + c_gate + c_drain + c_tail * (1 - bias)) + g_node + g_tail * bias)
-        difference = (g_pair + s * c_gate - s * c_drain * output) / (
+        difference = (g_pair + s * c_gate - (g_drain + s * c_drain) * output) / (
             s * (c_source + 2 * c_bypass + c_gate + c_drain + c_tail) + g_node + 2 / resistance)
         return frequency, (common, drain, bias), (difference, output)
 
@@ -210,7 +210,8 @@ class InputBufferTest(unittest.TestCase):
     """A synthetic input buffer whose parameters are known, written as the deck writes it."""
 
     load_r, degeneration_r, tail_gate = 25.0, 50.0, 0.05
-    pair = (0.008, 0.045, 0.06, -0.1, 0.0, 0.0, 0.003, 0.015, 0.0)  # x^0 to x^5, then y x^0 to y x^2
+    # pair current against x^i z^j, source-gate and source-drain voltage
+    pair = {(0, 0): 0.008, (1, 0): 0.045, (2, 0): 0.06, (3, 0): -0.1, (0, 1): 0.003, (1, 1): 0.015}
     tail = (0.008, -0.015, -0.08, 0.0, 0.0)
     tail_c = (480e-15, 1.9e-12, 9.8e-12, 0.0)
     capacitance = (457e-15, 666e-15, 191e-15, 89e-15)  # source, bypass, gate, drain
@@ -220,48 +221,56 @@ class InputBufferTest(unittest.TestCase):
     impedance_r, impedance = 29.0, (31.2e-12, 7.7e-23, 44.0e-12, 5.28e-22)
     gate_quiet, source_quiet = 0.15, 0.9
     levels = numpy.arange(0.03, 0.2701, 0.02)
+    shifted = (0.09, 0.12, 0.18, 0.21)
 
     @staticmethod
     def shape(s, num1, num2, den1, den2):
         return (1 + num1 * s + num2 * s * s) / (1 + den1 * s + den2 * s * s)
 
-    def pair_current(self, x, y):
-        return sum(self.pair[k] * x ** k for k in range(6)) + y * sum(self.pair[6 + k] * x ** k for k in range(3))
+    def pair_current(self, x, z):
+        return sum(value * x ** i * z ** j for (i, j), value in self.pair.items())
 
     def tail_current(self, y):
         return sum(value * y ** power for power, value in enumerate(self.tail))
 
-    def solve(self, gatep, gaten, shift=0.0):
-        """Both source nodes at DC for gate offsets and a tails' gate offset, by Newton's method."""
-        joined = self.degeneration_r == 0
+    def sweep_rows(self, gatep, gaten, shift):
+        """Both halves at DC for arrays of gate offsets and tails' gate offsets, by Newton's method.
 
-        def residual(y):
-            yp, yn = (y[0], y[0]) if joined else y
-            currentp = self.tail_current(yp) - self.tail_gate * shift - self.pair_current(yp - gatep, yp)
-            currentn = self.tail_current(yn) - self.tail_gate * shift - self.pair_current(yn - gaten, yn)
-            if joined:
-                return numpy.array([currentp + currentn])
-            return numpy.array([currentp - (yp - yn) / self.degeneration_r, currentn - (yn - yp) / self.degeneration_r])
+        Each half's drain is its load's voltage, so the unknowns are both source nodes and both
+        currents.
+        """
+        quiet = self.pair[(0, 0)]
 
-        y = numpy.zeros(1 if joined else 2)
-        for _ in range(40):
-            jacobian = numpy.column_stack([(residual(y + step) - residual(y)) / 1e-8 for step in numpy.eye(len(y)) * 1e-8])
-            y = y - numpy.linalg.solve(jacobian, residual(y))
-        return (y[0], y[0]) if joined else (y[0], y[1])
+        def residual(unknown):
+            yp, yn, currentp, currentn = unknown
+            drainp, drainn = self.load_r * (currentp - quiet), self.load_r * (currentn - quiet)
+            nodep = self.tail_current(yp) - self.tail_gate * shift - currentp
+            noden = self.tail_current(yn) - self.tail_gate * shift - currentn
+            if self.degeneration_r == 0:
+                nodes = [nodep + noden, yp - yn]
+            else:
+                nodes = [nodep - (yp - yn) / self.degeneration_r, noden - (yn - yp) / self.degeneration_r]
+            return numpy.array([currentp - self.pair_current(yp - gatep, yp - drainp),
+                                currentn - self.pair_current(yn - gaten, yn - drainn), *nodes])
 
-    def sweep_rows(self, gatesp, gatesn, shifts):
-        rows = []
-        for gatep, gaten, shift in zip(gatesp, gatesn, shifts):
-            yp, yn = self.solve(gatep, gaten, shift)
-            currentp, currentn = self.pair_current(yp - gatep, yp), self.pair_current(yn - gaten, yn)
-            rows.append((self.gate_quiet + gatep, self.gate_quiet + gaten, self.source_quiet + yp, self.source_quiet + yn,
-                         self.load_r * currentn, self.load_r * currentp, -(currentp + currentn)))
-        return [numpy.array(column) for column in zip(*rows)]
+        unknown = numpy.zeros((4, len(gatep)))
+        unknown[2:] = quiet
+        for _ in range(30):
+            base = residual(unknown)
+            jacobian = numpy.stack([(residual(unknown + step[:, None]) - base) / 1e-9 for step in numpy.eye(4) * 1e-9],
+                                   axis=-1)
+            unknown = unknown - numpy.linalg.solve(jacobian.transpose(1, 0, 2), base.T[:, :, None])[:, :, 0].T
+        yp, yn, currentp, currentn = unknown
+        return [self.gate_quiet + gatep, self.gate_quiet + gaten, self.source_quiet + yp, self.source_quiet + yn,
+                self.load_r * currentn, self.load_r * currentp, -(currentp + currentn)]
 
     def write(self, folder):
         swept = numpy.linspace(-0.35, 0.35, 141)
-        write_real(folder / "input_dc.dat", swept,
-                   self.sweep_rows(self.gain * swept / 2, -self.gain * swept / 2, 0 * swept))
+        write_real(folder / "input_dc.dat", swept, self.sweep_rows(self.gain * swept / 2, -self.gain * swept / 2, 0 * swept))
+        for level in self.shifted:
+            offset = level - self.gate_quiet
+            write_real(folder / f"input_dc_{level:.2f}.dat", swept,
+                       self.sweep_rows(offset + self.gain * swept / 2, offset - self.gain * swept / 2, 0 * swept))
         common = numpy.linspace(-0.05, 0.35, 161)
         common_rows = self.sweep_rows(common - 0.15, common - 0.15, 0 * common)
         write_real(folder / "input_common_dc.dat", common, common_rows)
@@ -281,22 +290,25 @@ class InputBufferTest(unittest.TestCase):
 
         # small-signal responses at the quiet point
         c_source, c_bypass, c_gate, c_drain = self.capacitance
-        g_pair, g_drain, g_tail_source = self.pair[1], self.pair[6], self.tail[1]
+        g_pair, g_drain, g_tail_source = self.pair[(1, 0)], self.pair[(0, 1)], self.tail[1]
         g_node = g_pair + g_drain - g_tail_source
         frequency = numpy.logspace(8, 10.6, 105)
         s = 2j * math.pi * frequency
-        load = self.shape(s, *self.load)
+        load = self.shape(s, *self.load) * self.load_r
         pins = 0.5 * self.gain / (1 + s * self.tau_in)
-        # d D = g (g_pair + s c_gate) - s c_drain o, with o = load R (g_pair (g - d) - g_drain d)
-        denominator = s * (c_source + 2 * c_bypass + c_gate + c_drain + self.tail_c[0]) + g_node + 2 / self.degeneration_r
-        split = pins * (g_pair + s * c_gate - s * c_drain * load * self.load_r * g_pair) / (
-            denominator - s * c_drain * load * self.load_r * (g_pair + g_drain))
-        output = load * self.load_r * (g_pair * (pins - split) - g_drain * split)
+        # difference d and output o:
+        #   d (s c_diff + g_node + 2 / r) + (g_drain + s c_drain) o = g (g_pair + s c_gate)
+        #   load (g_pair + g_drain) d + (1 + load g_drain) o = load g_pair g
+        diagonal = s * (c_source + 2 * c_bypass + c_gate + c_drain + self.tail_c[0]) + g_node + 2 / self.degeneration_r
+        coupling = g_drain + s * c_drain
+        determinant = diagonal * (1 + load * g_drain) - coupling * load * (g_pair + g_drain)
+        split = pins * ((g_pair + s * c_gate) * (1 + load * g_drain) - coupling * load * g_pair) / determinant
+        output = pins * (diagonal * load * g_pair - load * (g_pair + g_drain) * (g_pair + s * c_gate)) / determinant
         write_complex(folder / "input_ac.dat", frequency, [pins / 2, -pins / 2, split / 2, -split / 2, output / 2, -output / 2])
         gate = 1 / (1 + s * 6e-12)
         drain = -0.8 * gate / (1 + s * 30e-12)
         bias = self.share * s * self.bias_tau / (1 + s * self.bias_tau)
-        source = gate * (g_pair + s * c_gate) + s * c_drain * drain
+        source = gate * (g_pair + s * c_gate) + coupling * drain
         source = source / (s * (c_source + c_gate + c_drain + self.tail_c[0] * (1 - bias)) + g_node + self.tail_gate * bias)
         write_complex(folder / "input_common_ac.dat", frequency, [gate, gate, source, source, drain, drain, bias * source])
         write_complex(folder / "output_impedance.dat", frequency, [self.impedance_r * self.shape(s, *self.impedance)])
@@ -311,10 +323,9 @@ class InputBufferTest(unittest.TestCase):
         self.assertAlmostEqual(found["load_r"], 25.0, delta=1e-6)
         self.assertAlmostEqual(found["degeneration_r"], 50.0, delta=1e-3)
         self.assertAlmostEqual(found["tail_gate"] * 1e3, 50.0, delta=1e-3)
-        for power in range(4):
-            self.assertAlmostEqual(found[f"pair_i{power}"], self.pair[power], delta=1e-5 * 10 ** power)
-        for power in range(2):
-            self.assertAlmostEqual(found[f"pair_drain{power}"], self.pair[6 + power], delta=1e-6 * 10 ** power)
+        for (i, j), value in self.pair.items():
+            self.assertAlmostEqual(found[f"pair_i{i}{j}"], value, delta=1e-6 * 10 ** (i + j))
+        self.assertAlmostEqual(found["pair_i40"], 0.0, delta=1e-2)
         for power in range(3):
             self.assertAlmostEqual(found[f"tail_i{power}"], self.tail[power], delta=1e-6 * 10 ** power)
         self.assertAlmostEqual(found["tail_c0"] * 1e15, 480.0, delta=0.01)
@@ -339,21 +350,33 @@ class InputBufferTest(unittest.TestCase):
         found = blocks.input_buffer(self.folder)
         self.assertEqual(found["degeneration_r"], 0.0)
         self.assertEqual(found["bypass_c"], 0.0)
-        self.assertAlmostEqual(found["pair_i3"], -0.1, delta=1e-3)
+        self.assertAlmostEqual(found["pair_i30"], -0.1, delta=1e-3)
         self.assertAlmostEqual(found["source_c"] / self.capacitance[0], 1, delta=1e-4)
 
     def write_joined(self):
-        # as write(), with the difference's split zero
+        # as write(), with the DC sweeps of joined sources and no split in AC
         self.degeneration_r, resistor = 50.0, self.degeneration_r
         self.write(self.folder)
         self.degeneration_r = resistor
         swept = numpy.linspace(-0.35, 0.35, 141)
-        write_real(self.folder / "input_dc.dat", swept,
-                   self.sweep_rows(self.gain * swept / 2, -self.gain * swept / 2, 0 * swept))
+        for level in (self.gate_quiet, *self.shifted):
+            name = "input_dc.dat" if level == self.gate_quiet else f"input_dc_{level:.2f}.dat"
+            offset = level - self.gate_quiet
+            write_real(self.folder / name, swept,
+                       self.sweep_rows(offset + self.gain * swept / 2, offset - self.gain * swept / 2, 0 * swept))
         frequency, (inp, inn, sourcep, sourcen, bufp, bufn) = waveform.read_complex(self.folder / "input_ac.dat", 6)
         s = 2j * math.pi * frequency
-        output = self.shape(s, *self.load) * self.load_r * self.pair[1] * (inp - inn)
+        load = self.shape(s, *self.load) * self.load_r
+        output = load * self.pair[(1, 0)] * (inp - inn) / (1 + load * self.pair[(0, 1)])
         write_complex(self.folder / "input_ac.dat", frequency, [inp, inn, 0 * inp, 0 * inp, output / 2, -output / 2])
+
+    def test_shifted_sweeps_short_on_either_side_fail(self):
+        for level in (0.09, 0.21):
+            with self.subTest(level=level):
+                (self.folder / f"input_dc_{level:.2f}.dat").unlink()
+                with self.assertRaises(MeasureError):
+                    blocks.input_buffer(self.folder)
+                self.write(self.folder)
 
     def test_unequal_loads_fail_either_way(self):
         for side in (4, 5):
@@ -578,8 +601,7 @@ class ModelTest(unittest.TestCase):
         "input_gain": 1.0, "input_tau": 1e-15, "input_zero": 0.0,
         # a pair of 0.7 S on a one-ohm load, its sources joined, so a differential input leaves
         # the source node still
-        "load_r": 1.0, "pair_i0": 0.01, "pair_i1": 0.7, "pair_i2": 0.0, "pair_i3": 0.0, "pair_i4": 0.0, "pair_i5": 0.0,
-        "pair_drain0": 0.0, "pair_drain1": 0.0, "pair_drain2": 0.0,
+        "load_r": 1.0, **{f"pair_i{i}{j}": 0.0 for j in range(7) for i in range(7 - j)}, "pair_i00": 0.01, "pair_i10": 0.7,
         "tail_i0": 0.01, "tail_i1": 0.0, "tail_i2": 0.0, "tail_i3": 0.0, "tail_i4": 0.0, "tail_gate": 0.0,
         "tail_c0": 0.0, "tail_c1": 0.0, "tail_c2": 0.0, "tail_c3": 0.0, "degeneration_r": 0.0,
         "source_c": 4e-12, "bypass_c": 0.0, "gate_c": 0.0, "drain_c": 0.0, "bias_c": 1e-12, "bias_g": 0.0,
@@ -659,7 +681,7 @@ class ModelTest(unittest.TestCase):
         # ideal tails, so the source nodes follow d (s c_diff + g + 2 / r) = gate (g + s c_gate)
         # with c_diff = c_source + 2 c_bypass + c_gate, and the drive is the load times g (gate - d)
         capacitance = {"source_c": 0.5e-12, "bypass_c": 0.7e-12, "gate_c": 0.2e-12}
-        parameters = dict(self.linear, load_r=25.0, pair_i1=0.045, degeneration_r=50.0, **capacitance)
+        parameters = dict(self.linear, load_r=25.0, pair_i10=0.045, degeneration_r=50.0, **capacitance)
         for tone_bin in (31, 63):
             s = 2j * math.pi * tone_bin / 128 * 4e9
             split = (0.045 + s * 0.2e-12) / (s * (0.5e-12 + 1.4e-12 + 0.2e-12) + 0.045 + 2 / 50.0)
@@ -679,9 +701,16 @@ class ModelTest(unittest.TestCase):
                 node = (tail_slope - 0.7 + numpy.sqrt((tail_slope - 0.7) ** 2 - gate ** 2)) / 2
                 harmonics = numpy.abs(numpy.fft.rfft(0.7 * gate + 2 * node * gate))
                 expected = 20 * math.log10(harmonics[3] / harmonics[1])
-                parameters = dict(self.linear, pair_i2=1.0, tail_i1=tail_slope)
+                parameters = dict(self.linear, pair_i20=1.0, tail_i1=tail_slope)
                 figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
                 self.assertAlmostEqual(figures["hd3_dbc"], expected, delta=0.05)
+
+    def test_pair_drain_takes_the_opposite_output(self):
+        # Each half's source-drain voltage falls as its own drain, the opposite output, rises, so
+        # a drain conductance z feeds the output back: o = R g v / (1 + R z) with the sources joined.
+        parameters = dict(self.linear, pair_i01=0.3)
+        figures = spectrum.sfdr(model.run_model(parameters, self.folder, 31), 31)
+        self.assertAlmostEqual(figures["amplitude_v"] / (0.2 * 0.7 / 1.3 * 0.5), 1, delta=1e-3)
 
     def test_source_nodes_that_cant_be_stepped_stop_the_model(self):
         for change in ({"source_c": 0.2e-12}, {"source_c": -4e-12}, {"bias_c": 0.0}):
@@ -697,7 +726,7 @@ class ModelTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.run_model(self.linear, self.folder, 32)
         with self.assertRaises(MeasureError):
-            model.run_model(dict(self.linear, pair_i1=float("nan")), self.folder, 31)
+            model.run_model(dict(self.linear, pair_i10=float("nan")), self.folder, 31)
         with self.assertRaises(MeasureError):
             model.run_model(dict(self.linear, no_such_parameter=1.0), self.folder, 31)
 

@@ -48,6 +48,15 @@ save v(INP) v(INN) v(xinput.SOURCEP) v(xinput.SOURCEN) v(BUFP) v(BUFN) v(VBPITAI
 dc vdifference -0.35 0.35 0.005
 wrdata input_dc.dat v(INP) v(INN) v(xinput.SOURCEP) v(xinput.SOURCEN) v(BUFP) v(BUFN) i(vsupplyinput)
 
+* and at other common-mode levels, which move each half's source-drain voltage apart from its
+* source-gate voltage, so the pair's current is fitted against both
+foreach level 0.09 0.105 0.12 0.135 0.165 0.18 0.195 0.21
+  alter vcommon dc = $level
+  dc vdifference -0.35 0.35 0.005
+  wrdata input_dc_{$level}.dat v(INP) v(INN) v(xinput.SOURCEP) v(xinput.SOURCEN) v(BUFP) v(BUFN) i(vsupplyinput)
+end
+alter vcommon dc = 0.15
+
 * COMMON MODE
 * moves both source nodes together, so each tail carries its pair's current alone
 dc vcommon -0.05 0.35 0.0025
