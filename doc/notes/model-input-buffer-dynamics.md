@@ -15,3 +15,5 @@ The source nodes also carry the tails' drain capacitance, and the pair's gate-so
 ## Fix
 
 The model bench now fits the source nodes' own AC response, S / G = (t1 + s tau_g) / (1 + t1 + s (tau_z + tau_g)), from the block deck benches/model/input_buffer.sp. At typical it gives t1 = 0.91, tau_z = 32.4 ps and tau_g = 4.1 ps, and the fit holds within 0.05 % up to 8 GHz. The same prototype then gave -51.78 dBc at 0.97 GHz and -50.55 dBc at 1.97 GHz. A fit at nine DC offsets (-0.2 to 0.2 V at the pins) moved tau_z and tau_g by at most 1.5 %, so the model keeps them constant. The whole model's SFDR agrees with the transistors' within 0.3 dB at typical (model bench).
+
+The differential source-node loop described here has since been replaced by each side's source node with its tail and the tails' shared gate (model-nyquist-slow-corner.md).

@@ -162,3 +162,111 @@ We checked it with scratch netlists in which each half tail is an ideal current 
 As a bound on what a better input buffer model would give, a scratch model with a dynamic term fitted to the transistors' buffer alone at 1.97 GHz (which then also agreed within 0.2 dB and 2 deg at 0.97 GHz) and the switch at PHI's peak read 46.88 dBc at 0.97 GHz and 46.21 dBc at 1.97 GHz at slow_1p08V_m40C, 0.39 and 0.48 dB from the transistors. That term was fitted to the answer and is not in the model.
 
 Following the tails would need the source nodes a side: each tail's current and capacitance against its own node, and the pair's current a side. That is a model of its own and was not started. The tails' headroom at the slow corners is also the input buffer's own question, and a resized signal path may change it.
+
+## The redesigned input buffer
+
+On the redesigned input buffer (256 um pair, 103-finger tails, 26.9 ohm loads, 48.6 ohm degeneration, 18 um bypass), the model bench with the differential source-node loop above gave these figures at commit 376b6de:
+
+| Corner | Model at 0.97 GHz (dBc) | Transistors (dBc) | Error (dB) | Model at 1.97 GHz (dBc) | Transistors (dBc) | Error (dB) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 52.49 | 52.02 | 0.48 | 50.04 | 50.29 | 0.25 |
+| slow_1p08V_m40C | 46.99 | 47.32 | 0.33 | 45.50 | 47.72 | 2.22 |
+| slow_1p08V_85C | 47.82 | 48.21 | 0.39 | 46.76 | 48.96 | 2.21 |
+| fast_1p32V_85C | 51.62 | 51.21 | 0.40 | 49.54 | 49.67 | 0.13 |
+
+So model_nyquist_agreement failed at both slow corners. We reran slow_1p08V_m40C at that commit and got the same figures. The other corners were not rerun.
+
+## The pair and its tails a side
+
+The model now carries each half of the input pair with its own source node (model/track_hold.sv, SOURCE NODES). A side's source node y takes:
+
+- the pair's current, against its source-gate voltage x and its source-drain voltage z, since its body is tied to its source,
+- its tail's current against y, less the tails' transconductance times the offset v of VBPI, the tails' shared gate,
+- the degeneration resistor's current to the other node,
+- its capacitance to the supplies, the bypass to the other node, the pair's gate-source capacitance, its coupling to its own half's drain (the opposite buffer output, mostly drawn wiring), and the tail's gate-drain capacitance to VBPI, which follows y - v.
+
+VBPI is a node of its own, with its capacitance to the supplies and the bias diode's conductance. The three nodes are solved together and take one explicit trapezoidal step a picosecond. The model stops when the source nodes' capacitances are too small for that step. With the sources joined, both sides share one node. The buffer output is the load section driven by the load resistor times the difference of the two pair currents, as before.
+
+All of it is fitted at the corner from benches/model/input_buffer.sp (measure/blocks.py):
+
+- The input buffer has its own supply source, so in the common-mode sweep the supply current is the two pairs' current. The load resistor is the outputs' sum over it, and it holds within 0.1 % over the sweep.
+- The pair's current is a polynomial of total degree six in x and z, fitted within 1 uA to the differential sweep at nine common-mode levels (0.09 to 0.21 V) and to the common-mode sweep. On the differential sweep at 0.15 V alone the two voltages move together. With one differential sweep held out of the fit, the others predicted it within 3.3 uA when there were five sweeps 30 mV apart, and within 0.13 uA with nine sweeps 15 mV apart.
+- Each tail's current against its source node comes from the common-mode sweep, within 1 uA, and the degeneration resistor from the current that each tail leaves past its pair in the differential sweep.
+- A zero-volt source in the VBPI line is stepped by 10 mV either way for the tails' transconductance, and driven in AC at 13 common-mode levels for their gate-drain capacitance, which is fitted as a cubic in y within 2 fF.
+- VBPI against the source nodes' common mode is a high-pass (a share above its corner and a time constant, within 2 %), which gives VBPI's own capacitance and the bias conductance.
+- The four source-node capacitances come from the common-mode and the differential AC responses together, each response within 2 % up to 8 GHz.
+
+A fit that misses its data stops the bench. Parameters at each corner (model bench at commit 61452ff):
+
+| Parameter | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
+|---|---|---|---|---|
+| Load resistor (ohm) | 26.84 | 29.16 | 29.30 | 24.55 |
+| Degeneration resistor (ohm) | 48.5 | 52.7 | 52.8 | 44.4 |
+| Pair gm (mS) | 52.5 | 47.7 | 42.0 | 56.9 |
+| Pair source-drain conductance (mS) | 3.87 | 3.09 | 2.86 | 4.93 |
+| Tail conductance against its source node (mS) | 5.49 | 14.15 | 14.45 | 3.29 |
+| Tail transconductance from VBPI (mS) | 66.1 | 53.2 | 44.9 | 73.2 |
+| Tail gate-drain capacitance (fF) | 386 | 490 | 503 | 354 |
+| Its slope against the source node (fF/V) | 446 | 1886 | 1725 | 161 |
+| Source node to the supplies (fF) | 430 | 418 | 431 | 422 |
+| Bypass between the nodes (fF) | 617 | 668 | 666 | 566 |
+| Gate to source (fF) | 190 | 185 | 181 | 194 |
+| Source node to its own drain (fF) | 144 | 146 | 148 | 143 |
+| VBPI to the supplies (fF) | 3215 | 3224 | 3115 | 3185 |
+| Bias conductance at VBPI (mS) | 1.57 | 1.61 | 1.37 | 1.58 |
+
+The bypass figure is close to the cmim's 0.49 pF and the 97 fF of drawn wiring between the sources that circuit/input_buffer.spice gives (0.59 pF).
+
+### Why VBPI and the tails' gate-drain capacitance
+
+We took scratch decks of the input buffer alone at slow_1p08V_m40C (transistors, sampler in track, 1.97 GHz) and compared them with a Python prototype of the equations driven by the transistors' own pin voltages, before the drain coupling and the source-drain term were added. Phases of second harmonics are taken against the square of the pins' fundamental.
+
+| Run | Source nodes' common mode at 2f | VBPI at 2f | Source difference, HD3 |
+|---|---|---|---|
+| Transistors | 2.638 mV at 164.5 deg | 0.251 mV at -168.8 deg | -52.51 dBc at 169.6 deg |
+| Tails against their nodes, VBPI still | 2.653 mV at 158.0 deg | | -53.22 dBc at -174.7 deg |
+| And VBPI moved by a fixed gate-drain capacitance | 2.263 mV at 161.9 deg | 0.531 mV at 161.9 deg | -53.73 dBc at -176.0 deg |
+| And that capacitance against y - v | 2.608 mV at 162.1 deg | 0.240 mV at -173.9 deg | -53.49 dBc at -178.2 deg |
+
+In AC, VBPI follows the source nodes' common mode by 23 % above about 60 MHz, because the two tails' gate-drain capacitance (489 fF each there) is nearly a quarter of all the capacitance on VBPI. The tails' transconductance then adds to their own conductance against the source node. The capacitance rises by 0.39 % a mV of y as the tail nears triode, and the charge that it pumps at 2f holds VBPI's second harmonic to half of what a fixed capacitance gives.
+
+### Attempts
+
+Attempt 1, commit 46b2046: the pair's current against x with a drain term in y (the source node) in place of z, fitted to the differential sweep at 0.15 V and the common-mode sweep.
+
+| Corner | Model at 0.97 GHz (dBc) | Transistors (dBc) | Error (dB) | Model at 1.97 GHz (dBc) | Transistors (dBc) | Error (dB) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 52.74 | 52.02 | 0.73 | 51.02 | 50.29 | 0.72 |
+| slow_1p08V_m40C | 47.57 | 47.32 | 0.24 | 46.99 | 47.72 | 0.73 |
+| slow_1p08V_85C | 48.50 | 48.21 | 0.29 | 48.39 | 48.96 | 0.57 |
+| fast_1p32V_85C | 51.79 | 51.21 | 0.58 | 50.30 | 49.67 | 0.63 |
+
+Before the drain term took a term in x^2 y, its fit missed the fast_1p32V_85C data by 2.46 uA (over its bound of 2 uA then). Without that term, and with an unweighted high-pass fit for VBPI, the bench read errors of 0.29 and 0.34 dB at typ_1p20V_27C, 0.22 and 0.78 dB at slow_1p08V_m40C and 0.25 and 0.73 dB at slow_1p08V_85C (0.97 and 1.97 GHz). Adding that one term moved the pair's x^3 coefficient at typ_1p20V_27C from -0.19 to +0.06 A/V^3 and the model by 0.4 dB, though both fits met their bound. On one sweep y follows x, so the data did not fix the split between the terms, and we did not keep this form.
+
+Attempt 2, commit 61452ff: the pair's current against x and z, fitted to the nine differential sweeps and the common-mode sweep (above). Kept.
+
+| Corner | Model at 0.97 GHz (dBc) | Transistors (dBc) | Error (dB) | Model at 1.97 GHz (dBc) | Transistors (dBc) | Error (dB) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 52.71 | 52.02 | 0.69 | 50.97 | 50.29 | 0.68 |
+| slow_1p08V_m40C | 47.49 | 47.32 | 0.17 | 46.84 | 47.72 | 0.88 |
+| slow_1p08V_85C | 48.46 | 48.21 | 0.25 | 48.33 | 48.96 | 0.64 |
+| fast_1p32V_85C | 51.84 | 51.21 | 0.63 | 50.62 | 49.67 | 0.94 |
+
+With five common-mode levels in place of nine, every error was within 0.01 dB of these. model_nyquist_agreement is met at every corner with at least 1.05 dB to spare, model_agreement with at least 1.31 dB, and model_sfdr_typical reads 52.71 dBc.
+
+### Under shorted_degeneration
+
+With the fault, one source node carries both halves and both tails, and the other hangs on it through the resistor and bypass. The degeneration resistor fits to zero, the model joins the nodes, and VBPI is taken against the leading node, since the mean of the two lags and its high-pass fit missed by 19 %. Scratch copy with tests/faults/shorted_degeneration.patch and `make layout`, model bench at typ_1p20V_27C:
+
+| Model | Model SFDR at 0.97 GHz (dBc) | Transistors (dBc) |
+|---|---|---|
+| Attempt 1 | 39.50 | 39.61 |
+| Attempt 2 | 39.71 | 39.61 |
+
+Before this change the model read 38.74 dBc there against the same 39.61 dBc (commit 376b6de, not rerun). The fault is still caught by model_sfdr_typical, but its margin shrank from 1.26 to 0.29 dB. The model now follows the transistors within 0.11 dB there, and the transistors themselves read only 0.39 dB under the 40 dBc bound.
+
+### What is left
+
+At typ_1p20V_27C and fast_1p32V_85C the model now reads 0.6 to 0.9 dB optimistic, and at the slow corners 0.6 to 0.9 dB pessimistic at 1.97 GHz. At fast_1p32V_85C with the sampler in hold, the input buffer alone at 1.97 GHz gives HD3 at the buffer output of -48.41 dBc at -167.3 deg on transistors and -49.47 dBc at -179.5 deg in the model (attempt 2 with five levels), and the source nodes' common mode at 2f is 0.27 mV against 0.41 mV.
+
+We put zero-volt sources at the pair's drains in a scratch copy of the extracted input buffer, and fed the fitted pair function (attempt 2 with nine levels) the same terminal voltages. At 3f the drain currents agree within -68 dBc of the fundamental. At 2f their sum is 23.9 uA at 163.9 deg on transistors against 29.0 uA at 143.2 deg from the function, a difference of 10.7 uA in quadrature. That is a nonlinear charge at the pair's drains, most likely the drain junctions to the pair's wells, which sit on the source nodes. The model carries it only as the linear DRAIN_C, and it sets the source nodes' second harmonic and through it part of the third. Fitting it would need the drains' capacitance against x and z from the block deck, which reaches the drains only through the buffer outputs. We have not tried it.
