@@ -240,7 +240,7 @@ Track-mode response from the pins' source to the outputs at every corner (track 
 
 ![hold isolation against frequency](figures/isolation_frequency.png)
 
-Hold-mode isolation against input frequency at three corners (`make isolation_sweep` at commit 3f52558, doc/records/isolation_frequency.csv, with the three drawn blocks extracted). The row's own figures at 2 GHz are the hollow squares. With the mended core the isolation is flat within about 1.5 dB from 0.25 to 4 GHz at every corner once the drift is fitted out (80.9 to 82.4 dB), as a fixed capacitive residual between the hold nodes and the buffer nets gives. Before the mend it sat between 103 and 131 dB and scattered with the level that the one hold edge caught (doc/notes/hold-isolation-frequency.md).
+Hold-mode isolation against input frequency at three corners (`make isolation_sweep` at commit b2ab7e1, doc/records/isolation_frequency.csv, with the three drawn blocks extracted and merged). The row's own figures at 2 GHz are the hollow squares. The isolation is flat within about 1.4 dB from 0.25 to 4 GHz at every corner once the drift is fitted out (80.4 to 81.8 dB), as a fixed capacitive residual between the hold nodes and the buffer nets gives. The records of this sweep and of the crossed corners made before commit b2ab7e1 simulated Magic's own netlist of the core and the buffers' schematics, whatever their headers said (doc/notes/sweeps-drawn-blocks.md). Before the core's wiring was mended the isolation sat between 103 and 131 dB and scattered with the level that the one hold edge caught (doc/notes/hold-isolation-frequency.md).
 
 ![wake-up](figures/wake_up.png)
 
