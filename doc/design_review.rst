@@ -222,7 +222,8 @@ signoff/tha.toml`` with the sampler core extracted, unless it names another run.
      - The source nodes' AC response is fitted as (t1 + s tau_g) / (1 + t1 + s (tau_z + tau_g)),
        which takes in the tails' drain capacitance and the pair's gate-source capacitance
        (model-input-buffer-dynamics.md). Every block's harmonics keep their phase, so the three
-       HD3 terms of finding 4 add as phasors, and the hold node carries C(v).
+       HD3 terms of finding 4 add as phasors, and the hold node carries C(v). This loop has since
+       given way to a source node a side (finding 37).
      - model bench at every corner (rows model_agreement and model_sfdr_nyquist)
      - Model less transistors 0.26 dB at typical, 0.51 dB at slow_1p08V_m40C, 0.13 dB at
        slow_1p08V_85C and 0.53 dB at fast_1p32V_85C, against 2 dB. At 1.97 GHz and typical the
@@ -247,7 +248,8 @@ signoff/tha.toml`` with the sampler core extracted, unless it names another run.
      - high
      - The model is written in the pair's drive and the source nodes against it, so a pair
        with no degeneration has no source node to step. Every AC response is fitted as a pole
-       and a zero (model-pole-zero-fits.md).
+       and a zero (model-pole-zero-fits.md). Since finding 37 the model joins its two source
+       nodes when the degeneration fits to zero.
      - fault shorted_degeneration (``fails = "spec:model_sfdr_typical"``)
      - Caught. The model's SFDR at typical falls to 36.70 dBc against 40 dBc (fault run of
        ``signoff run``). In a ``signoff sim`` of the faulted copy the transistors gave 37.55 dBc,
@@ -547,9 +549,19 @@ circuit and layout that CI signs off.
    * - 37. The model near its row at 1.97 GHz
      - model_nyquist_agreement read 1.88 dB at slow_1p08V_m40C against 2 dB.
      - medium
-     - MODEL_FIX
+     - The switch is fitted at the level that PHI reaches at the end of track, above the supply.
+       The load and the buffer's output impedance are second-order sections, which the allowance
+       needs to stay within their 2 % fits. Each half of the input pair has its own source node,
+       with its tail's current and gate-drain capacitance against that node and VBPI
+       (model-nyquist-slow-corner.md, model-second-order-fits.md). A slope-dependent pedestal was
+       tried and not kept.
      - model_nyquist_agreement at every corner
-     - MODEL_FIGURES
+     - 0.68, 0.88, 0.64 and 0.94 dB at 1.97 GHz at typical, slow_1p08V_m40C, slow_1p08V_85C and
+       fast_1p32V_85C, and 0.17 to 0.69 dB at 0.97 GHz (model bench of ``make records``). On the
+       resized input buffer with the differential model it read 2.22 and 2.21 dB at the slow
+       corners. The planted fault shorted_degeneration now reads 39.71 dBc in the model against
+       the 40 dBc row, a margin of 0.29 dB, since the model follows the transistors (39.61 dBc)
+       within 0.11 dB there.
    * - 38. No extractor checked the computed wiring resistance
      - The wiring bench inserts the resistance that each layout script computes, and nothing
        compared it with an extraction.

@@ -32,15 +32,15 @@ The figures below come from `signoff sim` of each row bench at every corner at c
 | SFDR at 0.97 GHz | at least 37 dBc | 47.3 dBc | slow_1p08V_m40C | 47.3 to 52.0 dBc |
 | Differential droop | at most 1 mV/ns | 0.004 mV/ns | fast_1p32V_85C | |
 | Power | at most 35 mW | 33.7 mW | typ_1p20V_27C | |
-| Model SFDR against transistors | at most 2 dB | MODEL_AGREE_WORST | MODEL_AGREE_WHERE | MODEL_AGREE_RANGE |
-| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | MODEL_TYP | typ_1p20V_27C | |
-| Model SFDR against transistors at 1.97 GHz (project row) | at most 2 dB | MODEL_NYQ_WORST | MODEL_NYQ_WHERE | MODEL_NYQ_RANGE |
+| Model SFDR against transistors | at most 2 dB | 0.69 dB | typ_1p20V_27C | 0.17 to 0.69 dB |
+| Model SFDR at 0.97 GHz, typical (project row) | at least 40 dBc | 52.7 dBc | typ_1p20V_27C | |
+| Model SFDR against transistors at 1.97 GHz (project row) | at most 2 dB | 0.94 dB | fast_1p32V_85C | 0.64 to 0.94 dB |
 | Supply current in power-down (project row) | at most 20 uA | 5.16 uA | fast_1p32V_85C | 1.05 to 5.16 uA |
 | Wake-up from power-down to 1 mV (project row) | at most 100 ns | 24.1 ns | slow_1p08V_85C | 14.8 to 24.1 ns |
 | SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 52.0 dBc | typ_1p20V_27C | |
-| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | MODEL_NYQ_TYP | typ_1p20V_27C | MODEL_NYQ_TYP_NOTE |
+| Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 51.0 dBc | typ_1p20V_27C | 0.68 dB from the transistors there |
 
-The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, and the response peaks by at most 0.88 dB (fast_1p32V_85C). With the kit's gate-contact allowance the input pair's overlaps set the lowest pole, so the input buffer was resized around it (doc/notes/signal-path-bandwidth-split.md). MODEL_SENTENCE
+The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, and the response peaks by at most 0.88 dB (fast_1p32V_85C). With the kit's gate-contact allowance the input pair's overlaps set the lowest pole, so the input buffer was resized around it (doc/notes/signal-path-bandwidth-split.md). The model now carries each half of the input pair with its own source node, because the tails leave saturation at the slow corners, and its error at 1.97 GHz is at most 0.94 dB (doc/notes/model-nyquist-slow-corner.md). The model rows come from the model bench of `make records` at commit 2427d9b, on the same circuit.
 
 ### Drawn blocks
 

@@ -53,9 +53,13 @@ The merge does three things to Magic's netlist. It merges each device's parallel
 | Power (mW) | at most 35, typical | 33.74 | 22.01 | 23.24 | 46.64 | sfdr bench |
 | Power-down supply current (uA) | at most 20 (project row) | 1.64 | 1.05 | 1.69 | 5.16 | powerdown bench |
 | Wake-up to 1 mV (ns) | at most 100 (project row) | 18.6 | 23.9 | 24.1 | 14.8 | wake bench |
-MODEL_RESULT_ROWS
+| Model SFDR at 0.97 GHz (dBc) | at least 40 typical (project row) | 52.71 | 47.49 | 48.46 | 51.84 | model bench, model |
+| Model less transistor SFDR, magnitude (dB) | at most 2 | 0.69 | 0.17 | 0.25 | 0.63 | model bench |
+| Model SFDR at 1.97 GHz (dBc) | at least 37 typical (stretch) | 50.97 | 46.84 | 48.33 | 50.62 | model bench, model |
+| Transistor SFDR at 1.97 GHz (dBc) | | 50.29 | 47.72 | 48.96 | 49.67 | model bench |
+| Model less transistor SFDR at 1.97 GHz, magnitude (dB) | at most 2 (project row) | 0.68 | 0.88 | 0.64 | 0.94 | model bench |
 
-SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. MODEL_RESULT_NOTE
+SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. The model rows come from the model bench of `make records` at commit 2427d9b, on the same circuit and layout. At 1.97 GHz the model reads 0.7 to 0.9 dB high at typical and fast and 0.6 to 0.9 dB low at the slow corners, and its largest error there is 0.94 dB (doc/notes/model-nyquist-slow-corner.md).
 
 The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, against the 10 % that the plan aims at with the wiring. On the corrected netlists before the input buffer was resized it was 7.09 GHz, and 6.92 GHz with the wiring. The input pair's overlaps, with the kit's allowance, set the lowest pole (the 50 ohm source against the pins), so the pair went from 320 to 256 um, its tails and loads were resized to hold the common mode within 34 mW, and the degeneration rose so that the same bypass lifts the band edge (doc/notes/signal-path-bandwidth-split.md, doc/notes/input_buffer-allowance-redesign.md). The response peaks most at typical and fast, where the poles sit above the bypass zero, by at most 0.88 dB.
 
@@ -191,52 +195,54 @@ The estimate rose from 673 to 769 uV at typical with the input buffer's resizing
 model/track_hold.sv is a real-number model of the channel, from the pins to the outputs, stepped every picosecond in Icarus. It carries:
 
 - the input network as a pole and a zero,
-- the degenerated pair as a polynomial of its gate-source voltage, with the source nodes as a loop whose time constants come from their own AC response, so the pair's third harmonic rises with frequency as it does on the transistors,
-- the load as a pole and a right-half-plane zero, and the buffer output's common mode against input,
-- the buffer's output impedance, through which the sampler's current beyond its linear load flows (the track current of the switch's and C_hold's nonlinearity, the kickback at each track start, and no load in hold),
-- each switch's conductance, taken at the channel's mid-point, and each hold node's capacitance against voltage, so C_hold(v) is carried,
+- each half of the input pair with its own source node: the pair's current as a polynomial of its source-gate and source-drain voltages, its tail's current against its own source node and the tails' shared gate line VBPI, the tails' gate-drain capacitance against the source node, and the degeneration resistor and bypass between the two nodes, so the source nodes' common mode moves as it does where the tails leave saturation,
+- the load as a second-order section, and the buffer output's common mode against input,
+- the buffer's output impedance as a second-order section, through which the sampler's current beyond its linear load flows (the track current of the switch's and C_hold's nonlinearity, the kickback at each track start, and no load in hold),
+- each switch's conductance, taken at the channel's mid-point with PHI at the level that it reaches at the end of track, and each hold node's capacitance against voltage, so C_hold(v) is carried,
 - each side's pedestal against its tracked level, read at the sample instant,
 - hold-mode coupling to both buffer outputs and leakage,
 - the followers' cubic transfer with a pole and a zero.
 
-Each block's harmonics keep their phase through the chain, so the three third harmonics add as phasors. The model bench (`python3 -m measure.model`) simulates four block decks in benches/model/ at the corner being run, fits every parameter, and fails when a fit misses its data (for example by more than 2 % of an AC response up to 6 GHz). The defaults in model/track_hold.sv are the fit at typical, and the bench overrides all of them at its corner. It then runs the model and the transistors' own sfdr deck at 0.97 GHz and at 1.97 GHz, at every corner.
+Each block's harmonics keep their phase through the chain, so the three third harmonics add as phasors. The model bench (`build/venv/bin/python -m measure.model`) simulates four block decks in benches/model/ at the corner being run, fits every parameter, and fails when a fit misses its data (for example by more than 2 % of an AC response). The defaults in model/track_hold.sv are the fit at typical, and the bench overrides all of them at its corner. It then runs the model and the transistors' own sfdr deck at 0.97 GHz and at 1.97 GHz, at every corner. doc/notes/model-nyquist-slow-corner.md gives every fitted parameter of the input pair at every corner and how each was found.
 
 | Parameter at the corner | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C |
 |---|---|---|---|---|
-| Pair loop gain | 0.906 | 0.831 | 0.741 | 0.896 |
-| Source node time constant (ps) | 38.5 | 41.2 | 42.0 | 33.4 |
-| Gate-source time constant (ps) | 1.87 | 1.72 | 1.73 | 1.91 |
-| Buffer output impedance at DC (ohm) | 26.8 | 29.2 | 29.3 | 24.3 |
-| Its pole and zero (ps) | 8.4, 2.0 | 9.3, 2.0 | 9.5, 1.8 | 7.8, 1.7 |
-| Hold common mode (V) | 0.243 | 0.197 | 0.213 | 0.267 |
-| Switch on-resistance at that level (ohm) | 23.0 | 30.5 | 34.4 | 20.5 |
-| Hold node capacitance in track (fF) | 261 | 274 | 277 | 250 |
-| Pedestal at that level (mV) | 10.0 | 0.8 | -0.04 | 7.4 |
-| Follower gain | 0.659 | 0.636 | 0.611 | 0.683 |
+| Pair transconductance (mS) | 52.5 | 47.7 | 42.0 | 56.9 |
+| Pair source-drain conductance (mS) | 3.87 | 3.09 | 2.86 | 4.93 |
+| Tail conductance against its source node (mS) | 5.49 | 14.15 | 14.45 | 3.29 |
+| Tail gate-drain capacitance (fF) | 386 | 490 | 503 | 354 |
+| Source node to the supplies (fF) | 430 | 418 | 431 | 422 |
+| Degeneration resistor (ohm) | 48.5 | 52.7 | 52.8 | 44.4 |
+| Hold common mode (V) | 0.245 | 0.192 | 0.207 | 0.272 |
+| PHI at the end of track (V) | 1.281 | 1.197 | 1.162 | 1.384 |
+| Switch on-resistance at that level (ohm) | 19.8 | 21.1 | 27.3 | 19.2 |
+| Hold node capacitance in track (fF) | 280 | 292 | 292 | 270 |
+| Pedestal at that level (mV) | 9.2 | -4.4 | -4.9 | 6.8 |
+| Follower gain | 0.659 | 0.637 | 0.613 | 0.682 |
 
-These come from the model bench of the `signoff run` above. The pedestal is read 100 ps after PHI falls, at the sfdr row's sample instant, and it is mostly common mode.
+These come from the model bench of `make records` at commit 2427d9b. The pedestal is read 100 ps after PHI falls, at the sfdr row's sample instant, and it is mostly common mode. At the slow corners each tail conducts two to three times as much against its own source node as at typical, because it has only about 0.2 V across it there.
 
 ## Long records
 
 `make records` runs the model bench at every corner, and then the model alone, at typical and at the corner with the lowest transistor SFDR. The records are written to doc/records/.
 
-All figures below come from the model, with the parameters of the model bench run of `make records` at commit d4ad862 (the input buffer, the sampler core and the output buffer extracted, the clock driver and the bias as schematics). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 46.73 dBc). Every point ran, and none failed.
+All figures below come from the model, with the parameters of the model bench run of `make records` at commit 2427d9b (the input buffer, the sampler core and the output buffer extracted and merged, the clock driver and the bias as schematics). Each CSV names that run in its first line. The worst corner of that run is slow_1p08V_m40C (transistor SFDR 47.32 dBc). Every point ran, and none failed.
 
 | Record | typ_1p20V_27C | slow_1p08V_m40C | File |
 |---|---|---|---|
-| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 50.45 | 46.04 | model_spectrum.csv, model_sfdr_frequency.csv |
-| SFDR at 31 MHz, 0 dBFS (dBc) | 52.04 | 48.13 | model_sfdr_frequency.csv |
-| SFDR at 1.97 GHz, 0 dBFS (dBc) | 48.63 | 44.38 | model_sfdr_frequency.csv |
-| SFDR at 0.97 GHz, -6 dBFS (dBc) | 62.73 | 58.41 | model_sfdr_amplitude.csv |
-| SFDR at 0.97 GHz, -20 dBFS (dBc) | 90.82 | 86.53 | model_sfdr_amplitude.csv |
+| SFDR of a 4096-sample record at 0.970 GHz, 0 dBFS (dBc) | 52.70 | 47.49 | model_spectrum.csv, model_sfdr_frequency.csv |
+| SFDR at 31 MHz, 0 dBFS (dBc) | 55.13 | 48.77 | model_sfdr_frequency.csv |
+| SFDR at 1.97 GHz, 0 dBFS (dBc) | 50.97 | 46.84 | model_sfdr_frequency.csv |
+| SFDR at 0.97 GHz, -6 dBFS (dBc) | 64.97 | 59.64 | model_sfdr_amplitude.csv |
+| SFDR at 0.97 GHz, -20 dBFS (dBc) | 93.05 | 87.68 | model_sfdr_amplitude.csv |
 
-The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by 2 dB for each dB of amplitude and by about 3.4 dB (typical) to 3.8 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. At 1.97 GHz the transistors give 49.20 and 46.27 dBc (model bench of the `signoff run` above), so the record's top point at slow_1p08V_m40C is 1.9 dB pessimistic. The 4096-sample record's next spurs are HD5 at -93.1 dBc and HD2 at -112.3 dBc at typical.
+The frequency record holds every odd bin of a 128-sample record from 31 MHz to 1.97 GHz (32 points), and the amplitude record runs from -20 to 0 dBFS in 1 dB steps at 0.97 GHz, where 0 dBFS is 0.4 Vpp differential at the pins. The third harmonic is the largest spur at every point, so SFDR falls by about 2 dB for each dB of amplitude, and by 4.2 dB (typical) and 1.9 dB (slow_1p08V_m40C) from 31 MHz to 1.97 GHz. At 1.97 GHz the transistors give 50.29 and 47.72 dBc (model bench of the same run), so the record's top point reads 0.68 dB high at typical and 0.88 dB low at slow_1p08V_m40C. The 4096-sample record's next spurs are HD5 at -94.9 dBc and HD2 at -114.6 dBc at typical.
 
 ## Plots
 
 ![track response](figures/track_response.png)
 
-Track-mode response from the pins' source to the outputs at every corner (track bench of `make figures` at commit d4ad862, with the three drawn blocks extracted).
+Track-mode response from the pins' source to the outputs at every corner (track bench of `make figures` at commit 2427d9b, with the three drawn blocks extracted and merged).
 
 ![hold isolation against frequency](figures/isolation_frequency.png)
 
@@ -244,11 +250,11 @@ Hold-mode isolation against input frequency at three corners (`make isolation_sw
 
 ![wake-up](figures/wake_up.png)
 
-Held samples after ENABLE rises, less the last one before it falls, at slow_1p08V_m40C (wake bench of `make figures` at commit d4ad862, with the three drawn blocks extracted). The grey band is the 1 mV of the wake-up figure, and the dashed line its time.
+Held samples after ENABLE rises, less the last one before it falls, at slow_1p08V_m40C (wake bench of `make figures` at commit 2427d9b, with the three drawn blocks extracted and merged). The grey band is the 1 mV of the wake-up figure, and the dashed line its time.
 
 ![held-sample spectrum](figures/sfdr_typical.png)
 
-Spectrum of the 128 held samples at 0.97 GHz full scale, typ_1p20V_27C (sfdr bench of `make figures` at commit d4ad862, with the three drawn blocks extracted).
+Spectrum of the 128 held samples at 0.97 GHz full scale, typ_1p20V_27C (sfdr bench of `make figures` at commit 2427d9b, with the three drawn blocks extracted and merged).
 
 ![model spectrum](figures/model_spectrum.png)
 
@@ -266,7 +272,7 @@ The sampler core as drawn by layout/sampler.py. Each half is one row of ten 10 u
 
 ![input buffer](figures/input_buffer_layout.png)
 
-The input buffer as drawn by layout/input_buffer.py. The two half tails are interdigitated in two rows of 8 um fingers in one VDD well at the top, under a TopMetal1 plate a row. The bypass cmim sits on the axis over the degeneration, the pair's halves are mirrored in their own wells with a shorted dummy at each row end, and the loads and termination halves are rppd strips with a dummy at each end. The centre-tap cmim is at the bottom.
+The input buffer as drawn by layout/input_buffer.py. The two half tails are interdigitated in two rows of 8 um fingers in one VDD well at the top, under a TopMetal1 plate a row. The bypass cmim sits on the axis over the degeneration, the pair's halves are mirrored in their own wells with a shorted dummy at each row end, and each half's gates are fed from its pin beside the loads through a wide riser and a Metal2 plate along the gate bar. The loads and termination halves are rppd strips with a dummy at each end. The centre-tap cmim is at the bottom.
 
 ![output buffer](figures/output_buffer_layout.png)
 
@@ -283,6 +289,6 @@ The three layout plots are made by `make layout_figures` (doc/figures.py) from t
 - Hold isolation of about 80 dB says only that the drawn halves match. Substrate and supply coupling and plate mismatch are not modelled.
 - The clock driver and the bias are not drawn yet, so their wire loads are estimates, and the wires between blocks are estimates from the floorplan in circuit/track_hold.spice.
 - Extraction is capacitance only. Wiring resistance reaches only the wiring bench, which inserts each drawn block's computed path resistances. The followers' gate fingers (16.5 ohm at the kit's maximum figures, contacted at one end) and the input pair's gate feed with its fingers' poly (2.40 ohm) are in it, and the switches' and the clock driver's gate poly is in no netlist.
-MODEL_LIMITATION
+- The model carries the pair's drain charge as a linear capacitance. At 1.97 GHz it reads up to 0.94 dB from the transistors (fast_1p32V_85C), within the 2 dB that the project holds it to, and its long records are off by about that much at the top of the band.
 - ENABLE is asynchronous to CLK, so the first PHI low phase after it rises can be short. The wake-up time covers it.
 - Other budgets that are not met are listed in doc/design_review.rst.
