@@ -54,7 +54,7 @@ Each drawn block is signed off alone by `signoff run signoff/BLOCK.toml` in `mak
 
 The core's hold nodes couple 6.173 fF (HOLDP) and 6.153 fF (HOLDN) to their own switch's buffer net and 6.137 and 6.140 fF to the other, so the dummies leave +0.036 and +0.014 fF. One switch alone couples -33.2 dB at 2 GHz at typ_1p20V_27C, and the dummies bring that to -81.2 dB (block_sampler_feedthrough). Note that the isolation of about 80 dB says only that the drawn halves match. What sets it in silicon (substrate and supply coupling, plate mismatch) is not modelled here.
 
-The planted faults are caught in the same runs. On the extracted core, crossed_dummies brings hold isolation down to 26.2 dB and hold_route, HOLDP laid along the BUFP straps and plate, to 35.5 dB. shorted_degeneration wires the input pair's second half to the first half's source in the schematic and the drawn input buffer alike, and the model's own SFDR at typical falls to 36.6 dBc through its fitted parameters. shorted_footer wires one follower's drain straight to VSS without its footer, in the schematic and the drawn output buffer, and the channel then draws 2.2 to 4.9 mA in power-down against 20 uA. single_vias draws the core back with the single cuts that it first landed with, and the core's own path budgets fail (64.0 ohm from HOLDP to its capacitor against 2 ohm). With the buffers drawn, those single cuts leave the wiring bench at 7.06 GHz at slow_1p08V_85C, above the 7 GHz row, so that row alone would not catch them (doc/notes/sampler-single-vias-fault.md).
+The planted faults are caught by `signoff run` (fault runs of `signoff run signoff/tha.toml --only faults` and `signoff run signoff/sampler.toml --only faults` at commit d0655ed, the circuit and layout above). On the extracted core, crossed_dummies brings hold isolation down to 26.9 dB and hold_route, HOLDP laid along the BUFP straps and plate, to 36.2 dB. shorted_degeneration wires the input pair's second half to the first half's source in the schematic and the drawn input buffer alike, and the model's own SFDR at typical falls to 39.71 dBc through its fitted parameters, 0.29 dB under its 40 dBc row. The margin is thin because the narrower pair runs at more overdrive, so an undegenerated pair is less nonlinear than before (the transistors give 39.61 dBc), and the model now follows the transistors within 0.11 dB there. shorted_footer wires one follower's drain straight to VSS without its footer, in the schematic and the drawn output buffer, and the channel then draws 2.2 to 4.9 mA in power-down against 20 uA. single_vias draws the core back with the single cuts that it first landed with, and the core's own path budgets fail (64.0 ohm from HOLDP to its capacitor against 2 ohm) (doc/notes/sampler-single-vias-fault.md).
 
 ![held-sample spectrum](doc/figures/sfdr_typical.png)
 ![track response](doc/figures/track_response.png)
