@@ -67,7 +67,7 @@ The plots are made by `make figures` (doc/figures.py) from runs of the sfdr benc
 
 ## Use
 
-The main job builds the Python environment and the drawn blocks (`make layout`: each block's GDS, its wiring figures, Magic's extraction and the merged netlist), runs the row benches (track, wiring, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 10 minutes on this machine (8 cores) from a fresh clone:
+The main job builds the Python environment and the drawn blocks (`make layout`: each block's GDS, its wiring figures, Magic's extraction and the merged netlist), runs the row benches (track, wiring, hold, sfdr, droop, powerdown, wake and the model bench) at typ_1p20V_27C, and prints their table. It takes about 6 minutes on this machine (8 cores) from a fresh clone (5 min 33 s at commit 9fbfcbe):
 
     make typical
 
