@@ -536,8 +536,9 @@ circuit and layout that CI signs off.
      - Every command bench and post step calls build/venv/bin/python, and the Makefile no longer
        puts the environment on PATH, so ``make test`` runs signoff as a plain shell does.
      - every configuration in ``make test``
-     - Each drawn block's wiring bench, tha.toml's wiring bench and the hold bench with its post
-       step ran from a shell with only the system's PATH after ``make layout``.
+     - After ``make layout`` in a fresh clone, ``signoff run`` on each of the four configurations
+       ended SIGNOFF PASS from a shell with only the system's PATH (``env -i``, commit 0438e1c),
+       whose python3 has no gdstk.
    * - 36. The wake bench kept every net
      - 144 MB of raw data a corner, copied along by each of signoff's fault copies.
      - low
@@ -545,7 +546,9 @@ circuit and layout that CI signs off.
        and the rail check runs over that list. Tests hold the list to the deck and to circuit/.
      - tests/test_wake.py, the wake row
      - The raw file fell from 143 to 20 MB a corner at slow_1p08V_m40C with every figure the same
-       to the digits printed (build/signoff from 148 to 30 MB after that one run).
+       to the digits printed (build/signoff from 148 to 30 MB after that one run). build/ holds
+       543 MB after ``make test`` in a fresh clone (207 MB of it the Python environment). Its size
+       after ``make test`` before the change was not measured.
    * - 37. The model near its row at 1.97 GHz
      - model_nyquist_agreement read 1.88 dB at slow_1p08V_m40C against 2 dB.
      - medium

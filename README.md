@@ -71,7 +71,7 @@ The main job builds the Python environment and the drawn blocks (`make layout`: 
 
     make typical
 
-The tests build the same environment and drawn blocks, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 12 minutes on this machine (8 cores) from a fresh clone, and the same in CI:
+The tests build the same environment and drawn blocks, run the measurement tests and every block bench at every corner, and run `signoff run` on each configuration in signoff/, including the planted faults. They take about 7 minutes on this machine (8 cores) from a fresh clone, and the same in CI (6 min 35 s for `.ci/run` at commit 0438e1c):
 
     make test
 
