@@ -92,3 +92,5 @@ The merge now matches every drawn device to the netlist, so shorted_degeneration
 ## Model agreement
 
 The model bench on the new block misses model_nyquist_agreement at both slow corners: 2.62 dB at slow_1p08V_m40C and 2.32 dB at slow_1p08V_85C against 2 dB (0.38 dB at typical, 0.07 dB at fast_1p32V_85C). On the netlists before this change the bench failed at both slow corners instead, because its pole-zero fit missed the response by 2.19 % and 2.35 % against 2 %. The model is not changed here.
+
+The model's input pair was then rewritten with a source node a side (model-nyquist-slow-corner.md). On this block it meets model_nyquist_agreement at every corner, with at most 0.94 dB at fast_1p32V_85C (model bench of `make records` at commit 2427d9b), and on the faulted copy it reads 39.71 dBc at typical, so shorted_degeneration is caught by 0.29 dB (fault run of `signoff run signoff/tha.toml --only faults` at commit d0655ed).
