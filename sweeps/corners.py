@@ -31,9 +31,9 @@ def drawn(config="signoff/tha.toml"):
 OUTPUTS = ("doc/records/", "doc/figures/")
 
 
-def run(*written):
-    """The commit and date of a record's run, marked when tracked files other than the records
-    `written` and the project's other outputs differ from the commit."""
+def commit(*written):
+    """The commit that a run is made on, marked when tracked files other than the records `written`
+    and the project's other outputs differ from it."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
 
@@ -41,4 +41,9 @@ def run(*written):
     ignored = {str(pathlib.Path(path).resolve().relative_to(ROOT)) for path in written}
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
                if line[3:] not in ignored and not line[3:].startswith(OUTPUTS)]
-    return f"at commit {name}{' with local changes' if changed else ''} on {datetime.date.today().isoformat()}"
+    return name + (" with local changes" if changed else "")
+
+
+def run(*written):
+    """The commit and date of a record's run, for its header."""
+    return f"at commit {commit(*written)} on {datetime.date.today().isoformat()}"

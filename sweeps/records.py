@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, model, post, spectrum  # noqa: E402
-from sweeps.corners import drawn, names  # noqa: E402
+from sweeps.corners import commit, drawn, names  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "tha.limits.toml"
 RUN = ROOT / "build" / "signoff" / "tha.sim.model" / "spec" / "model"
@@ -104,17 +104,12 @@ def reason(error):
 
 
 def describe_run(since):
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise MeasureError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain", "--untracked-files=no"):
-        commit += " with uncommitted changes"
+    try:
+        name = commit()
+    except subprocess.CalledProcessError as error:
+        raise MeasureError(f"git: {error.stderr.strip()}") from None
     started = datetime.datetime.fromtimestamp(since, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"the model bench run of {started} at {commit} ({MODEL_BENCH})"
+    return f"the model bench run of {started} at {name} ({MODEL_BENCH})"
 
 
 # MODEL RUNS

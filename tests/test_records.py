@@ -222,6 +222,15 @@ class RunName(unittest.TestCase):
         with unittest.mock.patch.object(corners, "ROOT", pathlib.Path(tempfile.mkdtemp()).resolve()):
             with self.assertRaises(subprocess.CalledProcessError):
                 corners.run()
+        with unittest.mock.patch.object(corners, "ROOT", pathlib.Path(tempfile.mkdtemp()).resolve()):
+            with self.assertRaises(MeasureError):
+                records.describe_run(0)
+
+    def test_model_run_named_by_its_commit(self):
+        name = records.describe_run(0)
+        self.assertRegex(name, r"^the model bench run of 1970-01-01 00:00 UTC at [0-9a-f]{7,} \(")
+        (self.folder / "deck.sp").write_text("changed\n")
+        self.assertIn(" with local changes (", records.describe_run(0))
 
 
 if __name__ == "__main__":
