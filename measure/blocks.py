@@ -45,24 +45,19 @@ def _input_sweep(path):
     return scale, dict(zip(names, columns))
 
 
-def _shifted_sweeps(folder):
+def _levels(folder, stem):
+    """The files STEM_LEVEL.dat of a deck's runs at several levels, by level."""
     found = {}
-    for path in pathlib.Path(folder).glob("input_dc_*.dat"):
-        match = re.fullmatch(r"input_dc_(-?[0-9.]+)\.dat", path.name)
-        if not match:
-            raise MeasureError(f"{path.name}: level not read from the name")
-        found[float(match[1])] = _input_sweep(path)
-    return found
-
-
-def _tail_gate_levels(folder):
-    found = {}
-    for path in pathlib.Path(folder).glob("tail_gate_ac_*.dat"):
-        match = re.fullmatch(r"tail_gate_ac_(-?[0-9.]+)\.dat", path.name)
+    for path in pathlib.Path(folder).glob(f"{stem}_*.dat"):
+        match = re.fullmatch(rf"{stem}_(-?[0-9.]+)\.dat", path.name)
         if not match:
             raise MeasureError(f"{path.name}: level not read from the name")
         found[float(match[1])] = path
     return found
+
+
+def _shifted_sweeps(folder):
+    return {level: _input_sweep(path) for level, path in _levels(folder, "input_dc").items()}
 
 
 def input_buffer(folder):
@@ -159,7 +154,7 @@ def input_buffer(folder):
         raise MeasureError(f"tail transconductance {parameters['tail_gate']:.3g} S is not positive")
 
     # tails' gate-drain capacitance against the source node, from their gate driven at each level
-    files = _tail_gate_levels(folder)
+    files = _levels(folder, "tail_gate_ac")
     nodes, capacitances = [], []
     for level, path in sorted(files.items()):
         if not levels.min() <= level <= levels.max():
@@ -243,20 +238,10 @@ def output_buffer(folder, centre):
     return parameters
 
 
-def _levels(folder, kind):
-    found = {}
-    for path in pathlib.Path(folder).glob(f"sampler_{kind}_*.dat"):
-        match = re.fullmatch(rf"sampler_{kind}_(-?[0-9.]+)\.dat", path.name)
-        if not match:
-            raise MeasureError(f"{path.name}: level not read from the name")
-        found[float(match[1])] = path
-    return found
-
-
 def sampler(folder, centre):
     """Switch conductance, hold capacitance, hold-mode coupling and leakage against the hold level."""
     kinds = ("admittance", "near", "far", "leak")
-    files = {kind: _levels(folder, kind) for kind in kinds}
+    files = {kind: _levels(folder, f"sampler_{kind}") for kind in kinds}
     levels = sorted(level for level in files["admittance"] if abs(level - centre) <= HOLD_SPAN + 1e-9)
     if len(levels) < 8:
         raise MeasureError(f"{len(levels)} sampler levels within {HOLD_SPAN} V of {centre:.3f} V")
