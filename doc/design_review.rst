@@ -731,6 +731,10 @@ Changes after the review
      - Findings 35 and 36, and the buffers' own rows judged with the same loads as the channel
        (buffers-bench-wires.md).
      - every configuration, the wake row, the buffers' own rows
+   * - Track margin stated for merged netlists, peaking for the four corners
+     - The lv cards divide the outer gate fringe by ng, so one instance a finger misses 7 GHz with
+       wiring. Crossed corners peak up to 1.33 dB.
+     - documents only
 
 Budgets not met
 ---------------

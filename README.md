@@ -40,7 +40,7 @@ The figures below come from `signoff sim` of each row bench at every corner at c
 | SFDR at 0.97 GHz, typical (stretch) | at least 43 dBc | 52.0 dBc | typ_1p20V_27C | |
 | Model SFDR at 1.97 GHz (stretch) | at least 37 dBc | 51.0 dBc | typ_1p20V_27C | 0.68 dB from the transistors there |
 
-The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, and the response peaks by at most 0.88 dB (fast_1p32V_85C). With the kit's gate-contact allowance the input pair's overlaps set the lowest pole, so the input buffer was resized around it (doc/notes/signal-path-bandwidth-split.md). The model now carries each half of the input pair with its own source node, because the tails leave saturation at the slow corners, and its error at 1.97 GHz is at most 0.94 dB (doc/notes/model-nyquist-slow-corner.md). The model rows come from the model bench of `make records` at commit 2427d9b, on the same circuit.
+The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it on the merged netlists (simulated one instance a finger with the wiring, it falls below 7 GHz, as the datasheet's Results explain). The response peaks by at most 0.88 dB at the four corners (fast_1p32V_85C), and up to 1.33 dB at slow MOS, 1.32 V and -40 C (crossed corners of `make crossed`, doc/records/crossed_corners.csv). With the kit's gate-contact allowance the input pair's overlaps set the lowest pole, so the input buffer was resized around it (doc/notes/signal-path-bandwidth-split.md). The model now carries each half of the input pair with its own source node, because the tails leave saturation at the slow corners, and its error at 1.97 GHz is at most 0.94 dB (doc/notes/model-nyquist-slow-corner.md). The model rows come from the model bench of `make records` at commit 2427d9b, on the same circuit.
 
 ### Drawn blocks
 

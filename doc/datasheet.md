@@ -37,7 +37,7 @@ The four corners are those of signoff/tha.limits.toml. typ_1p20V_27C is tt at 1.
 
 Every figure in this table comes from `signoff sim` of each row bench at every corner at commit 376b6de, the circuit and layout that `make test` signs off with SIGNOFF PASS. In those runs the sampler core, the input buffer and the output buffer are their extracted layouts (Magic, capacitance only), merged by layout/merge.py, and the clock driver and the bias are schematics with junction areas and estimated wire loads. The wires between blocks are in circuit/track_hold.spice as the kit's Rparasitic and cparasitic. signoff labels the rows "met on the schematic", because the runs mix both. The wiring row comes from the wiring bench, which inserts each drawn block's computed wiring resistance into a copy of the extracted netlists. The model rows come from the model bench, in which the SystemVerilog model runs with parameters fitted to block simulations at the same corner.
 
-The merge does three things to Magic's netlist. It merges each device's parallel fingers into one instance, which keeps the run times of the schematic. It gives each device the junction areas and edges that its layout script draws, because Magic hands the whole diffusion of a node shared by several fingers to one of them on top of every finger's own share (about 25 fF of junction on each hold node that is not drawn), and it fails when a device has no drawn entry or a diffusion net's total is more than 5 % off the drawing. And it writes pre_layout=1 on every MOS. Magic's netlist sets pre_layout=0, which takes out the kit's allowance for a gate's coupling to its own contacts and first metal (about 0.12 fF/um a side for NMOS and 0.2 fF/um for PMOS), while Magic itself extracts only about a tenth of that. Its own gate couplings stay on top, about 10 % over, on the safe side.
+The merge does three things to Magic's netlist. It merges each device's parallel fingers into one instance, which keeps the run times of the schematic. Merging also sets the gate capacitance. The kit's lv cards divide the outer gate fringe by ng, so a merged device carries the fringe of one finger, like the schematic's devices, and every figure here holds for that form. Simulated one instance a finger, as Magic writes it, the blocks carry more gate capacitance, and with the drawn wiring resistance the track bandwidth at slow_1p08V_85C falls below 7 GHz (track and wiring benches at that corner on the merged netlists split back into single fingers, a one-off run at commit 30ca016). It gives each device the junction areas and edges that its layout script draws, because Magic hands the whole diffusion of a node shared by several fingers to one of them on top of every finger's own share (about 25 fF of junction on each hold node that is not drawn), and it fails when a device has no drawn entry or a diffusion net's total is more than 5 % off the drawing. And it writes pre_layout=1 on every MOS. Magic's netlist sets pre_layout=0, which takes out the kit's allowance for a gate's coupling to its own contacts and first metal (about 0.12 fF/um a side for NMOS and 0.2 fF/um for PMOS), while Magic itself extracts only about a tenth of that. Its own gate couplings stay on top, about 10 % over, on the safe side.
 
 | Figure | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_85C | Source |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The merge does three things to Magic's netlist. It merges each device's parallel
 
 SFDR is set by the third harmonic at every corner (bin 35 of 128). The power limit applies at typical only, and the droop limit at fast_1p32V_85C only, where leakage is highest. The model rows come from the model bench of `make records` at commit 2427d9b, on the same circuit and layout. At 1.97 GHz the model reads 0.7 to 0.9 dB high at typical and fast and 0.6 to 0.9 dB low at the slow corners, and its largest error there is 0.94 dB (doc/notes/model-nyquist-slow-corner.md).
 
-The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it, against the 10 % that the plan aims at with the wiring. On the corrected netlists before the input buffer was resized it was 7.09 GHz, and 6.92 GHz with the wiring. The input pair's overlaps, with the kit's allowance, set the lowest pole (the 50 ohm source against the pins), so the pair went from 320 to 256 um, its tails and loads were resized to hold the common mode within 34 mW, and the degeneration rose so that the same bypass lifts the band edge (doc/notes/signal-path-bandwidth-split.md, doc/notes/input_buffer-allowance-redesign.md). The response peaks most at typical and fast, where the poles sit above the bypass zero, by at most 0.88 dB.
+The track bandwidth's margin at slow_1p08V_85C is 13 % without the wiring resistance and 8.8 % with it on the merged netlists, against the 10 % that the plan aims at with the wiring. On the corrected netlists before the input buffer was resized it was 7.09 GHz, and 6.92 GHz with the wiring. The input pair's overlaps, with the kit's allowance, set the lowest pole (the 50 ohm source against the pins), so the pair went from 320 to 256 um, its tails and loads were resized to hold the common mode within 34 mW, and the degeneration rose so that the same bypass lifts the band edge (doc/notes/signal-path-bandwidth-split.md, doc/notes/input_buffer-allowance-redesign.md). The response peaks most at typical and fast, where the poles sit above the bypass zero, by at most 0.88 dB at the four corners, and up to 1.33 dB at slow MOS, 1.32 V and -40 C (crossed corners of `make crossed`, doc/records/crossed_corners.csv).
 
 ## Drawn blocks
 
@@ -84,7 +84,7 @@ The own rows at every corner:
 | input_buffer: peaking of that response (dB) | 1.17 | 0.65 | 0.48 | 1.15 |
 | output_buffer: bandwidth from the hold node to OUT into 100 fF through the top-level wires (GHz) | 21.80 | 16.96 | 15.75 | 27.78 |
 
-The buffers' own benches load their outputs through the same estimated wires as circuit/track_hold.spice (BUF 20 um, HOLD 10 um and OUT 50 um of Metal3), which took 0.17 GHz from the input buffer's row and 1.0 GHz from the output buffer's at slow_1p08V_85C (doc/notes/buffers-bench-wires.md). The input buffer's own response peaks by up to 1.17 dB at typical. The whole track response, which the followers' pole also shapes, peaks by at most 0.88 dB.
+The buffers' own benches load their outputs through the same estimated wires as circuit/track_hold.spice (BUF 20 um, HOLD 10 um and OUT 50 um of Metal3), which took 0.17 GHz from the input buffer's row and 1.0 GHz from the output buffer's at slow_1p08V_85C (doc/notes/buffers-bench-wires.md). The input buffer's own response peaks by up to 1.17 dB at typical. The whole track response, which the followers' pole also shapes, peaks by at most 0.88 dB at the four corners, and up to 1.33 dB at slow MOS, 1.32 V and -40 C (crossed corners).
 
 Path resistances at the kit's maximum figures (layout scripts, as `make layout` prints them):
 
@@ -282,7 +282,7 @@ The three layout plots are made by `make layout_figures` (doc/figures.py) from t
 
 ## Known limitations
 
-- Track bandwidth is 7.93 GHz at slow_1p08V_85C, 13 % over the limit, and 7.62 GHz (8.8 %) with the drawn blocks' wiring resistance at the kit's target figures, short of the 10 % that the plan aims at with the wiring. The levers that were left cost power, which is at 33.74 mW against the 34 mW kept for this step, or peaking, which is 0.88 dB at fast_1p32V_85C (doc/notes/signal-path-bandwidth-split.md).
+- Track bandwidth is 7.93 GHz at slow_1p08V_85C on the merged netlists, 13 % over the limit, and 7.62 GHz (8.8 %) with the drawn blocks' wiring resistance at the kit's target figures, short of the 10 % that the plan aims at with the wiring. The levers that were left cost power, which is at 33.74 mW against the 34 mW kept for this step, or peaking, which is 0.88 dB at fast_1p32V_85C (doc/notes/signal-path-bandwidth-split.md).
 - The core's clock feeds keep one cut a finger: 12.6 ohm from the core's edge to each switch's gates and 56.7 ohm to each charge dummy's at the kit's maximum figures (doc/notes/sampler-clock-feeds.md). They cost 0.02 GHz of track bandwidth with wiring at slow_1p08V_85C and are left for the clock driver's step.
 - PHI's fall at the core's end is 25.5 ps at slow_1p08V_85C, with PHIB rising 1.7 ps after it, against the 25 ps and 0 to 10 ps that the drawn clock driver's rows will hold.
 - The input tails leave saturation at 1.08 V (0.124 V at slow_1p08V_m40C), so the input buffer's current and the hold common mode follow the corner (table above). The hold common mode is 0.191 V at slow_1p08V_m40C.
